@@ -1,0 +1,26 @@
+* GUNSAR converter, near-Nyquist sine
+
+.include benches/gunsar_harness.spice
+
+.model gunsar_engine_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/engine/gunsar_engine.vvp"]
+
+* 7/16 of the sample rate at 1.17 V peak differential
+.param fin=437.5k amp=1.17
+.csparam fin={fin} amp={amp}
+
+Vavdd AVDD_SRC 0 {vdd}
+Vinp VINP_SRC 0 sin(0.6 {amp/2} {fin} 0 0 0)
+Vinn VINN_SRC 0 sin(0.6 {-amp/2} {fin} 0 0 0)
+
+.option klu
+
+.control
+set num_threads=1
+save v(dout)
+tran 2n 18.2u
+
+* Stimulus for the measurement script
+echo "lsb 2.34375e-3" > stimulus.txt
+echo "sine $&amp $&fin 0 0" >> stimulus.txt
+.endc
+.end

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each finding below was worked through by hand
+from the plan's own numbers, and the plan was fixed before the blocks were drawn up. A second reading
+of the plan later added the two supply-ripple cases S1 and S2. The column "Covered by" names the
+sign-off row, bench or make target that exercises each case, and the last column says whether that run
+has been made and what it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 17 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The bottom plates lag the source by the tracking time constant, so judging codes against the
+       input at the sampling instant gave 35 LSB of error at the zero crossing of the near-Nyquist tone
+       with the first estimate of 25 ns, and 3 LSB even at 1.7 ns. An ideal code of 1024 could also
+       occur at positive full scale.
+     - serious
+     - The ``sine`` bench fits one constant delay over 0 to 10 ns and prints it as ``aperture_ns``,
+       and clamps ideal codes to 0 and 1023. Tracking τ ≤ 10 ns at the slow corner with at most
+       0.3 ns of spread over 0 to 1.2 V, and every bit's switch has the same Ron·C.
+     - rows ``convert_typical`` and ``convert``; ``make tracking`` (the sampling network alone at the
+       slow corner)
+     - RESULT_R1
+   * - R2
+     - A binary trim DAC changes every cell between codes 63 and 64, where most offsets land. With
+       σ(Iu) = 2.3 % and a 1.9 mV step, that step exceeds 1 LSB at one sigma.
+     - serious
+     - The three MSBs are seven unary cells of 16·Iu, unit cells are sized for σ(Iu) ≤ 1 %, and the
+       step stays within 0.8 to 1.6 mV at every corner.
+     - row ``offset_after_trim`` (20 seeds, three corners); ``make trim_steps`` (largest step over all
+       codes at each corner)
+     - RESULT_R2
+   * - R3
+     - The settling budget ignored the preamplifier pole. In cascade with the DAC pole, the D9 step
+       left up to 0.77 LSB after 27 ns and the DC sum reached 2.18 LSB.
+     - serious
+     - The budget covers both poles: τ(preamp) ≤ 1 ns and τ(DAC) ≤ 3 ns at the slow corner, with a
+       preamp gain of 4 to 8.
+     - ``make comparator_step`` and ``make cdac_settle`` at the slow corner; row ``dc_levels``
+     - RESULT_R3
+   * - R4
+     - A binary search can leave a residual of a whole step, so a 1.9 mV step gave 0.81 LSB where the
+       DC budget booked 0.65 LSB.
+     - minor
+     - A centring cell of Iu/2 subtracts a quarter step during the search and adds it afterwards, so
+       the residual lies within half a step. The budget books 0.45 LSB.
+     - row ``offset_after_trim``
+     - RESULT_R4
+   * - R5
+     - An input common mode of 0.6 ± 0.1 V contradicted the 0 to 1.2 V input range at full scale, and
+       calibration trims at 0.6 V only.
+     - minor
+     - The input common mode is VREF/2 and every bench drives 0.6 V. A crossing run holds the
+       comparator at 0.5 V and 0.7 V of common mode at the slow corner.
+     - crossing run of ``comparator_trim``
+     - RESULT_R5
+   * - R6
+     - A reversed IREF leaves every mirror off, yet CAL_DONE still rises after 30 clocks because the
+       engine only counts.
+     - minor
+     - The bench sources 10 µA into IREF. The ``converter`` bench gives ``cal_clocks`` only when the
+       final trim code lies inside 1 to 126.
+     - row ``calibration_clocks``; measurement tests ``clocks-top`` and ``clocks-bottom``
+     - RESULT_R6
+   * - R7
+     - A conversion lasts exactly ten ripple periods, so every rippled conversion sees one ripple phase
+       and the figure depends on where the square wave starts.
+     - minor
+     - The rippled set runs at two phases, edges on the rising clock edges and shifted by 6.25 ns,
+       and the worse is reported.
+     - row ``supply_ripple``
+     - RESULT_R7
+   * - R8
+     - A supply rejection of 26 dB turns 50 mVpp into 1.07 LSB.
+     - minor
+     - PSRR ≥ 30 dB at 10 MHz, which is 0.67 LSB.
+     - row ``supply_ripple``
+     - RESULT_R8
+   * - S1
+     - The ripple bench runs the nominal, symmetric circuit, so calibration ends near mid-code and
+       supply ripple appears almost only as common mode. A part with a 30 mV offset holds about
+       25 trim steps of imbalance, and a 10 % change of that correction with the supply moves the
+       offset by 1.3 LSB, which no row would see.
+     - serious
+     - A ripple run with device mismatch, at seeds whose calibrated trim code lies well off centre on
+       either side.
+     - not built yet, listed in ``signoff/pending``
+     - RESULT_S1
+   * - S2
+     - Both planned ripple phases keep supply edges away from the decisions that set the mid-scale
+       code (D9, D1 and D0 at clocks 6, 14 and 15). Edges 3 ns before D9 and D1 could shift the mean
+       code by 2.5 LSB while the bench reports almost none.
+     - serious
+     - Four more rippled sets put an edge 2 ns before the latch fires at clocks 6 and 14, and at
+       clock 15, each in both polarities.
+     - row ``supply_ripple_edges`` (bench ``ripple_edges``, slow and fast corners)
+     - RESULT_S2

@@ -1,0 +1,280 @@
+# GUNSAR bench measurements
+
+package require Tcl 8.6
+
+namespace eval gunsar {
+    variable full_scale_codes 1024
+}
+
+# Read the engine's event log
+proc gunsar::read_log {path} {
+    if {![file readable $path]} {
+        error "no engine log at $path"
+    }
+    set log [dict create release {} cal_done {} samples {} codes {} fires {} decisions {}]
+    set handle [open $path r]
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set fields [split [string trim $line]]
+        if {[llength $fields] == 0} continue
+        set kind [lindex $fields 0]
+        set shape [dict create release 2 reset 2 fire 2 sample 2 decision 3 code 3 cal_done 6]
+        if {![dict exists $shape $kind] || [llength $fields] != [dict get $shape $kind]} {
+            close $handle
+            error "unreadable line $number of $path: $line"
+        }
+        foreach value [lrange $fields 1 end] {
+            if {$value ni {clocks trim} && ![string is double -strict $value]} {
+                close $handle
+                error "unreadable line $number of $path: $line"
+            }
+        }
+        set time [lindex $fields 1]
+        switch -- $kind {
+            release  { dict set log release $time }
+            reset    { }
+            fire     { dict lappend log fires $time }
+            sample   { dict lappend log samples $time }
+            decision { dict lappend log decisions [list $time [lindex $fields 2]] }
+            code     { dict lappend log codes [list $time [lindex $fields 2]] }
+            cal_done {
+                if {[lindex $fields 2] ne "clocks" || [lindex $fields 4] ne "trim"} {
+                    close $handle
+                    error "unreadable line $number of $path: $line"
+                }
+                dict set log cal_done [list $time [lindex $fields 3] [lindex $fields 5]]
+            }
+        }
+    }
+    close $handle
+    return $log
+}
+
+# Read the stimulus that the deck wrote
+proc gunsar::read_stimulus {path} {
+    if {![file readable $path]} {
+        error "no stimulus file at $path"
+    }
+    set stimulus [dict create levels {} windows {} pwl {}]
+    set handle [open $path r]
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        set kind [lindex $fields 0]
+        set values [lrange $fields 1 end]
+        foreach value $values {
+            if {$kind ne "window" && ![string is double -strict $value]} {
+                close $handle
+                error "unreadable line $number of $path: $line"
+            }
+        }
+        switch -- $kind {
+            lsb    { dict set stimulus lsb [lindex $values 0] }
+            level  { dict lappend stimulus levels [lindex $values 0] }
+            sine   {
+                if {[llength $values] != 4} {
+                    close $handle
+                    error "sine needs amplitude, frequency, delay and offset on line $number of $path"
+                }
+                dict set stimulus sine $values
+            }
+            pwl    { dict set stimulus pwl [concat [dict get $stimulus pwl] $values] }
+            window {
+                if {[llength $values] != 3 || ![string is double -strict [lindex $values 1]]
+                        || ![string is double -strict [lindex $values 2]]} {
+                    close $handle
+                    error "a window needs a name, a start and an end on line $number of $path"
+                }
+                dict lappend stimulus windows $values
+            }
+            default {
+                close $handle
+                error "unknown stimulus line $number of $path: $line"
+            }
+        }
+    }
+    close $handle
+    if {![dict exists $stimulus lsb]} {
+        error "the stimulus file $path gives no lsb"
+    }
+    return $stimulus
+}
+
+# Ideal code of a differential input, clamped to the code range
+proc gunsar::ideal_code {vdiff lsb} {
+    variable full_scale_codes
+    set code [expr {int(floor($vdiff / $lsb)) + $full_scale_codes / 2}]
+    return [expr {min(max($code, 0), $full_scale_codes - 1)}]
+}
+
+# Evaluate a piecewise-linear waveform of time and value pairs
+proc gunsar::pwl_value {points time} {
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "a waveform needs at least two time and value pairs"
+    }
+    set last_time [lindex $points 0]
+    set last_value [lindex $points 1]
+    if {$time <= $last_time} { return $last_value }
+    foreach {point_time value} [lrange $points 2 end] {
+        if {$point_time < $last_time} {
+            error "waveform times must not decrease"
+        }
+        if {$time <= $point_time} {
+            if {$point_time == $last_time} { return $value }
+            return [expr {$last_value + ($value - $last_value) * ($time - $last_time) / ($point_time - $last_time)}]
+        }
+        set last_time $point_time
+        set last_value $value
+    }
+    return $last_value
+}
+
+# Calibration clocks, given only for a trim code that is not at either end
+proc gunsar::calibration_clocks {log} {
+    set done [dict get $log cal_done]
+    if {$done eq ""} {
+        error "calibration never finished"
+    }
+    lassign $done time clocks trim
+    if {$trim < 1 || $trim > 126} {
+        error "final trim code $trim is at the end of its range, so the search did not settle"
+    }
+    return $clocks
+}
+
+# Worst code error against a list of input levels, in order
+proc gunsar::level_error {codes levels lsb} {
+    if {[llength $codes] < [llength $levels] || [llength $levels] == 0} {
+        error "[llength $codes] codes for [llength $levels] levels"
+    }
+    set worst 0
+    foreach code $codes level $levels {
+        if {$level eq ""} break
+        set error [expr {abs($code - [ideal_code $level $lsb])}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+# Sine value at a time in seconds
+proc gunsar::sine_value {sine time} {
+    lassign $sine amplitude frequency delay offset
+    return [expr {$offset + $amplitude * sin(2.0 * acos(-1) * $frequency * ($time - $delay))}]
+}
+
+# Fit one tracking delay over 0 to 10 ns for the smallest worst error
+proc gunsar::sine_error {samples codes sine lsb} {
+    if {[llength $samples] == 0 || [llength $samples] != [llength $codes]} {
+        error "[llength $samples] sampling instants for [llength $codes] codes"
+    }
+    set worst_by_delay {}
+    for {set step 0} {$step <= 200} {incr step} {
+        set delay [expr {$step * 0.05e-9}]
+        set worst 0
+        foreach time $samples code $codes {
+            set ideal [ideal_code [sine_value $sine [expr {$time - $delay}]] $lsb]
+            set worst [expr {max($worst, abs($code - $ideal))}]
+        }
+        lappend worst_by_delay $delay $worst
+    }
+    set best_error [tcl::mathfunc::min {*}[dict values $worst_by_delay]]
+
+    # Take the middle of the delays that reach the best error, since quantisation leaves a flat range.
+    set best_delays {}
+    dict for {delay worst} $worst_by_delay {
+        if {$worst == $best_error} { lappend best_delays $delay }
+    }
+    set best_delay [expr {([lindex $best_delays 0] + [lindex $best_delays end]) / 2.0}]
+    return [list $best_error [expr {$best_delay * 1e9}]]
+}
+
+# Switching input of a comparator from decisions along a ramp
+proc gunsar::switching_input {pairs} {
+    set highest_low -Inf
+    set lowest_high Inf
+    foreach pair $pairs {
+        lassign $pair input decision
+        if {$decision} {
+            set lowest_high [expr {min($lowest_high, $input)}]
+        } else {
+            set highest_low [expr {max($highest_low, $input)}]
+        }
+    }
+    if {$highest_low == -Inf || $lowest_high == Inf} {
+        error "the ramp never crossed the switching input"
+    }
+    return [expr {($highest_low + $lowest_high) / 2.0}]
+}
+
+# Decisions in a time window, paired with the input at each firing
+proc gunsar::window_decisions {log stimulus name} {
+    set window ""
+    foreach candidate [dict get $stimulus windows] {
+        if {[lindex $candidate 0] eq $name} { set window $candidate }
+    }
+    if {$window eq ""} {
+        error "the stimulus has no window $name"
+    }
+    lassign $window name start end
+    set pairs {}
+    foreach fire [dict get $log fires] decision [dict get $log decisions] {
+        if {$fire eq "" || $decision eq ""} {
+            error "the log has [llength [dict get $log fires]] firings and [llength [dict get $log decisions]] decisions"
+        }
+        set time [expr {$fire * 1e-9}]
+        if {$time >= $start && $time <= $end} {
+            lappend pairs [list [pwl_value [dict get $stimulus pwl] $time] [lindex $decision 1]]
+        }
+    }
+    return $pairs
+}
+
+# Mean code in each window, and the worst shift from the clean one
+proc gunsar::ripple_shift {log stimulus} {
+    set means [dict create]
+    foreach window [dict get $stimulus windows] {
+        lassign $window name start end
+        set codes {}
+        foreach sample [dict get $log samples] entry [dict get $log codes] {
+            if {$sample eq "" || $entry eq ""} break
+            set time [expr {$sample * 1e-9}]
+            if {$time >= $start && $time <= $end} {
+                lappend codes [lindex $entry 1]
+            }
+        }
+        if {[llength $codes] == 0} {
+            error "no conversion in window $name"
+        }
+        dict set means $name [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
+    }
+    if {![dict exists $means clean]} {
+        error "the stimulus has no clean window"
+    }
+    set clean [dict get $means clean]
+    set worst 0.0
+    set worst_name ""
+    dict for {name mean} $means {
+        if {$name eq "clean"} continue
+        set shift [expr {abs($mean - $clean)}]
+        if {$shift >= $worst} {
+            set worst $shift
+            set worst_name $name
+        }
+    }
+    if {$worst_name eq ""} {
+        error "the stimulus has no rippled window"
+    }
+    return [list $worst $worst_name $means]
+}
+
+# Codes of the conversions, in order
+proc gunsar::code_values {log} {
+    set codes {}
+    foreach entry [dict get $log codes] {
+        lappend codes [lindex $entry 1]
+    }
+    return $codes
+}

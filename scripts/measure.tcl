@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# GUNSAR bench figures
+
+source [file join [file dirname [file normalize [info script]]] gunsar_measure.tcl]
+
+proc usage {} {
+    puts stderr "usage: measure.tcl comparator_trim|converter|sine|ripple ?RUN_FOLDER?"
+    exit 2
+}
+
+if {[llength $argv] < 1 || [llength $argv] > 2} usage
+set bench [lindex $argv 0]
+if {[llength $argv] == 2} {
+    set folder [lindex $argv 1]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    set folder [pwd]
+}
+
+if {[catch {
+    set log [gunsar::read_log [file join $folder engine.log]]
+    set stimulus [gunsar::read_stimulus [file join $folder stimulus.txt]]
+    set lsb [dict get $stimulus lsb]
+    puts "measuring $bench in $folder"
+
+    switch -- $bench {
+        comparator_trim {
+            set before [gunsar::switching_input [gunsar::window_decisions $log $stimulus before]]
+            set after [gunsar::switching_input [gunsar::window_decisions $log $stimulus after]]
+            lassign [dict get $log cal_done] time clocks trim
+            puts "final trim code $trim"
+            puts [format "offset_before_mv = %.4f" [expr {$before * 1e3}]]
+            puts [format "offset_after_lsb = %.4f" [expr {abs($after) / $lsb}]]
+        }
+        converter {
+            set clocks [gunsar::calibration_clocks $log]
+            set codes [gunsar::code_values $log]
+            puts "codes $codes"
+            puts "cal_clocks = $clocks"
+            puts "dc_error_lsb = [gunsar::level_error $codes [dict get $stimulus levels] $lsb]"
+        }
+        sine {
+            if {![dict exists $stimulus sine]} { error "the stimulus gives no sine" }
+            set codes [gunsar::code_values $log]
+            set samples {}
+            foreach time [lrange [dict get $log samples] 0 [expr {[llength $codes] - 1}]] {
+                lappend samples [expr {$time * 1e-9}]
+            }
+            lassign [gunsar::sine_error $samples $codes [dict get $stimulus sine] $lsb] error delay
+            puts "codes $codes"
+            puts "error_lsb = $error"
+            puts [format "aperture_ns = %.2f" $delay]
+        }
+        ripple {
+            lassign [gunsar::ripple_shift $log $stimulus] shift name means
+            dict for {window mean} $means {
+                puts [format "mean code in %s: %.4f" $window $mean]
+            }
+            puts "worst window $name"
+            puts [format "shift_lsb = %.4f" $shift]
+        }
+        default usage
+    }
+} message]} {
+    puts stderr "measure.tcl: $message"
+    exit 1
+}

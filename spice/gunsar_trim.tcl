@@ -1,0 +1,188 @@
+#!/usr/bin/env tclsh
+# Trim current DAC netlist writer
+#
+# Types out spice/gunsar_trim.spice, whose cells and decoders repeat one
+# pattern. Run it from the project root:
+#   tclsh spice/gunsar_trim.tcl
+
+set output [expr {[llength $argv] ? [lindex $argv 0] : "spice/gunsar_trim.spice"}]
+
+# Device cards
+proc junction {w} {
+    set area [format %.4g [expr {$w * 0.29}]]
+    set perimeter [format %.4g [expr {2 * $w + 0.58}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+proc pfet {name d g s w l} {
+    return "$name $d $g $s AVDD sky130_fd_pr__pfet_01v8 w=$w l=$l [junction $w]"
+}
+
+proc pfet_lvt {name d g s w l} {
+    return "$name $d $g $s AVDD sky130_fd_pr__pfet_01v8_lvt w=$w l=$l [junction $w]"
+}
+
+proc nfet {name d g s w l} {
+    return "$name $d $g $s VSS sky130_fd_pr__nfet_01v8 w=$w l=$l [junction $w]"
+}
+
+# Logic gates of minimum length
+proc inverter {name in out {low VSS}} {
+    return [list \
+        [pfet X${name}p $out $in AVDD 0.84 0.15] \
+        [nfet X${name}n $out $in $low 0.42 0.15]]
+}
+
+proc nand {name inputs out} {
+    set lines {}
+    set below VSS
+    set count [llength $inputs]
+    for {set i 0} {$i < $count} {incr i} {
+        set in [lindex $inputs $i]
+        lappend lines [pfet X${name}p$i $out $in AVDD 0.84 0.15]
+        set node [expr {$i == $count - 1 ? $out : "${name}_n$i"}]
+        lappend lines [nfet X${name}n$i $node $in $below 0.42 0.15]
+        set below $node
+    }
+    return $lines
+}
+
+proc nor {name inputs out} {
+    set lines {}
+    set above AVDD
+    set count [llength $inputs]
+    for {set i 0} {$i < $count} {incr i} {
+        set in [lindex $inputs $i]
+        set node [expr {$i == $count - 1 ? $out : "${name}_p$i"}]
+        lappend lines [pfet X${name}p$i $node $in $above 0.84 0.15]
+        lappend lines [nfet X${name}n$i $out $in VSS 0.42 0.15]
+        set above $node
+    }
+    return $lines
+}
+
+# Unit current source and steering pair
+set unit_w 2
+set unit_l 16
+
+# A cell of n units is one device of n times the unit width. Its mismatch draw then
+# scales with the whole cell area, as the sum of n separate units would, at a ninth of
+# the simulation cost.
+proc units {cell count node} {
+    global unit_w unit_l
+    return [list [pfet X${cell} $node ITRIM AVDD [expr {$count * $unit_w}] $unit_l]]
+}
+
+proc steering {cell node select} {
+    set lines [inverter ${cell}_drive_n $select ${cell}_gate_n switch_low]
+    lappend lines {*}[inverter ${cell}_drive_p ${cell}_gate_n ${cell}_gate_p switch_low]
+    lappend lines [pfet_lvt X${cell}_to_p OUTP ${cell}_gate_p $node 1 0.35]
+    lappend lines [pfet_lvt X${cell}_to_n OUTN ${cell}_gate_n $node 1 0.35]
+    return $lines
+}
+
+proc block {comments lines} {
+    set head [list ""]
+    foreach comment $comments {
+        lappend head "* $comment"
+    }
+    return [concat $head $lines]
+}
+
+set netlist [list \
+    "* Trim current DAC" \
+    "* Typed out by gunsar_trim.tcl beside this file, so edit the script and rerun it." \
+    "" \
+    ".subckt gunsar_trim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM OUTP OUTN AVDD VSS"]
+
+# Reference diode
+lappend netlist "" \
+    "* Reference diode, 13 units" \
+    "* The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2, L = 16" \
+    "* (32 um2) for 0.7 % sigma of Iu at gm/Id near 6. At that density the diode still" \
+    "* leaves 0.24 V across the bias mirror at the slow corner. The 25 pF of unit gates" \
+    "* to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu."
+lappend netlist {*}[units diode 13 ITRIM]
+lappend netlist "C_itrim_wire ITRIM VSS 50f \$ estimated wire load across the array"
+
+# Input buffers
+set pins {TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE}
+set lines {}
+foreach pin $pins {
+    set bit [string tolower $pin]
+    lappend lines {*}[inverter input_$bit $pin ${bit}_n]
+}
+lappend netlist {*}[block {"Input buffers" "Gates are minimum size, because the code stays static while converting."} $lines]
+
+set lines {}
+foreach bit {trim6 trim5 trim4} {
+    lappend lines {*}[inverter true_$bit ${bit}_n $bit]
+}
+lappend netlist {*}[block [list "True MSBs"] $lines]
+
+# Thermometer decoder, outputs low when the cell is selected
+set lines {}
+lappend lines {*}[nor select1 {trim6 trim5 trim4} select1_n]
+lappend lines {*}[nor select2 {trim6 trim5} select2_n]
+lappend lines {*}[nor both54 {trim5_n trim4_n} both54]
+lappend lines {*}[nor select3 {trim6 both54} select3_n]
+lappend lines {*}[nand either54 {trim5_n trim4_n} either54]
+lappend lines {*}[nand select5 {trim6 either54} select5_n]
+lappend lines {*}[nand select6 {trim6 trim5} select6_n]
+lappend lines {*}[nand select7 {trim6 trim5 trim4} select7_n]
+lappend netlist {*}[block [list "Thermometer decoder, active low"] $lines]
+lappend netlist "* Cell 4 is selected by TRIM6 alone and takes trim6_n."
+
+# Unary cells
+lappend netlist "" \
+    "* Steering switches are LVT, W = 1, L = 0.35, and every cell keeps 0.43 V (Vdsat 0.24 V)" \
+    "* at the slow corner. At typical and 0.74 V each output sees 25 fF with no cell on it," \
+    "* 40 fF at mid-code and 55 fF with every cell on it (69 fF at the fast corner)."
+set selects {select1_n select2_n select3_n trim6_n select5_n select6_n select7_n}
+for {set cell 1} {$cell <= 7} {incr cell} {
+    set lines [units unary$cell 16 unary${cell}_tail]
+    lappend lines {*}[steering unary$cell unary${cell}_tail [lindex $selects [expr {$cell - 1}]]]
+    lappend netlist {*}[block [list "Unary cell $cell, 16 Iu"] $lines]
+}
+
+# Binary cells
+foreach {bit weight} {3 8 2 4 1 2 0 1} {
+    set lines [units binary$bit $weight binary${bit}_tail]
+    lappend lines {*}[steering binary$bit binary${bit}_tail trim${bit}_n]
+    lappend netlist {*}[block [list "Binary cell $bit, $weight Iu"] $lines]
+}
+
+# Centring cell
+set lines [list \
+    "* Two units in series give Iu/2, a little less from the body effect of the lower one." \
+    [pfet Xcentre_1 centre_mid ITRIM AVDD $unit_w $unit_l] \
+    [pfet Xcentre_2 centre_tail ITRIM centre_mid $unit_w $unit_l]]
+lappend lines {*}[steering centre centre_tail centre_n]
+lappend netlist {*}[block [list "Centring cell, Iu/2"] $lines]
+
+# Switch low level
+set lines [units switch_low 4 switch_low]
+for {set i 1} {$i <= 5} {incr i} {
+    set below [expr {$i == 5 ? "VSS" : "switch_low_r$i"}]
+    set above [expr {$i == 1 ? "switch_low" : "switch_low_r[expr {$i - 1}]"}]
+    lappend lines "Xswitch_low_r$i $above $below VSS sky130_fd_pr__res_high_po_0p35 l=40"
+}
+lappend lines "Xswitch_low_c switch_low VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20"
+lappend netlist {*}[block {
+    "Switch low level, 4 Iu into 210 kOhm"
+    "The steering switches turn on to about 0.3 V rather than VSS. Their sources then sit"
+    "near 1.0 V, so they stay saturated at the preamplifier output level and hide the"
+    "cell tails from it. The level comes from AVDD-tracking units into a resistor, so it"
+    "holds still while AVDD ripples, and the MIM cap takes the driver kick when the code"
+    "changes."} $lines]
+
+# Output wiring
+lappend netlist "" "* Output wiring" \
+    "C_outp_wire OUTP VSS 20f \$ estimated wire load" \
+    "C_outn_wire OUTN VSS 20f \$ estimated wire load" \
+    "" ".ends gunsar_trim"
+
+set file [open $output w]
+puts $file [join $netlist "\n"]
+close $file
+puts "wrote $output"

@@ -1,0 +1,172 @@
+# GUNSAR measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts gunsar_measure.tcl]
+set lsb 2.34375e-3
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Ideal codes
+test ideal-mid {zero input is code 512} -body {
+    gunsar::ideal_code 0.0 $lsb
+} -result 512
+test ideal-sign {a negative input lies below mid-scale} -body {
+    list [gunsar::ideal_code [expr {-10.5 * $lsb}] $lsb] [gunsar::ideal_code [expr {10.5 * $lsb}] $lsb]
+} -result {501 522}
+test ideal-clamp {inputs past full scale clamp to the ends} -body {
+    list [gunsar::ideal_code 1.3 $lsb] [gunsar::ideal_code -1.3 $lsb]
+} -result {1023 0}
+
+# Waveforms
+test pwl-middle {halfway along a segment} -body {
+    gunsar::pwl_value {0 0 1e-6 2.0} 0.5e-6
+} -result 1.0
+test pwl-ends {before and after the points} -body {
+    list [gunsar::pwl_value {1 5 2 7} 0] [gunsar::pwl_value {1 5 2 7} 3]
+} -result {5 7}
+test pwl-garbled {an odd point list fails} -body {
+    gunsar::pwl_value {0 1 2} 1
+} -returnCodes error -match glob -result {*pairs*}
+
+# Calibration clocks
+test clocks-good {a settled search gives its clocks} -body {
+    gunsar::calibration_clocks [dict create cal_done {2001.7 30 49}]
+} -result 30
+test clocks-top {a search stuck at 127 gives no figure} -body {
+    gunsar::calibration_clocks [dict create cal_done {2001.7 30 127}]
+} -returnCodes error -match glob -result {*end of its range*}
+test clocks-bottom {a search stuck at 0 gives no figure} -body {
+    gunsar::calibration_clocks [dict create cal_done {2001.7 30 0}]
+} -returnCodes error -match glob -result {*end of its range*}
+test clocks-missing {no calibration fails} -body {
+    gunsar::calibration_clocks [dict create cal_done {}]
+} -returnCodes error -match glob -result {*never finished*}
+
+# DC levels
+test level-exact {codes at their centres} -body {
+    gunsar::level_error {512 600} [list [expr {0.5 * $lsb}] [expr {88.5 * $lsb}]] $lsb
+} -result 0
+test level-worst-first {the larger error first} -body {
+    gunsar::level_error {515 601} [list [expr {0.5 * $lsb}] [expr {88.5 * $lsb}]] $lsb
+} -result 3
+test level-worst-last {the larger error last} -body {
+    gunsar::level_error {513 597} [list [expr {0.5 * $lsb}] [expr {88.5 * $lsb}]] $lsb
+} -result 3
+test level-short {too few codes fail} -body {
+    gunsar::level_error {512} [list 0.001 0.002] $lsb
+} -returnCodes error -match glob -result {*1 codes for 2 levels*}
+
+# Sine with a tracking delay
+proc sine_case {delay} {
+    set sine [list 1.17 437.5e3 0.0 0.0]
+    set samples {}
+    set codes {}
+    for {set k 0} {$k < 16} {incr k} {
+        set time [expr {2.1e-6 + $k * 1e-6}]
+        lappend samples $time
+        lappend codes [gunsar::ideal_code [gunsar::sine_value $sine [expr {$time - $delay}]] $::lsb]
+    }
+    return [list $samples $codes $sine]
+}
+test sine-delay {a pure delay is found and gives no error} -body {
+    lassign [sine_case 3e-9] samples codes sine
+    lassign [gunsar::sine_error $samples $codes $sine $lsb] error delay
+    list $error [expr {abs($delay - 3.0) < 0.5}]
+} -result {0 1}
+test sine-code-error {one wrong code shows in full} -body {
+    lassign [sine_case 0.0] samples codes sine
+    lset codes 5 [expr {[lindex $codes 5] + 4}]
+    lindex [gunsar::sine_error $samples $codes $sine $lsb] 0
+} -result 4
+test sine-sign {a negative delay is out of the fitted range} -body {
+    lassign [sine_case -5e-9] samples codes sine
+    expr {[lindex [gunsar::sine_error $samples $codes $sine $lsb] 0] > 2}
+} -result 1
+test sine-count {codes and instants must pair} -body {
+    gunsar::sine_error {1e-6 2e-6} {512} {1.17 437.5e3 0 0} $lsb
+} -returnCodes error -match glob -result {*2 sampling instants for 1 codes*}
+
+# Comparator switching input
+proc ramp_pairs {switch from to} {
+    set pairs {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set input [expr {$from + ($to - $from) * $k / 100.0}]
+        lappend pairs [list $input [expr {$input > $switch}]]
+    }
+    return $pairs
+}
+test switch-positive {a positive switching input} -body {
+    format %.4f [expr {[gunsar::switching_input [ramp_pairs 0.00153 -0.005 0.005]] * 1e3}]
+} -result 1.5500
+test switch-negative {a negative switching input keeps its sign} -body {
+    format %.4f [expr {[gunsar::switching_input [ramp_pairs -0.00307 -0.005 0.005]] * 1e3}]
+} -result -3.0500
+test switch-none {a ramp that never switches fails} -body {
+    gunsar::switching_input [ramp_pairs 0.01 -0.005 0.005]
+} -returnCodes error -match glob -result {*never crossed*}
+
+# Ripple shift
+proc ripple_case {means} {
+    set samples {}
+    set codes {}
+    set windows {}
+    set time 0.0
+    foreach {name values} $means {
+        set end [expr {$time + 1000.0 * [llength $values] - 1.0}]
+        lappend windows [list $name [expr {$time * 1e-9}] [expr {$end * 1e-9}]]
+        foreach value $values {
+            lappend samples $time
+            lappend codes [list [expr {$time + 700}] $value]
+            set time [expr {$time + 1000.0}]
+        }
+    }
+    return [list [dict create samples $samples codes $codes] [dict create windows $windows]]
+}
+test ripple-worst-up {the worse window comes first} -body {
+    lassign [ripple_case {clean {511 512} up {513 513} down {510 511}}] log stimulus
+    lrange [gunsar::ripple_shift $log $stimulus] 0 1
+} -result {1.5 up}
+test ripple-worst-down {the worse window comes last} -body {
+    lassign [ripple_case {clean {511 512} up {512 512} down {509 510}}] log stimulus
+    lrange [gunsar::ripple_shift $log $stimulus] 0 1
+} -result {2.0 down}
+test ripple-no-clean {no clean window fails} -body {
+    lassign [ripple_case {up {512 512} down {509 510}}] log stimulus
+    gunsar::ripple_shift $log $stimulus
+} -returnCodes error -match glob -result {*no clean window*}
+
+# Files
+test log-missing {a missing log fails} -body {
+    gunsar::read_log /nonexistent/engine.log
+} -returnCodes error -match glob -result {no engine log*}
+test log-garbled {a garbled line fails} -setup {
+    set path [makeFile "release 100.0\ncode 2000 51x\n" garbled.log]
+} -body {
+    gunsar::read_log $path
+} -returnCodes error -match glob -result {unreadable line 2*}
+test stimulus-garbled {a garbled stimulus fails} -setup {
+    set path [makeFile "lsb 2.34375e-3\nlevel 0.1.2\n" garbled.txt]
+} -body {
+    gunsar::read_stimulus $path
+} -returnCodes error -match glob -result {unreadable line 2*}
+
+# Whole command on recorded cases
+set command [file join $here .. scripts measure.tcl]
+test command-converter {a converter run gives its figures} -body {
+    exec tclsh $command converter [file join $here cases converter_ok]
+} -match glob -result {*cal_clocks = 30*dc_error_lsb = 1}
+test command-garbled {a garbled run fails} -body {
+    exec tclsh $command converter [file join $here cases converter_garbled]
+} -returnCodes error -match glob -result {*unreadable*}
+test command-missing {a run with no log fails} -body {
+    exec tclsh $command converter [file join $here cases]
+} -returnCodes error -match glob -result {*no engine log*}
+
+cleanupTests

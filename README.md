@@ -1,0 +1,86 @@
+# GUNSAR
+
+GUNSAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro for SKY130.
+It samples each input passively on the bottom plates of a 512-unit MIM capacitor array, resolves
+one bit per clock with a preamplified regenerative latch, and calibrates the comparator offset with
+a 7-bit current trim at every power-up. One SystemVerilog engine runs the trim search after reset
+and then converts every 16 clocks of the 16 MHz bench clock. It is the telemetry converter of a
+processor die, reading supply and sensor voltages next to switching logic.
+
+```
+            VREF   IREF
+              |      |
+        +-----v------v-----+            VCM
+        |    gunsar_bias   |-------------------------------+
+        +---+----------+---+                               |
+       ITAIL|          |ITRIM                              |
+            |     +----v-----------+                       |
+            |     |  gunsar_trim   |<-- TRIM[6:0], CENTRE  |
+            |     +---+--------+---+                       |
+            |    TRIMP|        |TRIMN                      |
+        +---v---------v--------v---+    TOPN, TOPP   +-----v--------+
+ CLK -->|    gunsar_comparator     |<----------------|  gunsar_cdac |<-- VINP, VINN, VREF
+  EN -->|  preamp, latch, SR, buf  |                 | 2 x 512 MIM  |<-- SAMPLE, TRACK, CONNECT,
+        +------------+-------------+                 +--------------+    UPP[8:0], UPN[8:0]
+                     | DOUT
+                     v
+        +--------------------------+
+        |  gunsar_engine (logic)   |--> CODE[9:0], VALID, CAL_DONE, TRIM[6:0]
+        +--------------------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), at the corner named, from the
+run named beside it. The limits are the specification's, and `signoff/pending` lists every row
+that is not met yet.
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools that the machine image provides: ngspice 45 with XSPICE `d_cosim` and the
+Icarus Verilog bridge (`ivlng`), Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make, the SKY130 kit
+under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
+
+To calibrate and convert at the typical corner and print the codes:
+
+    make run
+
+To run the measurement tests and the whole sign-off of every configuration, as CI does:
+
+    make check
+
+`make run CORNER=slow` picks another corner. The review runs are `make tracking`,
+`make cdac_settle`, `make comparator_step` and `make trim_steps`.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VINP, VINN | analog in | 0 to 1.2 V, common mode 0.6 V | differential input, full scale 2.4 Vpp, LSB 2.34375 mV |
+| VREF | analog in | 1.2 V | DAC reference and VCM divider |
+| IREF | analog in | 10 µA sourced into the pin | the only bias input |
+| CLK | digital in | 16 MHz, 50 % duty | one conversion every 16 clocks |
+| RST_N | digital in | active low | calibration starts at its release |
+| CODE[9:0], VALID | digital out | | VALID is high for one clock when CODE is new |
+| CAL_DONE, TRIM[6:0] | digital out | | trim readback for test |
+| AVDD, DVDD | supply | 1.62 to 1.98 V | DVDD feeds only the engine |
+| VSS | ground | | |
+
+The ideal code is floor(Vdiff/LSB) + 512. CAL_DONE rises 30 clocks after reset release, and the
+first conversion starts on the next clock.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `spice/` | the four leaf subcircuits and the top level that connects them |
+| `rtl/` | the search engine, and its wrapper for ngspice co-simulation |
+| `benches/` | plain ngspice decks, one a bench |
+| `scripts/` | the bench measurements and the check script |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review and design notes |
+| `tests/` | tests of the measurements, with their recorded cases |
