@@ -23,8 +23,7 @@ Vinn VINN_SRC 0 pwl(0 {0.6-vd0/2} 1u {0.6-vd0/2} 1.005u {0.6-vd1/2} 2u {0.6-vd1/
 
 * Square ripple with edges of about 1.6 ns, switched on for one set at a time
 .func edges(offset) {tanh(20*sin(2*pi*fripple*(time-t_conv0-offset)))}
-.func gate(s) {pwl(time, 0, 0, t_conv0+s*t_set-20n, 0, t_conv0+s*t_set-19n, 1,
-+ t_conv0+(s+1)*t_set-20n, 1, t_conv0+(s+1)*t_set-19n, 0, 1, 0)}
+.func gate(s) {0.5*(tanh((time-t_conv0-s*t_set+20n)/0.5n) - tanh((time-t_conv0-(s+1)*t_set+20n)/0.5n))}
 Vavdd AVDD_DC 0 {vdd}
 Bripple AVDD_SRC AVDD_DC V = aripple*(gate(1)*edges(off1) + gate(2)*edges(off2)
 + + gate(3)*edges(off3) + gate(4)*edges(off4))

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Trim current DAC netlist writer
 #
-# Types out spice/gunsar_trim.spice, whose cells and decoders repeat one
-# pattern. Run it from the project root:
+# Types out spice/gunsar_trim.spice, whose 146 repeated unit current
+# sources are too many to keep by hand. Run it from the project root:
 #   tclsh spice/gunsar_trim.tcl
 
 set output [expr {[llength $argv] ? [lindex $argv 0] : "spice/gunsar_trim.spice"}]
@@ -65,12 +65,13 @@ proc nor {name inputs out} {
 set unit_w 2
 set unit_l 16
 
-# A cell of n units is one device of n times the unit width. Its mismatch draw then
-# scales with the whole cell area, as the sum of n separate units would, at a ninth of
-# the simulation cost.
 proc units {cell count node} {
     global unit_w unit_l
-    return [list [pfet X${cell} $node ITRIM AVDD [expr {$count * $unit_w}] $unit_l]]
+    set lines {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend lines [pfet X${cell}_$i $node ITRIM AVDD $unit_w $unit_l]
+    }
+    return $lines
 }
 
 proc steering {cell node select} {

@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each failure met while the first cut was designed is kept here with its cause and fix. Figures are
+from the schematic at the corner named, run with ``signoff sim`` on the bench named.
+
+Capacitor DAC
+-------------
+
+Tracking spread over budget
+   With 0.8 µm of input switch per unit, the tracking delay varied by 0.338 ns over 0 to 1.2 V at the
+   slow corner (``tracking``), against 0.3 ns. The LVT transmission gate is weakest near 0.95 V, and
+   the switch capacitance on VINP also moves with the input behind the 100 Ω source. Widening the
+   PMOS alone reached 0.307 ns. Both devices at 1.2 µm per unit give 0.288 ns.
+
+First netlist too slow
+   Two NAND2s, cross-coupled NOR2s and four inverters per bit gave 615 MOS and about 25 s of CPU per
+   simulated microsecond. One NAND3 and one NOR3 per bit, each fed back from the other switch's far
+   gate, give 437 MOS and about 15 s per microsecond.
+
+VREF and VSS switches overlapped
+   In the NAND3 and NOR3 version the VREF switch began to conduct 20 to 55 ps before the VSS switch
+   gate had fallen below 0.4 V at typical (``cdac_settle``). Stronger NMOS inverters and a stronger
+   NOR3 pull-down now hold the VREF switch off until the VSS gate is low, with a gap of 24 ps at
+   typical and 187 ps at slow.
+
+Comparator
+----------
+
+Preamplifier gain too low
+   The first input pair (L = 0.35 µm, well on the tail) gave a gain of 3.4, because its output
+   resistance sat in parallel with the load at only 0.28 V across the pair. The well moved to AVDD
+   and L to 0.5 µm, which gives a gain of 5.0 at typical (``comparator_step``).
+
+Preamplifier pole over 1 ns
+   Fingers of 60 µm gave τ = 1.11 ns at the slow corner. Fingers of 45 µm cost 3 % of gm and gave
+   0.93 ns with stand-in trim loads. With the real trim block on the outputs the pole is 1.11 ns
+   again (``comparator_step`` at slow). This is still open, see ``signoff/pending``.
+
+Tail current moved with the corner
+   Units of L = 1 µm had 0.77 V across the diode against 0.3 V across the tail, so channel-length
+   modulation gave 72 µA at slow and 88 µA at fast. Units of W = 40 µm, L = 2 µm give 76, 80 and
+   84 µA.
+
+False supply current from the operating point
+   The operating point solved the NOR latch and buffers at their metastable point and reported
+   52 µA through them. Supply current is now taken from a transient over 16 clocks.
+
+Trim and bias
+-------------
+
+Reference diode starved the bias mirror
+   At ss and −40 °C the long PMOS reference needs about 1.37 V, which leaves only 0.24 V for the NMOS
+   mirror that sinks ITRIM. The mirror units are now W = 8 µm, L = 4 µm, which saturate at about
+   0.1 V.
+
+Unit cell missed its matching
+   Units of W = 1.5 µm, L = 12 µm gave σ(Iu) of 1.05 % at slow. W = 2 µm, L = 16 µm gives 0.72 % at
+   typical and 0.81 % at slow.
+
+Steering switches had no headroom
+   Regular-threshold switches left the cell 0.24 V at slow. LVT switches with their gates driven
+   to VSS then sat in triode and put the cells' drain capacitance on the preamplifier outputs (78 fF
+   at mid-code). The switch drivers now pull low only to about 0.31 V, so the switches stay
+   saturated and the load is 40 fF at mid-code.
+
+Trim step too large for the real gm
+   With 12 reference units and gm = 0.65 mS the step was 1.27 mV at typical (``trim_steps``).
+   13 units give 1.17 mV.
+
+Trim cells merged into single devices
+   To shorten the whole-circuit runs, each trim cell was tried as one device of n times the unit
+   width instead of n separate units. The kit's narrow-width dependence then made a 32 µm cell
+   carry more than 16 times the 2 µm unit, and the one-code steps ranged from 0.25 to 1.27 of
+   nominal at typical (``trim_steps``). The cells are units again, with a step range of 0.994 to
+   1.001, and the whole-circuit runs keep their cost.
+
+Engine co-simulation
+--------------------
+
+Co-simulation hung with a wide output vector
+   ngspice with ``d_cosim`` and Icarus Verilog hung at the first time step when the engine wrapper
+   had a 42-bit output vector, and ran with 32 bits or fewer. The wrapper now drives only the 30 pins
+   that reach the analog blocks, and the codes reach the benches through the engine's event log.
+
+Two rising edges on every clock edge
+   An ``adc_bridge`` with separate low and high thresholds passes an unknown state while the input
+   crosses between them. Icarus Verilog treats both 0 to x and x to 1 as rising edges, so the latch
+   fired twice and the log held two decisions a clock. The bridge now has one threshold at half the
+   supply.
+
+Maximum time step set by the print step
+   ``tran 0.2n`` limits the step to 0.2 ns, which made the comparator bench take four minutes. The
+   benches use ``tran 2n``, and the codes did not change.
