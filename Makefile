@@ -5,7 +5,7 @@ ENGINE  := build/engine/gunsar_engine.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
-.PHONY: all engine run check test signoff pending review tracking cdac_settle comparator_step trim_steps clean
+.PHONY: all engine run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
 
 all: engine
 
@@ -30,6 +30,10 @@ test: engine
 
 pending:
 	@cat signoff/pending
+
+# Datasheet plots from the last whole sign-off run, with gnuplot
+plots:
+	tclsh scripts/plots.tcl
 
 # Review runs, one bench at one corner each
 review: tracking comparator_step trim_steps

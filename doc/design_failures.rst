@@ -92,3 +92,8 @@ Two rising edges on every clock edge
 Maximum time step set by the print step
    ``tran 0.2n`` limits the step to 0.2 ns, which made the comparator bench take four minutes. The
    benches use ``tran 2n``, and the codes did not change.
+
+Ripple gate with expression points
+   The first ripple deck switched each rippled set on and off with ``pwl(time, ...)`` inside a
+   behavioural source, with points written as expressions. ngspice accepts only literal points
+   there and stopped. The gate is now the difference of two ``tanh`` steps of 0.5 ns.

@@ -28,7 +28,7 @@ has been made and what it gave.
        0.3 ns of spread over 0 to 1.2 V, and every bit's switch has the same Ron·C.
      - rows ``convert_typical`` and ``convert``; ``make tracking`` (the sampling network alone at the
        slow corner)
-     - RESULT_R1
+     - Met. ``tracking`` at slow gave a delay of 1.81 to 2.09 ns over 0 to 1.2 V, a spread of 0.288 ns. ``sine`` gave 1 LSB with a fitted delay of 0.25 to 0.45 ns at the three corners.
    * - R2
      - A binary trim DAC changes every cell between codes 63 and 64, where most offsets land. With
        σ(Iu) = 2.3 % and a 1.9 mV step, that step exceeds 1 LSB at one sigma.
@@ -37,7 +37,7 @@ has been made and what it gave.
        step stays within 0.8 to 1.6 mV at every corner.
      - row ``offset_after_trim`` (20 seeds, three corners); ``make trim_steps`` (largest step over all
        codes at each corner)
-     - RESULT_R2
+     - Met. ``trim_steps`` gave steps of 1.166 to 1.173 mV at typical, 1.021 to 1.042 mV at slow and 1.289 to 1.295 mV at fast, and 0.915 to 1.367 mV over five seeds at each corner. The smallest mid-code step of those seeds is 0.901 of nominal at slow, just outside the plan's 10 %.
    * - R3
      - The settling budget ignored the preamplifier pole. In cascade with the DAC pole, the D9 step
        left up to 0.77 LSB after 27 ns and the DC sum reached 2.18 LSB.
@@ -45,7 +45,7 @@ has been made and what it gave.
      - The budget covers both poles: τ(preamp) ≤ 1 ns and τ(DAC) ≤ 3 ns at the slow corner, with a
        preamp gain of 4 to 8.
      - ``make comparator_step`` and ``make cdac_settle`` at the slow corner; row ``dc_levels``
-     - RESULT_R3
+     - Partly met. ``cdac_settle`` at slow gave τ(DAC) = 1.03 ns and 0.0026 LSB after 27 ns. ``comparator_step`` at slow, with the real trim block on the preamplifier outputs, gave τ(preamp) = 1.11 ns, over the 1 ns budget, and a correct 0.6 mV decision 27 ns after a 0.6 V opposite step. The preamplifier pole is listed in ``signoff/pending``.
    * - R4
      - A binary search can leave a residual of a whole step, so a 1.9 mV step gave 0.81 LSB where the
        DC budget booked 0.65 LSB.
@@ -53,7 +53,7 @@ has been made and what it gave.
      - A centring cell of Iu/2 subtracts a quarter step during the search and adds it afterwards, so
        the residual lies within half a step. The budget books 0.45 LSB.
      - row ``offset_after_trim``
-     - RESULT_R4
+     - Met. ``offset_after_trim`` stayed within 0.51 LSB over 20 seeds at each of the three corners.
    * - R5
      - An input common mode of 0.6 ± 0.1 V contradicted the 0 to 1.2 V input range at full scale, and
        calibration trims at 0.6 V only.
@@ -61,7 +61,7 @@ has been made and what it gave.
      - The input common mode is VREF/2 and every bench drives 0.6 V. A crossing run holds the
        comparator at 0.5 V and 0.7 V of common mode at the slow corner.
      - crossing run of ``comparator_trim``
-     - RESULT_R5
+     - Partly run. ``comparator_step`` at slow with 0.5 V and 0.7 V of common mode decided correctly, with gains of 5.85 and 5.88. The crossing run of ``comparator_trim`` itself has not been made and is listed in ``signoff/pending``.
    * - R6
      - A reversed IREF leaves every mirror off, yet CAL_DONE still rises after 30 clocks because the
        engine only counts.
@@ -69,7 +69,7 @@ has been made and what it gave.
      - The bench sources 10 µA into IREF. The ``converter`` bench gives ``cal_clocks`` only when the
        final trim code lies inside 1 to 126.
      - row ``calibration_clocks``; measurement tests ``clocks-top`` and ``clocks-bottom``
-     - RESULT_R6
+     - Met. ``converter`` gave 30 clocks with final trim codes of 63, 64 and 63 at typical, slow and fast.
    * - R7
      - A conversion lasts exactly ten ripple periods, so every rippled conversion sees one ripple phase
        and the figure depends on where the square wave starts.
@@ -77,13 +77,14 @@ has been made and what it gave.
      - The rippled set runs at two phases, edges on the rising clock edges and shifted by 6.25 ns,
        and the worse is reported.
      - row ``supply_ripple``
-     - RESULT_R7
+     - Met. ``ripple`` gave a worst shift of 0.125 LSB at slow and 0 at fast in the whole sign-off run
+       of 24 December 2026.
    * - R8
      - A supply rejection of 26 dB turns 50 mVpp into 1.07 LSB.
      - minor
      - PSRR ≥ 30 dB at 10 MHz, which is 0.67 LSB.
      - row ``supply_ripple``
-     - RESULT_R8
+     - Met. ``comparator_offset`` gave 40.6 to 44.2 dB at 10 MHz with stand-in trim currents, and 38 dB at slow in a one-off copy of that deck with the real trim block at code 88.
    * - S1
      - The ripple bench runs the nominal, symmetric circuit, so calibration ends near mid-code and
        supply ripple appears almost only as common mode. A part with a 30 mV offset holds about
@@ -93,7 +94,7 @@ has been made and what it gave.
      - A ripple run with device mismatch, at seeds whose calibrated trim code lies well off centre on
        either side.
      - not built yet, listed in ``signoff/pending``
-     - RESULT_S1
+     - Not built. The mismatch seeds of ``comparator_trim`` end between trim codes 55 and 67, so no seed reaches 25 steps off centre, and the run needs seeds chosen for it.
    * - S2
      - Both planned ripple phases keep supply edges away from the decisions that set the mid-scale
        code (D9, D1 and D0 at clocks 6, 14 and 15). Edges 3 ns before D9 and D1 could shift the mean
@@ -102,4 +103,5 @@ has been made and what it gave.
      - Four more rippled sets put an edge 2 ns before the latch fires at clocks 6 and 14, and at
        clock 15, each in both polarities.
      - row ``supply_ripple_edges`` (bench ``ripple_edges``, slow and fast corners)
-     - RESULT_S2
+     - Met. ``ripple_edges`` gave a worst shift of 0.125 LSB at slow and 0 at fast in the whole
+       sign-off run of 24 December 2026.

@@ -31,11 +31,27 @@ processor die, reading supply and sensor voltages next to switching logic.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the corner named, from the
-run named beside it. The limits are the specification's, and `signoff/pending` lists every row
-that is not met yet.
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet),
+from the whole sign-off run of 24 December 2026 (`signoff run signoff/gunsar.toml`, SIGNOFF OPEN),
+whose per-corner figures and run times are in `doc/results.md`. The limits are the specification's,
+and `signoff/pending` lists every row and part that is not met or not built yet. No block has
+feedback or self-biasing, so no stability or start-up row applies.
 
-RESULTS_TABLE
+![Sine codes at typical](doc/img/sine_typical.png)
+![Comparator offset before and after trim](doc/img/offset_trim.png)
+
+| Row | Limit | Worst of typical, slow and fast | Bench |
+|---|---|---|---|
+| Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.51 LSB (fast) | comparator_trim |
+| Offset before trim, 20 seeds a corner | reported | -14.1 to 8.9 mV | comparator_trim |
+| Calibration time | at most 64 clocks | 30 clocks | converter |
+| Eight DC levels within 90 % of full scale | at most 2 LSB | 1 LSB (slow) | converter |
+| Analog supply current, typical | at most 400 µA | 158.4 µA | converter |
+| Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | sine |
+| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB | ripple |
+| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.125 LSB | ripple_edges |
+| ENOB and DNL, on the model | at least 9.0 bit | not built | model |
+| Model and transistor agreement | at most 1 LSB | not built | converter |
 
 ## Using it
 
