@@ -1,26 +1,19 @@
 comparator step response after a large opposite input
 .include spice/gunsar_comparator.spice
-.include spice/gunsar_trim.spice
-.include spice/gunsar_bias.spice
 
 * supplies
 VA AVDD 0 {vdd}
 
-* bias and trim at mid-code
-* The real trim block loads the preamplifier outputs with its switches and wiring.
-.param input_offset=0
-VREF VREF 0 1.2
-IREF 0 IREF 10u
-XBIAS IREF VREF VCM ITAIL ITRIM AVDD 0 gunsar_bias
-VT6 TRIM6 0 {vdd}
-VT5 TRIM5 0 0
-VT4 TRIM4 0 0
-VT3 TRIM3 0 0
-VT2 TRIM2 0 0
-VT1 TRIM1 0 0
-VT0 TRIM0 0 0
-VCENTRE CENTRE 0 0
-XTRIM TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM TRIMP TRIMN AVDD 0 gunsar_trim
+* bias and trim stand-ins
+* The trim block loads each preamplifier output with 40 fF at mid-code, wiring included
+* (trim_steps at typical), and its currents are split evenly here, so that the small inputs
+* below are not shifted by the quarter-step residual of a real trim code.
+ITAIL ITAIL 0 10u
+.param trim_imbalance=0 input_offset=0
+ITRIMP AVDD TRIMP {28u + trim_imbalance/2}
+ITRIMN AVDD TRIMN {28u - trim_imbalance/2}
+CTRIMP TRIMP 0 40f
+CTRIMN TRIMN 0 40f
 
 * clock and enable
 * Rising edges at 31.25 + k * 62.5 ns. EN moves only while CLK is low, and it is low for

@@ -33,9 +33,19 @@ Preamplifier gain too low
    and L to 0.5 µm, which gives a gain of 5.0 at typical (``comparator_step``).
 
 Preamplifier pole over 1 ns
-   Fingers of 60 µm gave τ = 1.11 ns at the slow corner. Fingers of 45 µm cost 3 % of gm and gave
-   0.93 ns with stand-in trim loads. With the real trim block on the outputs the pole is 1.11 ns
-   again (``comparator_step`` at slow). This is still open, see ``signoff/pending``.
+   Fingers of 60 µm gave τ = 1.11 ns at the slow corner. Devices of 45 µm cost 3 % of gm and gave
+   0.93 ns with 20 fF of stand-in trim load. The trim block then measured 40 fF at mid-code, and
+   with the real trim block on the outputs the pole was 1.11 ns again (``comparator_step`` at slow).
+   Each pair device is now drawn as four fingers that share their drains, which halves the drain
+   junction on the outputs. With 40 fF of trim load the pole is 0.85 ns at slow, and the gain is
+   unchanged at 5.88.
+
+Step bench with a real trim code
+   With the real trim block at mid-code, the quarter-step residual of the centring cell shifted the
+   bench's ±0.6 mV inputs to +0.39 and -0.81 mV at slow and to about -0.3 mV at fast, where the latch
+   then held its previous decision and the bench found no falling edge. The bench now uses even
+   stand-in trim currents with the trim block's measured 40 fF on each output, so that it tests a
+   0.25 LSB decision after a 0.6 V opposite step as intended.
 
 Tail current moved with the corner
    Units of L = 1 µm had 0.77 V across the diode against 0.3 V across the tail, so channel-length

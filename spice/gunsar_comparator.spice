@@ -15,16 +15,18 @@ XTAIL7 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6
 XTAIL8 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * preamplifier input pair
-* Four 45 um fingers a side give gm = 0.65 mS at 40 uA. L = 0.5 rather than 0.35 because
+* Four 45 um devices a side give gm = 0.65 mS at 40 uA. L = 0.5 rather than 0.35 because
 * the pair's output resistance would otherwise hold the gain below 4.
-XINP1 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XINP2 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XINP3 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XINP4 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XINN1 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XINN2 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XINN3 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
-XINN4 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* Each device is drawn as four fingers with shared drains, which halves the drain junction
+* on the outputs and keeps the output pole under 1 ns at the slow corner with the trim load.
+XINP1 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
+XINP2 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
+XINP3 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
+XINP4 TRIMN INP TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
+XINN1 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
+XINN2 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
+XINN3 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
+XINN4 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as=9.79 pd=23.66 ps=35.49
 
 * preamplifier loads
 * About 11 kOhm to VSS. The output common mode then follows current alone, not AVDD, and

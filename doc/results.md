@@ -30,7 +30,8 @@ final trim codes of the `converter` runs were 63, 64 and 63.
 | `make tracking` | slow | delay 1.81 to 2.09 ns over 0 to 1.2 V, spread 0.288 ns |
 | `make tracking` | typical, fast | spread 0.203 ns and 0.178 ns |
 | `make cdac_settle` | slow | τ(DAC) 1.03 ns, 0.0026 LSB left after 27 ns, transfer error 0.0013 LSB after one gain |
-| `make comparator_step` | slow | gain 5.98, τ(preamp) 1.11 ns with the real trim block, decision 1.38 ns after the clock, small input after a large opposite step decided correctly |
+| `make comparator_step` | slow | gain 5.88, τ(preamp) 0.85 ns with 40 fF of trim load, decision 1.46 ns after the clock, 0.6 mV after a 0.6 V opposite step decided correctly |
+| `make comparator_step` | typical, fast | gain 5.01 and 4.17, τ(preamp) 0.75 and 0.63 ns |
 | `make trim_steps` | typical | Iu 381 nA, one-code steps 1.166 to 1.173 mV |
 | `make trim_steps` | slow | steps 1.021 to 1.042 mV |
 | `make trim_steps` | fast | steps 1.289 to 1.295 mV |
