@@ -19,7 +19,7 @@ $(ENGINE): $(RTL)
 # Calibrate and convert at one corner, and print the codes
 run: engine
 	signoff sim $(CONFIG) converter --corner $(CORNER)
-	@grep -h "^codes\|^final" build/signoff/gunsar.sim.converter/spec/converter/$(CORNER)/run.log || true
+	@grep -h "^codes" build/signoff/gunsar.sim.converter/spec/converter/$(CORNER)/post.log
 
 # Own tests, then the whole sign-off
 check: engine

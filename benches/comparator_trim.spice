@@ -27,7 +27,9 @@ Vrst RST_SRC 0 pwl(0 0 {t_rel} 0 {t_rel+1n} {dvdd})
 Rrst RST_SRC RST_N 50
 
 * Top plates: the DAC's capacitance, driven through 1 kohm around VCM
-Vcm CM_SRC 0 0.6
+* Calibration runs at 0.6 V, and vcm_in moves the common mode for the measurement after it.
+.param vcm_in=0.6
+Vcm CM_SRC 0 pwl(0 0.6 {t_c0-200n} 0.6 {t_c0-150n} {vcm_in})
 Vdp TOPP_SRC CM_SRC pwl(0 0 {t_a0} {-vd_wide/2} {t_a1} {vd_wide/2} {t_a1+50n} 0
 + {t_c0-100n} 0 {t_c0} {-vd_narrow/2} {t_c1} {vd_narrow/2} {t_c2} {-vd_narrow/2})
 Vdn TOPN_SRC CM_SRC pwl(0 0 {t_a0} {vd_wide/2} {t_a1} {-vd_wide/2} {t_a1+50n} 0

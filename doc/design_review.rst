@@ -28,7 +28,7 @@ has been made and what it gave.
        0.3 ns of spread over 0 to 1.2 V, and every bit's switch has the same Ron·C.
      - rows ``convert_typical`` and ``convert``; ``make tracking`` (the sampling network alone at the
        slow corner)
-     - Met. ``tracking`` at slow gave a delay of 1.81 to 2.09 ns over 0 to 1.2 V, a spread of 0.288 ns. ``sine`` gave 1 LSB with a fitted delay of 0.25 to 0.45 ns at the three corners.
+     - Met. ``tracking`` at slow gave a delay of 1.81 to 2.09 ns over 0 to 1.2 V, a spread of 0.288 ns. ``sine`` gave 1 LSB with a fitted delay of 0.43 to 0.45 ns at the three corners.
    * - R2
      - A binary trim DAC changes every cell between codes 63 and 64, where most offsets land. With
        σ(Iu) = 2.3 % and a 1.9 mV step, that step exceeds 1 LSB at one sigma.
@@ -56,15 +56,18 @@ has been made and what it gave.
      - A centring cell of Iu/2 subtracts a quarter step during the search and adds it afterwards, so
        the residual lies within half a step. The budget books 0.45 LSB.
      - row ``offset_after_trim``
-     - Met. ``offset_after_trim`` stayed within 0.51 LSB over 20 seeds at each of the three corners.
+     - Met. ``offset_after_trim`` stayed within 0.51 LSB over 20 seeds at each of the three corners in the
+       whole sign-off run that CI made on 24 December 2026.
    * - R5
      - An input common mode of 0.6 ± 0.1 V contradicted the 0 to 1.2 V input range at full scale, and
        calibration trims at 0.6 V only.
      - minor
      - The input common mode is VREF/2 and every bench drives 0.6 V. A crossing run holds the
        comparator at 0.5 V and 0.7 V of common mode at the slow corner.
-     - crossing run of ``comparator_trim``
-     - Partly run. ``comparator_step`` at slow with 0.5 V and 0.7 V of common mode decided correctly, with gains of 5.85 and 5.88. The crossing run of ``comparator_trim`` itself has not been made and is listed in ``signoff/pending``.
+     - crossing run of ``comparator_trim`` (``--at vcm_in=0.5,0.7`` at slow)
+     - Met, nominal only. ``comparator_trim`` at slow, calibrated at 0.6 V and then measured with the
+       comparator common mode at 0.5 V and 0.7 V, gave 0.32 and 0.35 LSB. ``comparator_step`` at slow
+       decided correctly at both common modes, with gains of 5.85 and 5.88.
    * - R6
      - A reversed IREF leaves every mirror off, yet CAL_DONE still rises after 30 clocks because the
        engine only counts.
@@ -81,7 +84,7 @@ has been made and what it gave.
        and the worse is reported.
      - row ``supply_ripple``
      - Met. ``ripple`` gave a worst shift of 0.125 LSB at slow and 0 at fast in the whole sign-off run
-       of 24 December 2026.
+       that CI made on 24 December 2026.
    * - R8
      - A supply rejection of 26 dB turns 50 mVpp into 1.07 LSB.
      - minor
@@ -110,5 +113,5 @@ has been made and what it gave.
      - Four more rippled sets put an edge 2 ns before the latch fires at clocks 6 and 14, and at
        clock 15, each in both polarities.
      - row ``supply_ripple_edges`` (bench ``ripple_edges``, slow and fast corners)
-     - Met. ``ripple_edges`` gave a worst shift of 0.125 LSB at slow and 0 at fast in the whole
-       sign-off run of 24 December 2026.
+     - Met. ``ripple_edges`` gave a worst shift of 0.25 LSB at slow and 0 at fast in the whole
+       sign-off run that CI made on 24 December 2026.

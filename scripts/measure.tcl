@@ -34,11 +34,16 @@ if {[catch {
             puts [format "offset_after_lsb = %.4f" [expr {abs($after) / $lsb}]]
         }
         converter {
-            set clocks [gunsar::calibration_clocks $log]
             set codes [gunsar::code_values $log]
             puts "codes $codes"
-            puts "cal_clocks = $clocks"
             puts "dc_error_lsb = [gunsar::level_error $codes [dict get $stimulus levels] $lsb]"
+
+            # Withhold the calibration time of a search that ran to the end of its range
+            if {[catch {gunsar::calibration_clocks $log} clocks]} {
+                puts "no calibration time: $clocks"
+            } else {
+                puts "cal_clocks = $clocks"
+            }
         }
         sine {
             if {![dict exists $stimulus sine]} { error "the stimulus gives no sine" }

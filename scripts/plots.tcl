@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] gunsar_measure.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set runs [file join $root build signoff gunsar spec]
+set runs [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : [file join $root build signoff gunsar spec]}]
 set work [file join $root build plots]
 file mkdir $work [file join $root doc img]
 

@@ -161,7 +161,11 @@ test stimulus-garbled {a garbled stimulus fails} -setup {
 set command [file join $here .. scripts measure.tcl]
 test command-converter {a converter run gives its figures} -body {
     exec tclsh $command converter [file join $here cases converter_ok]
-} -match glob -result {*cal_clocks = 30*dc_error_lsb = 1}
+} -match glob -result {*dc_error_lsb = 1*cal_clocks = 30}
+test command-saturated {a search at the end of its range gives no calibration time} -body {
+    set output [exec tclsh $command converter [file join $here cases converter_saturated]]
+    list [regexp {cal_clocks =} $output] [regexp {dc_error_lsb = 31} $output] [regexp {end of its range} $output]
+} -result {0 1 1}
 test command-garbled {a garbled run fails} -body {
     exec tclsh $command converter [file join $here cases converter_garbled]
 } -returnCodes error -match glob -result {*unreadable*}

@@ -32,8 +32,8 @@ processor die, reading supply and sensor voltages next to switching logic.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (no block is drawn yet),
-from the whole sign-off run of 24 December 2026 (`signoff run signoff/gunsar.toml`, SIGNOFF OPEN),
-whose per-corner figures and run times are in `doc/results.md`. The limits are the specification's,
+from the whole sign-off run that CI made on a clean clone on 24 December 2026 (`signoff run signoff/gunsar.toml`),
+whose per-corner figures and run times are in GUNSAR results, Sign-off rows and Run times. The limits are the specification's,
 and `signoff/pending` lists every row and part that is not met or not built yet. No block has
 feedback or self-biasing, so no stability or start-up row applies.
 
@@ -48,10 +48,11 @@ feedback or self-biasing, so no stability or start-up row applies.
 | Eight DC levels within 90 % of full scale | at most 2 LSB | 1 LSB (slow) | converter |
 | Analog supply current, typical | at most 400 µA | 158.4 µA | converter |
 | Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | sine |
-| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB | ripple |
-| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.125 LSB | ripple_edges |
+| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB (slow) | ripple |
+| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.25 LSB (slow) | ripple_edges |
 | ENOB and DNL, on the model | at least 9.0 bit | not built | model |
 | Model and transistor agreement | at most 1 LSB | not built | converter |
+| Engine outputs unknown after reset | none | none | logic |
 
 ## Using it
 

@@ -8,8 +8,8 @@ reset, before the first conversion.
 
 Every figure in this datasheet comes from ngspice simulations of the schematic with estimated wire
 loads. No block is drawn yet. Each figure names the bench that made it and the corner, and the runs
-are those of the whole sign-off run of 24 December 2026, whose per-corner figures are in
-`doc/results.md`.
+are those of the whole sign-off run that CI made on 24 December 2026, whose per-corner figures are in
+GUNSAR results, Sign-off rows.
 
 ## Operating conditions
 
@@ -36,10 +36,11 @@ capacitors high) and fast (ff, 1.98 V, 105 °C, resistors and capacitors low).
 | Eight DC levels within 90 % of full scale | at most 2 LSB | 1 LSB (slow) | converter |
 | Analog supply current, typical | at most 400 µA | 158.4 µA | converter |
 | Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | sine |
-| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB | ripple |
-| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.125 LSB | ripple_edges |
+| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB (slow) | ripple |
+| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.25 LSB (slow) | ripple_edges |
 | ENOB and DNL, on the model | at least 9.0 bit | not built | model |
 | Model and transistor agreement | at most 1 LSB | not built | converter |
+| Engine outputs unknown after reset | none | none | logic |
 
 ## Conversion timing
 
