@@ -33,7 +33,7 @@ capacitors high) and fast (ff, 1.98 V, 105 °C, resistors and capacitors low).
 | Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.51 LSB (fast) | comparator_trim |
 | Offset before trim, 20 seeds a corner | reported | -14.1 to 8.9 mV | comparator_trim |
 | Calibration time | at most 64 clocks | 30 clocks | converter |
-| Eight DC levels within 90 % of full scale | at most 2 LSB | 1 LSB (slow) | converter |
+| Eight DC levels within 90 % of full scale, schematic DAC (not yet extracted) | at most 2 LSB | 1 LSB (slow) | converter |
 | Analog supply current, typical | at most 400 µA | 158.4 µA | converter |
 | Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | sine |
 | 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB (slow) | ripple |
