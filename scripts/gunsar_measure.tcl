@@ -270,6 +270,15 @@ proc gunsar::ripple_shift {log stimulus} {
     return [list $worst $worst_name $means]
 }
 
+# Sampling instants in seconds of the first count conversions
+proc gunsar::sampling_instants {log count} {
+    set instants {}
+    foreach time [lrange [dict get $log samples] 0 [expr {$count - 1}]] {
+        lappend instants [expr {$time * 1e-9}]
+    }
+    return $instants
+}
+
 # Codes of the conversions, in order
 proc gunsar::code_values {log} {
     set codes {}

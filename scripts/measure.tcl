@@ -48,10 +48,7 @@ if {[catch {
         sine {
             if {![dict exists $stimulus sine]} { error "the stimulus gives no sine" }
             set codes [gunsar::code_values $log]
-            set samples {}
-            foreach time [lrange [dict get $log samples] 0 [expr {[llength $codes] - 1}]] {
-                lappend samples [expr {$time * 1e-9}]
-            }
+            set samples [gunsar::sampling_instants $log [llength $codes]]
             lassign [gunsar::sine_error $samples $codes [dict get $stimulus sine] $lsb] error delay
             puts "codes $codes"
             puts "error_lsb = $error"

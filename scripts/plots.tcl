@@ -31,17 +31,18 @@ puts "plotting the sine run at typical"
 set folder [file join $runs sine typical]
 set log [gunsar::read_log [file join $folder engine.log]]
 set stimulus [gunsar::read_stimulus [file join $folder stimulus.txt]]
+set lsb [dict get $stimulus lsb]
+set codes [gunsar::code_values $log]
 set lines {}
-foreach time [dict get $log samples] entry [dict get $log codes] {
-    if {$entry eq ""} break
-    lappend lines "[expr {$time / 1000.0}] [lindex $entry 1]"
+foreach time [gunsar::sampling_instants $log [llength $codes]] code $codes {
+    lappend lines "[expr {$time * 1e6}] $code"
 }
 write_lines [file join $work sine.dat] $lines
 lassign [dict get $stimulus sine] amplitude frequency
 plot_png [file join $root doc img sine_typical.png] {time (us)} code below "
 set samples 2000
 set yrange \[0:1023\]
-plot 512 + $amplitude * sin(2 * pi * $frequency * x * 1e-6) / 2.34375e-3 title 'ideal' lw 1 lc rgb '#888888', \
+plot 512 + $amplitude * sin(2 * pi * $frequency * x * 1e-6) / $lsb title 'ideal' lw 1 lc rgb '#888888', \
      '[file join $work sine.dat]' using 1:2 with points pt 7 ps 0.8 lc rgb '#c03020' title 'transistor codes'
 "
 
@@ -55,7 +56,7 @@ foreach corner {typical slow fast} {
         set text [read $handle]
         close $handle
         if {[regexp {offset_before_mv = (\S+)} $text -> before] && [regexp {offset_after_lsb = (\S+)} $text -> after]} {
-            lappend lines "$index $corner $before [expr {$after * 2.34375}]"
+            lappend lines "$index $corner $before [expr {$after * $lsb * 1e3}]"
             incr index
         }
     }
@@ -67,6 +68,6 @@ write_lines [file join $work offset.dat] $lines
 plot_png [file join $root doc img offset_trim.png] {sample (20 each at typical, slow and fast)} {offset (mV)} below "
 plot '[file join $work offset.dat]' using 1:3 with points pt 7 ps 0.8 lc rgb '#3060c0' title 'before trim (mid-code)', \
      '' using 1:4 with points pt 5 ps 0.8 lc rgb '#c03020' title 'after trim, magnitude', \
-     2.34375 with lines dt 2 lc rgb '#888888' title '1 LSB'
+     [expr {$lsb * 1e3}] with lines dt 2 lc rgb '#888888' title '1 LSB'
 "
 puts "wrote doc/img/sine_typical.png and doc/img/offset_trim.png"
