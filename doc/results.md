@@ -21,7 +21,7 @@ exists yet.
 | supply_ripple | ripple | at most 1 LSB | | 0.125 LSB | 0 LSB |
 | supply_ripple_edges | ripple_edges | at most 1 LSB | | 0.25 LSB | 0 LSB |
 
-The `sine` bench fitted a tracking delay of 0.43, 0.45 and 0.45 ns at typical, slow and fast. The
+The `sine` bench fitted a tracking delay of 0.45, 0.45 and 0.43 ns at typical, slow and fast. The
 final trim codes of the `converter` runs were 63, 64 and 63.
 
 ## Review runs
