@@ -18,8 +18,7 @@ $(ENGINE): $(RTL)
 
 # Calibrate and convert at one corner, and print the codes
 run: engine
-	signoff sim $(CONFIG) converter --corner $(CORNER)
-	@grep -h "^codes" build/signoff/gunsar.sim.converter/spec/converter/$(CORNER)/post.log
+	tclsh scripts/run.tcl $(CORNER)
 
 # Own tests, then the whole sign-off
 check: engine

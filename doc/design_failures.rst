@@ -56,6 +56,20 @@ False supply current from the operating point
    The operating point solved the NOR latch and buffers at their metastable point and reported
    52 µA through them. Supply current is now taken from a transient over 16 clocks.
 
+Threshold moved between calibration and conversion
+   At slow the levels of codes 710 and 964 converted to 711 and 965, and the quarter-LSB steps put
+   the transition into code 711 at -0.25 LSB (``converter``). The probed preamplifier outputs showed
+   why: in calibration the latch decided 0 at -1.5 mV across them, and in conversion it decided 1 at
+   +1.4 mV. The latch tail floated in reset and had decayed to 1.05 V after the 3.5 idle clocks of a
+   calibration step but only to 1.10 V after the half clock between two conversion decisions, so
+   the two kinds of firing started from different states. At ngspice's default relative tolerance
+   (0.74 mV on the 0.74 V preamplifier outputs) the decisions within about 2 mV of the threshold
+   followed that state. A faster common-mode reference made no difference, and neither did inverters
+   between the latch and the set-reset latch. An NMOS now resets the tail to VSS with the other latch
+   nodes, which put the transition at 0 LSB and the codes at 710 and 964. The same deck with the old
+   latch and a relative tolerance of 1e-4 also gave 0 LSB, so the shift needed both the floating tail
+   and the default tolerance.
+
 Trim and bias
 -------------
 

@@ -56,7 +56,7 @@ proc gunsar::read_stimulus {path} {
     if {![file readable $path]} {
         error "no stimulus file at $path"
     }
-    set stimulus [dict create levels {} windows {} pwl {}]
+    set stimulus [dict create levels {} steps {} windows {} pwl {}]
     set handle [open $path r]
     set number 0
     while {[gets $handle line] >= 0} {
@@ -74,6 +74,7 @@ proc gunsar::read_stimulus {path} {
         switch -- $kind {
             lsb    { dict set stimulus lsb [lindex $values 0] }
             level  { dict lappend stimulus levels [lindex $values 0] }
+            step   { dict lappend stimulus steps [lindex $values 0] }
             sine   {
                 if {[llength $values] != 4} {
                     close $handle
@@ -157,6 +158,38 @@ proc gunsar::level_error {codes levels lsb} {
         set worst [expr {max($worst, $error)}]
     }
     return $worst
+}
+
+# Shift of one code transition from its ideal input, from equally spaced steps across it
+# The count of steps that convert below the transition places it to half a step, and a
+# staircase that converts all low or all high gives the bound at its far end.
+proc gunsar::transition_shift {codes steps lsb} {
+    set count [llength $steps]
+    if {$count < 2 || [llength $codes] != $count} {
+        error "[llength $codes] codes for $count steps"
+    }
+    set spacing [expr {([lindex $steps end] - [lindex $steps 0]) / ($count - 1)}]
+    if {$spacing <= 0} {
+        error "the steps must rise"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set gap [expr {[lindex $steps $index] - [lindex $steps [expr {$index - 1}]]}]
+        if {abs($gap - $spacing) > 1e-3 * $spacing} {
+            error "the steps are not equally spaced"
+        }
+    }
+    set low_code [ideal_code [lindex $steps 0] $lsb]
+    set high_code [ideal_code [lindex $steps end] $lsb]
+    if {$high_code != $low_code + 1} {
+        error "the steps span codes $low_code to $high_code, not one transition"
+    }
+    set ideal [expr {($high_code - 512) * $lsb}]
+    set below 0
+    foreach code $codes {
+        if {$code < $high_code} { incr below }
+    }
+    set measured [expr {[lindex $steps 0] - $spacing / 2.0 + $below * $spacing}]
+    return [list [expr {($measured - $ideal) / $lsb}] $high_code [expr {$below == 0 || $below == $count}]]
 }
 
 # Sine value at a time in seconds

@@ -35,8 +35,26 @@ if {[catch {
         }
         converter {
             set codes [gunsar::code_values $log]
-            puts "codes $codes"
-            puts "dc_error_lsb = [gunsar::level_error $codes [dict get $stimulus levels] $lsb]"
+            set levels [dict get $stimulus levels]
+            set steps [dict get $stimulus steps]
+            set level_codes [lrange $codes 0 [expr {[llength $levels] - 1}]]
+            set step_codes [lrange $codes [llength $levels] end]
+            puts "codes $level_codes"
+            puts "dc_error_lsb = [gunsar::level_error $level_codes $levels $lsb]"
+
+            # Place the transition that the steps straddle
+            puts "step codes $step_codes"
+            if {[catch {gunsar::transition_shift $step_codes $steps $lsb} result]} {
+                puts "no threshold: $result"
+            } else {
+                lassign $result shift code beyond
+                if {$beyond} {
+                    puts [format "no threshold: the transition into code %d lies at least %.3f LSB %s ideal, beyond the steps" $code [expr {abs($shift)}] [expr {$shift < 0 ? "below" : "above"}]]
+                } else {
+                    puts [format "transition into code %d at %+.3f LSB from ideal" $code $shift]
+                    puts [format "threshold_lsb = %.3f" [expr {abs($shift)}]]
+                }
+            }
 
             # Withhold the calibration time of a search that ran to the end of its range
             if {[catch {gunsar::calibration_clocks $log} clocks]} {

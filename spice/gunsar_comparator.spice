@@ -64,10 +64,14 @@ XLNA LOUTA LOUTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XLNB LOUTB LOUTA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch reset, minimum width
+* The tail is reset too, so that every firing starts from the same state. Left floating, it
+* sat at a level that depended on the time since the last firing, which differs between
+* calibration (one firing in four clocks) and conversion (one every clock).
 XRXA LXA FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRXB LXB FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XROA LOUTA FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XROB LOUTB FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRTAIL LTAIL FIREB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * NOR set-reset latch
 * LOUTA rises when INP > INN and sets Q. Both latch outputs are low in reset, which holds Q.

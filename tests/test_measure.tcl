@@ -63,6 +63,30 @@ test level-short {too few codes fail} -body {
     gunsar::level_error {512} [list 0.001 0.002] $lsb
 } -returnCodes error -match glob -result {*1 codes for 2 levels*}
 
+# Transition placed by quarter-LSB steps
+proc transition_steps {} {
+    return [lmap offset {-0.375 -0.125 0.125 0.375} {expr {(199 + $offset) * $::lsb}}]
+}
+test transition-ideal {two steps each side put the transition on its ideal input} -body {
+    gunsar::transition_shift {710 710 711 711} [transition_steps] $lsb
+} -result {0.0 711 0}
+test transition-low {a transition one step low is a quarter LSB below ideal} -body {
+    format %.3f [lindex [gunsar::transition_shift {710 711 711 711} [transition_steps] $lsb] 0]
+} -result -0.250
+test transition-high {a transition one step high is a quarter LSB above ideal} -body {
+    format %.3f [lindex [gunsar::transition_shift {710 710 710 711} [transition_steps] $lsb] 0]
+} -result 0.250
+test transition-beyond {steps that all convert high give the bound and say so} -body {
+    lassign [gunsar::transition_shift {711 711 711 712} [transition_steps] $lsb] shift code beyond
+    list [format %.3f $shift] $beyond
+} -result {-0.500 1}
+test transition-short {too few codes fail} -body {
+    gunsar::transition_shift {710 711} [transition_steps] $lsb
+} -returnCodes error -match glob -result {*2 codes for 4 steps*}
+test transition-span {steps that straddle no single transition fail} -body {
+    gunsar::transition_shift {710 711} [list [expr {198.5 * $lsb}] [expr {200.5 * $lsb}]] $lsb
+} -returnCodes error -match glob -result {*not one transition*}
+
 # Sine with a tracking delay
 proc sine_case {delay} {
     set sine [list 1.17 437.5e3 0.0 0.0]
