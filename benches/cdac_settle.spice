@@ -1,4 +1,5 @@
 GUNSAR capacitor DAC settling and transfer
+.include spice/gunsar_cdac_drive.spice
 .include spice/gunsar_cdac.spice
 
 * supplies and reference
@@ -70,16 +71,57 @@ rupn0 upn0_source upn0 100
 ctopp topp 0 30f
 ctopn topn 0 30f
 
-xdut vinp vinn vref vcm topp topn sample track connect
+xdrive sample track connect
 + upp8 upp7 upp6 upp5 upp4 upp3 upp2 upp1 upp0
 + upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
++ sample_gate sample_dummy p_track_gate_n p_track_gate_p n_track_gate_n n_track_gate_p connect_gate connect_b
++ p8_ref_gate_n p8_ref_gate_p p8_vss_gate_n p8_vss_gate_p
++ p7_ref_gate_n p7_ref_gate_p p7_vss_gate_n p7_vss_gate_p
++ p6_ref_gate_n p6_ref_gate_p p6_vss_gate_n p6_vss_gate_p
++ p5_ref_gate_n p5_ref_gate_p p5_vss_gate_n p5_vss_gate_p
++ p4_ref_gate_n p4_ref_gate_p p4_vss_gate_n p4_vss_gate_p
++ p3_ref_gate_n p3_ref_gate_p p3_vss_gate_n p3_vss_gate_p
++ p2_ref_gate_n p2_ref_gate_p p2_vss_gate_n p2_vss_gate_p
++ p1_ref_gate_n p1_ref_gate_p p1_vss_gate_n p1_vss_gate_p
++ p0_ref_gate_n p0_ref_gate_p p0_vss_gate_n p0_vss_gate_p
++ n8_ref_gate_n n8_ref_gate_p n8_vss_gate_n n8_vss_gate_p
++ n7_ref_gate_n n7_ref_gate_p n7_vss_gate_n n7_vss_gate_p
++ n6_ref_gate_n n6_ref_gate_p n6_vss_gate_n n6_vss_gate_p
++ n5_ref_gate_n n5_ref_gate_p n5_vss_gate_n n5_vss_gate_p
++ n4_ref_gate_n n4_ref_gate_p n4_vss_gate_n n4_vss_gate_p
++ n3_ref_gate_n n3_ref_gate_p n3_vss_gate_n n3_vss_gate_p
++ n2_ref_gate_n n2_ref_gate_p n2_vss_gate_n n2_vss_gate_p
++ n1_ref_gate_n n1_ref_gate_p n1_vss_gate_n n1_vss_gate_p
++ n0_ref_gate_n n0_ref_gate_p n0_vss_gate_n n0_vss_gate_p
++ avdd 0 gunsar_cdac_drive
+
+xdut vinp vinn vref vcm topp topn
++ sample_gate sample_dummy p_track_gate_n p_track_gate_p n_track_gate_n n_track_gate_p connect_gate connect_b
++ p8_ref_gate_n p8_ref_gate_p p8_vss_gate_n p8_vss_gate_p
++ p7_ref_gate_n p7_ref_gate_p p7_vss_gate_n p7_vss_gate_p
++ p6_ref_gate_n p6_ref_gate_p p6_vss_gate_n p6_vss_gate_p
++ p5_ref_gate_n p5_ref_gate_p p5_vss_gate_n p5_vss_gate_p
++ p4_ref_gate_n p4_ref_gate_p p4_vss_gate_n p4_vss_gate_p
++ p3_ref_gate_n p3_ref_gate_p p3_vss_gate_n p3_vss_gate_p
++ p2_ref_gate_n p2_ref_gate_p p2_vss_gate_n p2_vss_gate_p
++ p1_ref_gate_n p1_ref_gate_p p1_vss_gate_n p1_vss_gate_p
++ p0_ref_gate_n p0_ref_gate_p p0_vss_gate_n p0_vss_gate_p
++ n8_ref_gate_n n8_ref_gate_p n8_vss_gate_n n8_vss_gate_p
++ n7_ref_gate_n n7_ref_gate_p n7_vss_gate_n n7_vss_gate_p
++ n6_ref_gate_n n6_ref_gate_p n6_vss_gate_n n6_vss_gate_p
++ n5_ref_gate_n n5_ref_gate_p n5_vss_gate_n n5_vss_gate_p
++ n4_ref_gate_n n4_ref_gate_p n4_vss_gate_n n4_vss_gate_p
++ n3_ref_gate_n n3_ref_gate_p n3_vss_gate_n n3_vss_gate_p
++ n2_ref_gate_n n2_ref_gate_p n2_vss_gate_n n2_vss_gate_p
++ n1_ref_gate_n n1_ref_gate_p n1_vss_gate_n n1_vss_gate_p
++ n0_ref_gate_n n0_ref_gate_p n0_vss_gate_n n0_vss_gate_p
 + avdd 0 gunsar_cdac
 
 .control
 set num_threads=1
 save v(topp) v(topn) v(vcm)
-+ v(xdut.n8_ref_gate_p) v(xdut.n8_ref_gate_n) v(xdut.n8_vss_gate_p) v(xdut.n8_vss_gate_n)
-+ v(xdut.p6_ref_gate_p) v(xdut.p6_ref_gate_n) v(xdut.p6_vss_gate_p) v(xdut.p6_vss_gate_n)
++ v(n8_ref_gate_p) v(n8_ref_gate_n) v(n8_vss_gate_p) v(n8_vss_gate_n)
++ v(p6_ref_gate_p) v(p6_ref_gate_n) v(p6_vss_gate_p) v(p6_vss_gate_n)
 tran 0.05n 990n 0 0.25n
 echo "settling run done"
 let lsb = 2.4/1024
@@ -96,15 +138,15 @@ let diff = v(topn) - v(topp)
 * Report the gaps between reference and ground switches in both directions,
 * taking an NMOS as on above 0.4 V and a PMOS as on below 0.9 V on its gate
 let gap = vector(4)
-meas tran ref_off when v(xdut.n8_ref_gate_p)=0.9 rise=1 from=400n
-meas tran vss_on when v(xdut.n8_vss_gate_n)=0.4 rise=1 from=400n
+meas tran ref_off when v(n8_ref_gate_p)=0.9 rise=1 from=400n
+meas tran vss_on when v(n8_vss_gate_n)=0.4 rise=1 from=400n
 let gap[0] = (vss_on - ref_off)*1e9
-meas tran vss_on when v(xdut.n8_vss_gate_p)=0.9 fall=1 from=400n
+meas tran vss_on when v(n8_vss_gate_p)=0.9 fall=1 from=400n
 let gap[1] = (vss_on - ref_off)*1e9
-meas tran vss_off when v(xdut.p6_vss_gate_n)=0.4 fall=1 from=460n
-meas tran ref_on when v(xdut.p6_ref_gate_p)=0.9 fall=1 from=460n
+meas tran vss_off when v(p6_vss_gate_n)=0.4 fall=1 from=460n
+meas tran ref_on when v(p6_ref_gate_p)=0.9 fall=1 from=460n
 let gap[2] = (ref_on - vss_off)*1e9
-meas tran ref_on when v(xdut.p6_ref_gate_n)=0.4 rise=1 from=460n
+meas tran ref_on when v(p6_ref_gate_n)=0.4 rise=1 from=460n
 let gap[3] = (ref_on - vss_off)*1e9
 let gap_down = vecmin(gap[0,1])
 let gap_up = vecmin(gap[2,3])

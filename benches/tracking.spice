@@ -1,4 +1,5 @@
 GUNSAR sampling network tracking delay
+.include spice/gunsar_cdac_drive.spice
 .include spice/gunsar_cdac.spice
 
 * supplies and reference
@@ -27,9 +28,50 @@ rtrack track_source track 100
 ctopp topp 0 30f
 ctopn topn 0 30f
 
-xdut vinp vinn vref vcm topp topn sample track 0
+xdrive sample track 0
 + 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0
++ sample_gate sample_dummy p_track_gate_n p_track_gate_p n_track_gate_n n_track_gate_p connect_gate connect_b
++ p8_ref_gate_n p8_ref_gate_p p8_vss_gate_n p8_vss_gate_p
++ p7_ref_gate_n p7_ref_gate_p p7_vss_gate_n p7_vss_gate_p
++ p6_ref_gate_n p6_ref_gate_p p6_vss_gate_n p6_vss_gate_p
++ p5_ref_gate_n p5_ref_gate_p p5_vss_gate_n p5_vss_gate_p
++ p4_ref_gate_n p4_ref_gate_p p4_vss_gate_n p4_vss_gate_p
++ p3_ref_gate_n p3_ref_gate_p p3_vss_gate_n p3_vss_gate_p
++ p2_ref_gate_n p2_ref_gate_p p2_vss_gate_n p2_vss_gate_p
++ p1_ref_gate_n p1_ref_gate_p p1_vss_gate_n p1_vss_gate_p
++ p0_ref_gate_n p0_ref_gate_p p0_vss_gate_n p0_vss_gate_p
++ n8_ref_gate_n n8_ref_gate_p n8_vss_gate_n n8_vss_gate_p
++ n7_ref_gate_n n7_ref_gate_p n7_vss_gate_n n7_vss_gate_p
++ n6_ref_gate_n n6_ref_gate_p n6_vss_gate_n n6_vss_gate_p
++ n5_ref_gate_n n5_ref_gate_p n5_vss_gate_n n5_vss_gate_p
++ n4_ref_gate_n n4_ref_gate_p n4_vss_gate_n n4_vss_gate_p
++ n3_ref_gate_n n3_ref_gate_p n3_vss_gate_n n3_vss_gate_p
++ n2_ref_gate_n n2_ref_gate_p n2_vss_gate_n n2_vss_gate_p
++ n1_ref_gate_n n1_ref_gate_p n1_vss_gate_n n1_vss_gate_p
++ n0_ref_gate_n n0_ref_gate_p n0_vss_gate_n n0_vss_gate_p
++ avdd 0 gunsar_cdac_drive
+
+xdut vinp vinn vref vcm topp topn
++ sample_gate sample_dummy p_track_gate_n p_track_gate_p n_track_gate_n n_track_gate_p connect_gate connect_b
++ p8_ref_gate_n p8_ref_gate_p p8_vss_gate_n p8_vss_gate_p
++ p7_ref_gate_n p7_ref_gate_p p7_vss_gate_n p7_vss_gate_p
++ p6_ref_gate_n p6_ref_gate_p p6_vss_gate_n p6_vss_gate_p
++ p5_ref_gate_n p5_ref_gate_p p5_vss_gate_n p5_vss_gate_p
++ p4_ref_gate_n p4_ref_gate_p p4_vss_gate_n p4_vss_gate_p
++ p3_ref_gate_n p3_ref_gate_p p3_vss_gate_n p3_vss_gate_p
++ p2_ref_gate_n p2_ref_gate_p p2_vss_gate_n p2_vss_gate_p
++ p1_ref_gate_n p1_ref_gate_p p1_vss_gate_n p1_vss_gate_p
++ p0_ref_gate_n p0_ref_gate_p p0_vss_gate_n p0_vss_gate_p
++ n8_ref_gate_n n8_ref_gate_p n8_vss_gate_n n8_vss_gate_p
++ n7_ref_gate_n n7_ref_gate_p n7_vss_gate_n n7_vss_gate_p
++ n6_ref_gate_n n6_ref_gate_p n6_vss_gate_n n6_vss_gate_p
++ n5_ref_gate_n n5_ref_gate_p n5_vss_gate_n n5_vss_gate_p
++ n4_ref_gate_n n4_ref_gate_p n4_vss_gate_n n4_vss_gate_p
++ n3_ref_gate_n n3_ref_gate_p n3_vss_gate_n n3_vss_gate_p
++ n2_ref_gate_n n2_ref_gate_p n2_vss_gate_n n2_vss_gate_p
++ n1_ref_gate_n n1_ref_gate_p n1_vss_gate_n n1_vss_gate_p
++ n0_ref_gate_n n0_ref_gate_p n0_vss_gate_n n0_vss_gate_p
 + avdd 0 gunsar_cdac
 
 .control

@@ -2,8 +2,10 @@
 # GUNSAR capacitor DAC arrays
 
 # Run from the project root after changing a size below. The lines between the
-# two markers of the deck are replaced and the rest is kept.
-set deck spice/gunsar_cdac.spice
+# two markers of each deck are replaced and the rest is kept. The DAC deck takes
+# the capacitors and switches, the drive deck the gates in front of them.
+set dac_deck spice/gunsar_cdac.spice
+set drive_deck spice/gunsar_cdac_drive.spice
 set begin_marker "* begin lines typed by spice/gunsar_cdac_array.tcl"
 set end_marker "* end lines typed by spice/gunsar_cdac_array.tcl"
 
@@ -25,10 +27,6 @@ set vss_width_n 8
 set vss_width_p 4
 set min_width_n 0.42
 set min_width_p 0.55
-
-# Estimated bottom-plate wiring: routing plus met3 plate area to substrate
-set wire_base_ff 5
-set wire_unit_ff 0.3
 
 # Format one MOS line with junction areas for a single-finger device
 proc mos {name drain gate source type width length} {
@@ -53,16 +51,17 @@ proc scaled {width bit minimum} {
     return $value
 }
 
-# Type out one side's capacitors, slices and dummy unit
+# Type out one side's capacitors and switches, and the gates of its slices
 proc side {letter} {
     global track_width_n track_width_p ref_width_p ref_width_n vss_width_n vss_width_p
-    global min_width_n min_width_p wire_base_ff wire_unit_ff
+    global min_width_n min_width_p
     set s [string tolower $letter]
     set top TOP$letter
     set input VIN$letter
     set track_n ${s}_track_gate_n
     set track_p ${s}_track_gate_p
     set lines {}
+    set gates {}
 
     for {set bit 8} {$bit >= 0} {incr bit -1} {
         set units [expr {1 << $bit}]
@@ -85,8 +84,7 @@ proc side {letter} {
         for {set u 0} {$u < $units} {incr u} {
             lappend lines "Xc${p}_$u $top $bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
         }
-        set wire [expr {$wire_base_ff + $wire_unit_ff * $units}]
-        lappend lines "Cwire_$bottom $bottom VSS [format %.4g $wire]f"
+        lappend gates "" "* bit $bit, side $letter"
 
         # Gate the reference switch with a NAND3 and the ground switch with a
         # NOR3. Each takes the far gate of the other switch as its third input,
@@ -97,23 +95,23 @@ proc side {letter} {
         set ref_gate_n ${p}_ref_gate_n
         set vss_gate_p ${p}_vss_gate_p
         set vss_gate_n ${p}_vss_gate_n
-        lappend lines [logic ${p}_nand_n1 $ref_gate_p connect_gate ${p}_nand_1 n $nand_n]
-        lappend lines [logic ${p}_nand_n2 ${p}_nand_1 $up ${p}_nand_2 n $nand_n]
-        lappend lines [logic ${p}_nand_n3 ${p}_nand_2 $vss_gate_p VSS n $nand_n]
-        lappend lines [logic ${p}_nand_p1 $ref_gate_p connect_gate AVDD p $nand_p]
-        lappend lines [logic ${p}_nand_p2 $ref_gate_p $up AVDD p $nand_p]
-        lappend lines [logic ${p}_nand_p3 $ref_gate_p $vss_gate_p AVDD p $nand_p]
-        lappend lines [logic ${p}_ref_inv_n $ref_gate_n $ref_gate_p VSS n $ref_inv_n]
-        lappend lines [logic ${p}_ref_inv_p $ref_gate_n $ref_gate_p AVDD p $ref_inv_p]
+        lappend gates [logic ${p}_nand_n1 $ref_gate_p connect_gate ${p}_nand_1 n $nand_n]
+        lappend gates [logic ${p}_nand_n2 ${p}_nand_1 $up ${p}_nand_2 n $nand_n]
+        lappend gates [logic ${p}_nand_n3 ${p}_nand_2 $vss_gate_p VSS n $nand_n]
+        lappend gates [logic ${p}_nand_p1 $ref_gate_p connect_gate AVDD p $nand_p]
+        lappend gates [logic ${p}_nand_p2 $ref_gate_p $up AVDD p $nand_p]
+        lappend gates [logic ${p}_nand_p3 $ref_gate_p $vss_gate_p AVDD p $nand_p]
+        lappend gates [logic ${p}_ref_inv_n $ref_gate_n $ref_gate_p VSS n $ref_inv_n]
+        lappend gates [logic ${p}_ref_inv_p $ref_gate_n $ref_gate_p AVDD p $ref_inv_p]
 
-        lappend lines [logic ${p}_nor_n1 $vss_gate_n connect_b VSS n $nor_n]
-        lappend lines [logic ${p}_nor_n2 $vss_gate_n $up VSS n $nor_n]
-        lappend lines [logic ${p}_nor_n3 $vss_gate_n $ref_gate_n VSS n $nor_n]
-        lappend lines [logic ${p}_nor_p1 ${p}_nor_1 connect_b AVDD p $nor_p]
-        lappend lines [logic ${p}_nor_p2 ${p}_nor_2 $up ${p}_nor_1 p $nor_p]
-        lappend lines [logic ${p}_nor_p3 $vss_gate_n $ref_gate_n ${p}_nor_2 p $nor_p]
-        lappend lines [logic ${p}_vss_inv_n $vss_gate_p $vss_gate_n VSS n $vss_inv_n]
-        lappend lines [logic ${p}_vss_inv_p $vss_gate_p $vss_gate_n AVDD p $vss_inv_p]
+        lappend gates [logic ${p}_nor_n1 $vss_gate_n connect_b VSS n $nor_n]
+        lappend gates [logic ${p}_nor_n2 $vss_gate_n $up VSS n $nor_n]
+        lappend gates [logic ${p}_nor_n3 $vss_gate_n $ref_gate_n VSS n $nor_n]
+        lappend gates [logic ${p}_nor_p1 ${p}_nor_1 connect_b AVDD p $nor_p]
+        lappend gates [logic ${p}_nor_p2 ${p}_nor_2 $up ${p}_nor_1 p $nor_p]
+        lappend gates [logic ${p}_nor_p3 $vss_gate_n $ref_gate_n ${p}_nor_2 p $nor_p]
+        lappend gates [logic ${p}_vss_inv_n $vss_gate_p $vss_gate_n VSS n $vss_inv_n]
+        lappend gates [logic ${p}_vss_inv_p $vss_gate_p $vss_gate_n AVDD p $vss_inv_p]
 
         lappend lines [pass_device ${p}_in_n $input $track_n $bottom n [expr {$track_width_n * $units}]]
         lappend lines [pass_device ${p}_in_p $input $track_p $bottom p [expr {$track_width_p * $units}]]
@@ -126,39 +124,45 @@ proc side {letter} {
     set bottom bot${s}d
     lappend lines "" "* dummy unit, side $letter"
     lappend lines "Xc${s}d $top $bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
-    lappend lines "Cwire_$bottom $bottom VSS [format %.4g [expr {$wire_base_ff + $wire_unit_ff}]]f"
     lappend lines [pass_device ${s}d_in_n $input $track_n $bottom n $track_width_n]
     lappend lines [pass_device ${s}d_in_p $input $track_p $bottom p $track_width_p]
     lappend lines [pass_device ${s}d_vss_n VSS connect_gate $bottom n $min_width_n]
     lappend lines [pass_device ${s}d_vss_p VSS connect_b $bottom p $min_width_p]
-    return $lines
+    return [list $lines $gates]
 }
 
-# Read the deck and keep what lies outside the markers
-puts "reading $deck"
-set handle [open $deck r]
-set text [read $handle]
-close $handle
-set first [string first $begin_marker $text]
-set last [string first $end_marker $text]
-if {$first < 0 || $last < $first} {
-    puts stderr "error: markers not found in $deck"
-    exit 1
+# Replace the lines between the markers of one deck
+proc fill {deck body} {
+    global begin_marker end_marker
+    puts "reading $deck"
+    set handle [open $deck r]
+    set text [read $handle]
+    close $handle
+    set first [string first $begin_marker $text]
+    set last [string first $end_marker $text]
+    if {$first < 0 || $last < $first} {
+        puts stderr "error: markers not found in $deck"
+        exit 1
+    }
+    set head [string range $text 0 [expr {$first + [string length $begin_marker]}]]
+    set tail [string range $text $last end]
+    set handle [open $deck w]
+    puts -nonewline $handle $head
+    puts $handle [join [lrange $body 1 end] "\n"]
+    puts -nonewline $handle $tail
+    close $handle
+    puts "wrote [llength $body] lines to $deck"
 }
-set head [string range $text 0 [expr {$first + [string length $begin_marker]}]]
-set tail [string range $text $last end]
 
 # Generate both sides
-set body {}
+set dac_body {}
+set drive_body {}
 foreach letter {P N} {
     puts "typing side $letter"
-    lappend body {*}[side $letter]
+    lassign [side $letter] lines gates
+    lappend dac_body {*}$lines
+    lappend drive_body {*}$gates
 }
 
-# Write the deck back
-set handle [open $deck w]
-puts -nonewline $handle $head
-puts $handle [join [lrange $body 1 end] "\n"]
-puts -nonewline $handle $tail
-close $handle
-puts "wrote [llength $body] lines to $deck"
+fill $dac_deck $dac_body
+fill $drive_deck $drive_body
