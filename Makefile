@@ -5,7 +5,7 @@ ENGINE  := build/engine/gunsar_engine.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
-.PHONY: all engine run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
+.PHONY: all engine layout run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
 
 all: engine
 
@@ -15,6 +15,15 @@ engine: $(ENGINE)
 $(ENGINE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# Draw the capacitor DAC and write its GDS
+layout: build/gds/gunsar_cdac.gds
+
+build/gds/gunsar_cdac.gds: layout/gunsar_cdac.tcl
+	rm -rf build/mag
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gunsar_cdac.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q "wrote build/gds/gunsar_cdac.gds" build/layout.log || { tail -20 build/layout.log; exit 1; }
+	@grep "units assigned\|block bounding box" build/layout.log
 
 # Calibrate and convert at one corner, and print the codes
 run: engine

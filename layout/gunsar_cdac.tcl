@@ -6,14 +6,14 @@ file mkdir build/gds build/mag
 cd build/mag
 
 # Array pitch and grid, in um
-set pitch_x 4.7
-set pitch_y 3.3
+set pitch_x 5.5
+set pitch_y 4.2
 set columns 32
 set rows 16
 set slot_pitch 0.42
 set bus_pitch 0.9
 set finger_pitch 0.64
-set finger_max 19.2
+set finger_max 12.8
 
 # Nets of the column tracks, from slot 0 to slot 9, and the units of each
 set slot_bits {8 7 6 5 4 3 2 1 0 d}
@@ -52,7 +52,7 @@ proc tag {name layer x1 y1 x2 y2} {
 # Vias with the extra enclosure on one pair of sides
 proc via1 {x y} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -98,7 +98,7 @@ box values 0 0 0 0
 proc column_x {c} {global pitch_x; return [expr {$c * $pitch_x}]}
 proc row_y {r} {global pitch_y; return [expr {$r * $pitch_y}]}
 set inner_ring_x [expr {[column_x [expr {$columns - 1}]] + $pitch_x + 3.0}]
-set axis [expr {$inner_ring_x + 2.35}]
+set axis [expr {$inner_ring_x + 2.8}]
 
 # Assign units to bits. Each cell of the lower half pairs with its point
 # mirror, so every bit is centred on the array. Pair i of the scan goes to bit
@@ -199,13 +199,14 @@ proc device {type width gate even odd x} {
     set finger [on_grid [expr {$width / $fingers}]]
     set x0 [expr {$x + 0.75}]
     set centre [expr {$x0 + $fingers * $finger_pitch / 2.0}]
-    set cy [expr {$device_top - $finger / 2.0}]
+    # Without bottom gate contacts the generator's cell sits 0.155 um above the diffusion centre
+    set cy [expr {$device_top - $finger / 2.0 + 0.155}]
     set cell gunsar_cdac_${type}fet_[string map {. p} $finger]_$fingers
     if {[lsearch [cellname list allcells] $cell] < 0} {
         # The generator draws at the origin, so each size gets its own cell
         load $cell
         box values 0 0 0 0
-        set parameters [dict create w $finger l 0.35 nf $fingers guard 0]
+        set parameters [dict create w $finger l 0.35 nf $fingers guard 0 botc 0]
         if {$type eq "n"} {
             sky130::sky130_fd_pr__nfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] $parameters]
         } else {
@@ -265,7 +266,7 @@ proc tap {kind x1 x2 y} {
     if {$kind eq "p"} {set diff psubdiff; set contact psubdiffcont} else {set diff nsubdiff; set contact nsubdiffcont}
     rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
     rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect locali [expr {$x1 + 0.05}] [expr {$y - 0.085}] [expr {$x2 - 0.05}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
 }
 
@@ -273,9 +274,10 @@ proc tap {kind x1 x2 y} {
 proc landings {x1 x2} {
     global pitch_x
     set found {}
-    set n [expr {int(floor(($x1 + 2.35) / $pitch_x))}]
+    set offset [expr {-$pitch_x / 2.0}]
+    set n [expr {int(floor(($x1 - $offset) / $pitch_x))}]
     while {1} {
-        set x [expr {-2.35 + $n * $pitch_x}]
+        set x [expr {$offset + $n * $pitch_x}]
         if {$x > $x2} break
         if {$x >= $x1} {lappend found $x}
         incr n
@@ -286,7 +288,7 @@ proc landings {x1 x2} {
 # Lay out one side's switch row from x, and return its span. With draw 0 it
 # only measures.
 proc switch_row {s x draw} {
-    global slot_bits strap_y avdd_y vss_y device_top
+    global slot_bits strap_y avdd_y vss_y device_top finger_max
     set row_left $x
     set result {}
     foreach b $slot_bits {
@@ -298,7 +300,7 @@ proc switch_row {s x draw} {
         # Pad the group until a landing place falls inside it
         set width 0
         foreach d $group {
-            set fingers [expr {int(ceil([lindex $d 6] / 19.2 - 1e-9))}]
+            set fingers [expr {int(ceil([lindex $d 6] / $finger_max - 1e-9))}]
             set width [expr {$width + $fingers * 0.64 + 1.3}]
         }
         set width [expr {$width + 2.4}]
@@ -320,10 +322,10 @@ proc switch_row {s x draw} {
             if {$draw} {
                 lassign [device $type $width $gate $down up2 $x] x
             } else {
-                set fingers [expr {int(ceil($width / 19.2 - 1e-9))}]
+                set fingers [expr {int(ceil($width / $finger_max - 1e-9))}]
                 set x [expr {$x + 0.75 + $fingers * 0.64 + 0.55}]
             }
-            if {$type eq "p"} {set tallest [expr {max($tallest, $width / ceil($width / 19.2 - 1e-9))}]}
+            if {$type eq "p"} {set tallest [expr {max($tallest, $width / ceil($width / $finger_max - 1e-9))}]}
         }
         set p_right [expr {$x + 0.6}]
         set x [expr {$p_right + 0.5}]
@@ -466,7 +468,7 @@ tap p [expr {$centre_left + 0.3}] [expr {$centre_right - 0.3}] $vss_y
 rect m2 $collector_left [expr {$strap_y - 0.25}] $short_right [expr {$strap_y + 0.25}]
 set n_collector_right [expr {2 * $axis - $collector_left}]
 rect m3 $short_left [expr {$top_n_strap_y - 0.25}] $n_collector_right [expr {$top_n_strap_y + 0.25}]
-for {set xv [expr {$collector_left + 0.5}]} {$xv < $collector_right - 0.4} {set xv [expr {$xv + 0.7}]} {
+for {set xv [expr {$collector_left + 0.5}]} {$xv < $collector_right - 0.4} {set xv [expr {$xv + 0.9}]} {
     via2 $xv $strap_y
     via3 $xv $strap_y
     via3 [expr {2 * $axis - $xv}] $top_n_strap_y
