@@ -20,7 +20,7 @@ $(ENGINE): $(RTL)
 layout: build/gds/gunsar_cdac.gds
 
 build/gds/gunsar_cdac.gds: layout/gunsar_cdac.tcl
-	rm -rf build/mag
+	rm -rf build/mag && mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gunsar_cdac.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q "wrote build/gds/gunsar_cdac.gds" build/layout.log || { tail -20 build/layout.log; exit 1; }
 	@grep "units assigned\|block bounding box" build/layout.log
@@ -31,7 +31,7 @@ run: engine
 	@grep -h "^codes" build/signoff/gunsar.sim.converter/spec/converter/$(CORNER)/post.log
 
 # Own tests, then the whole sign-off
-check: engine
+check: engine layout
 	bash scripts/check.sh
 
 test: engine
