@@ -24,6 +24,39 @@ VREF and VSS switches overlapped
    NOR3 pull-down now hold the VREF switch off until the VSS gate is low, with a gap of 24 ps at
    typical and 187 ps at slow.
 
+Capacitor DAC layout
+--------------------
+
+These were met while ``layout/gunsar_cdac.tcl`` was brought to a clean ``signoff run
+signoff/gunsar_cdac.toml``. Rule names are those of the kit's KLayout deck and Magic's full rules.
+
+Every device drawn at the origin
+   The kit's MOS and MIM generators reset the box to the origin before they draw, so every switch
+   was drawn on top of the others and LVS found no NMOS at all. Each device size is now drawn into
+   its own cell, which the script then places.
+
+Helper procedure hid a Magic command
+   A rounding helper named ``snap`` replaced Magic's own ``snap`` command, which the generators call,
+   and the first unit cell failed with a wrong argument count. The helper is now ``on_grid``.
+
+Unit capacitors too close
+   At a pitch of 4.7 by 3.3 µm the bottom plates were 0.5 µm apart, against 1.2 µm (capm.2b), and
+   each capm came within 0.6 to 0.9 µm of its neighbours' met3, against 1.34 µm (capm.11). The pitch
+   is now 5.5 by 4.2 µm, which leaves 1.3 µm between plates.
+
+Switch fingers too far from their taps
+   Fingers of 19.2 µm with taps along one side only put diffusion 16.6 µm from the nearest tap,
+   against 15 µm (LU.2, LU.3). Fingers are now at most 12.8 µm long.
+
+Bottom gate contacts under minimum area
+   The generators' bottom poly contacts left isolated met1 pads of 0.071 µm², against 0.083 µm²
+   (m1.6). The devices are drawn with top contacts only. Note that the generator's cell then sits
+   0.155 µm above the diffusion centre, which the placement allows for.
+
+Via pads across the track pitch
+   The first via1 had its extra met2 enclosure across the column tracks, which left 0.12 µm to the
+   next track, against 0.14 µm (m2.2). The extra enclosure now runs along the track.
+
 Comparator
 ----------
 
