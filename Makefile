@@ -5,7 +5,7 @@ ENGINE  := build/engine/gunsar_engine.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
-.PHONY: all engine layout run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
+.PHONY: all engine layout picture run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
 
 all: engine
 
@@ -25,8 +25,12 @@ build/gds/gunsar_cdac.gds: layout/gunsar_cdac.tcl
 	@grep -q "wrote build/gds/gunsar_cdac.gds" build/layout.log || { tail -20 build/layout.log; exit 1; }
 	@grep "units assigned\|block bounding box" build/layout.log
 
+# Picture of the drawn DAC for the documents, with KLayout
+picture: build/gds/gunsar_cdac.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/gunsar_cdac.gds doc/img/cdac_layout.png 1200
+
 # Calibrate and convert at one corner, and print the codes
-run: engine
+run: engine layout
 	signoff sim $(CONFIG) converter --corner $(CORNER)
 	@grep -h "^codes" build/signoff/gunsar.sim.converter/spec/converter/$(CORNER)/post.log
 
@@ -47,10 +51,10 @@ plots:
 # Review runs, one bench at one corner each
 review: tracking comparator_step trim_steps
 
-tracking:
+tracking: layout
 	signoff sim $(CONFIG) tracking --corner slow
 
-cdac_settle:
+cdac_settle: layout
 	signoff sim $(CONFIG) cdac_settle --corner slow
 
 comparator_step:

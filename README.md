@@ -67,6 +67,10 @@ To calibrate and convert at the typical corner and print the codes:
 
     make run
 
+`make layout` draws the capacitor DAC into `build/gds/gunsar_cdac.gds` in a few seconds, and every
+bench that holds the DAC simulates its extracted netlist. `make run` and the DAC review runs build it
+first. `make picture` redraws the layout picture with KLayout.
+
 To run the measurement tests and the whole sign-off of every configuration, as CI does:
 
     make check
@@ -96,7 +100,8 @@ first conversion starts on the next clock.
 
 | Path | Contents |
 |---|---|
-| `spice/` | the four leaf subcircuits and the top level that connects them |
+| `spice/` | the five leaf subcircuits and the top level that connects them |
+| `layout/` | the Magic script that draws the capacitor DAC |
 | `rtl/` | the search engine, and its wrapper for ngspice co-simulation |
 | `benches/` | plain ngspice decks, one a bench |
 | `scripts/` | the bench measurements and the check script |
