@@ -31,10 +31,10 @@ processor die, reading supply and sensor voltages next to switching logic.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet),
-from the whole sign-off run that CI made on a clean clone on 24 December 2026
-(`signoff run signoff/gunsar.toml`), whose per-corner figures and run times are in GUNSAR results,
-Sign-off rows and Run times. The limits are the specification's, and `signoff/pending` lists every
+Every figure below comes from the schematic with estimated wire loads, from the whole sign-off run
+that CI made on a clean clone on 24 December 2026 (`signoff run signoff/gunsar.toml`), before the
+DAC was drawn. Its per-corner figures and run times are in GUNSAR results, Sign-off rows and Run
+times, and the drawn DAC's own figures in GUNSAR results, Capacitor DAC layout. The limits are the specification's, and `signoff/pending` lists every
 row and part that is not met or not built yet. No block has
 feedback or self-biasing, so no stability or start-up row applies.
 
@@ -46,7 +46,7 @@ feedback or self-biasing, so no stability or start-up row applies.
 | Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.51 LSB (fast) | comparator_trim |
 | Offset before trim, 20 seeds a corner | reported | -14.1 to 8.9 mV | comparator_trim |
 | Calibration time | at most 64 clocks | 30 clocks | converter |
-| Eight DC levels within 90 % of full scale, schematic DAC (not yet extracted) | at most 2 LSB | 1 LSB (slow) | converter |
+| Eight DC levels within 90 % of full scale, schematic DAC | at most 2 LSB | 1 LSB (slow) | converter |
 | Analog supply current, typical | at most 400 µA | 158.4 µA | converter |
 | Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | sine |
 | 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB (slow) | ripple |

@@ -3,8 +3,9 @@
 The figures below come from the schematic with estimated wire loads. The sign-off figures are from
 the whole sign-off run that CI made on a clean clone on 24 December 2026 (`signoff run
 signoff/gunsar.toml`, inside `.ci/run`), and the review figures from the single-bench runs
-named in each table. No figure comes from an extracted layout or from the model, since neither
-exists yet.
+named in each table. Only the capacitor DAC is drawn. Its own figures, and the single runs made on
+its extracted netlist, are in Capacitor DAC layout. No figure comes from the model, which does not
+exist yet.
 
 ## Sign-off rows
 
@@ -54,3 +55,46 @@ plan caps a whole-circuit run at 6 CPU minutes and a comparator run at 20 s.
 | ripple_edges | 42.1 µs | | 1071 s | 1065 s |
 
 The spec check of that sign-off took 33 minutes on eight cores.
+
+## Capacitor DAC layout
+
+`make layout` runs `layout/gunsar_cdac.tcl` in Magic and writes `build/gds/gunsar_cdac.gds` in about
+4 s. The break-before-make gates and the phase buffers are in their own schematic leaf,
+`gunsar_cdac_drive`, and the drawn `gunsar_cdac` holds only the capacitors and the switches.
+
+Each side is a grid of 32 by 16 units at a pitch of 5.5 by 4.2 µm inside a ring of dummy units whose
+plates are both on VSS. Every bit takes point-symmetric pairs of cells, spread by the trailing zeros
+of the pair's index in the scan, and the LSB and the dummy unit share the pair nearest the centre.
+Side N is the mirror image of side P. Every unit's bottom plate drops through via2 to one of ten met2
+tracks that run under its own column of met3 plates, so the met4 top-plate straps see only met3.
+The tracks join met1 buses below the array, and the switches stand in one row under the buses, with
+the top-plate switches between the two sides under the two met4 collectors.
+
+![Capacitor DAC layout](img/cdac_layout.png)
+
+Figures of `signoff run signoff/gunsar_cdac.toml` (SIGNOFF PASS, 82 s):
+
+| Item | Typical | Slow | Fast |
+|---|---|---|---|
+| DRC (KLayout deck and Magic) | 0 errors | | |
+| LVS | matched | | |
+| Area | 45,544 µm² | | |
+| dac_levels, at most 2 LSB | 0.22 LSB | 0.17 LSB | 0.27 LSB |
+| Top-plate attenuation | 0.942 | 0.956 | 0.922 |
+| Planted fault, dummy track missing | caught by LVS | | |
+
+The `cdac_levels` bench drives the drawn DAC through `gunsar_cdac_drive`, with the inputs behind
+100 Ω and VREF behind 20 Ω, and loads the top plates with `gunsar_comparator` held in reset. The
+attenuation is measured in the same run as the change of the top-plate difference when bits 9 to 1
+of both sides swing together by 1022 LSB, and every residue is divided by it before it is compared
+with the ideal half LSB below zero.
+
+Single runs on the extracted DAC, with every other block still a schematic:
+
+| Run | Corner | Extracted DAC | Schematic DAC |
+|---|---|---|---|
+| `converter` | slow | codes 60 190 320 450 580 710 840 964, 0 LSB, 30 clocks, 150.4 µA | codes 60 190 320 450 580 711 841 965, 1 LSB, 30 clocks, 148.8 µA |
+| `make tracking` | slow | spread 0.306 ns, delay 1.92 to 2.22 ns | spread 0.288 ns |
+| `make cdac_settle` | slow | τ(DAC) 1.39 ns, 0.0004 LSB left after 27 ns, transfer error 0.13 LSB after one gain | τ(DAC) 1.03 ns, 0.0026 LSB, 0.0013 LSB |
+
+The converter run took 331 s on the extracted DAC and 260 s on the schematic.
