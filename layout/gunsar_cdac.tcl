@@ -1,7 +1,6 @@
 # GUNSAR capacitor DAC layout
 
 # Run from the project root with Magic, headless, on the kit's rc file
-set out build/gds/gunsar_cdac.gds
 file mkdir build/gds build/mag
 cd build/mag
 
@@ -15,7 +14,7 @@ set bus_pitch 0.9
 set finger_pitch 0.64
 set finger_max 12.8
 
-# Nets of the column tracks, from slot 0 to slot 9, and the units of each
+# Bits of the column tracks from slot 0 to slot 9, with d for the dummy unit
 set slot_bits {8 7 6 5 4 3 2 1 0 d}
 
 proc on_grid {x} {return [expr {round($x * 200) / 200.0}]}
@@ -142,7 +141,6 @@ puts "units assigned: [lmap b $slot_bits {set count($b)}]"
 
 # Devices of one side: name, type, net of the up strips, gate, net of the down strips, width
 proc side_devices {s} {
-    global min_width
     set devices {}
     foreach b {8 7 6 5 4 3 2 1 0 d} {
         if {$b eq "d"} {
@@ -358,7 +356,7 @@ set collector_right [expr {$inner_ring_x - 2.7}]
 
 # Draw one side: units, ring, straps, tracks, buses and switches
 proc side {s} {
-    global columns rows bit slot_bits inner_ring_x collector_left collector_right
+    global columns rows bit slot_bits slot_pitch inner_ring_x collector_left collector_right
     global row_start spine_x array_right strap_y vss_y avdd_y rail_y gate_bus_y device_top
     set top [string toupper $s]
     set top TOP$top
@@ -398,7 +396,7 @@ proc side {s} {
     for {set c 0} {$c < $columns} {incr c} {
         for {set slot 0} {$slot < 10} {incr slot} {
             set b [lindex $slot_bits $slot]
-            set x [expr {[column_x $c] - 1.89 + 0.42 * $slot}]
+            set x [expr {[column_x $c] + ($slot - 4.5) * $slot_pitch}]
             set highest -1
             for {set r 0} {$r < $rows} {incr r} {
                 if {$bit($r,$c) eq $b} {
