@@ -5,7 +5,7 @@ ENGINE  := build/engine/gunsar_engine.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
-.PHONY: all engine run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
+.PHONY: all engine layout picture run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
 
 all: engine
 
@@ -16,12 +16,25 @@ $(ENGINE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
+# Draw the capacitor DAC and write its GDS
+layout: build/gds/gunsar_cdac.gds
+
+build/gds/gunsar_cdac.gds: layout/gunsar_cdac.tcl
+	rm -rf build/mag && mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gunsar_cdac.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q "wrote build/gds/gunsar_cdac.gds" build/layout.log || { tail -20 build/layout.log; exit 1; }
+	@grep "units assigned\|block bounding box" build/layout.log
+
+# Picture of the drawn DAC for the documents, with KLayout
+picture: build/gds/gunsar_cdac.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/gunsar_cdac.gds doc/img/cdac_layout.png 1200
+
 # Calibrate and convert at one corner, and print the codes
-run: engine
+run: engine layout
 	tclsh scripts/run.tcl $(CORNER)
 
 # Own tests, then the whole sign-off
-check: engine
+check: engine layout
 	bash scripts/check.sh
 
 test: engine
@@ -37,10 +50,10 @@ plots:
 # Review runs, one bench at one corner each
 review: tracking comparator_step trim_steps
 
-tracking:
+tracking: layout
 	signoff sim $(CONFIG) tracking --corner slow
 
-cdac_settle:
+cdac_settle: layout
 	signoff sim $(CONFIG) cdac_settle --corner slow
 
 comparator_step:
