@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed. Each finding below was worked through by hand
 from the plan's own numbers, and the plan was fixed before the blocks were drawn up. A second reading
-of the plan later added the two supply-ripple cases S1 and S2. The column "Covered by" names the
+of the plan later added the two supply-ripple cases S1 and S2, and a review of the first whole
+converter added R9 to R12. The column "Covered by" names the
 sign-off row, bench or make target that exercises each case, and the last column says whether that run
 has been made and what it gave.
 
@@ -115,3 +116,42 @@ has been made and what it gave.
      - row ``supply_ripple_edges`` (bench ``ripple_edges``, slow and fast corners)
      - Met. ``ripple_edges`` gave a worst shift of 0.25 LSB at slow and 0 at fast in the whole
        sign-off run that CI made on 24 December 2026.
+   * - R9
+     - The comparator threshold during conversion was not where calibration left it. At slow the
+       levels of codes 710 and 964 converted to 711 and 965, with D0 decided high at residues of
+       -0.42 and -0.33 LSB, and a mismatch sample read every level one code low.
+     - serious
+     - The latch tail floated in reset, so a firing after the 3.5 idle clocks of a calibration step
+       started from another state than one after the half clock between conversion decisions, and
+       at the simulator's default tolerance the decisions within about 2 mV of the preamplifier
+       threshold followed that state. The tail is now reset to VSS with the other latch nodes.
+       VCM also settled with a 0.9 µs time constant and sat 40 to 110 mV low while the trim search
+       ran after the top plates' first charge share; its decoupling is now 11.5 pF, for 0.24 µs.
+       The converter bench places the transition into code 711 to a quarter LSB with four steps
+       across it and prints ``threshold_lsb``.
+     - row ``conversion_threshold`` (``converter`` at three corners); measurement tests
+       ``transition-*``; ``converter`` with four mismatch samples at slow and fast, run once
+     - Met at slow on the nominal part. See the results for the runs before and after and for
+       each mismatch sample's codes.
+   * - R10
+     - The whole sign-off run took about 190 CPU minutes, past the plan's 150.
+     - serious
+     - See the results, Run times, for each bench's CPU time and what was changed.
+     - the CPU table of the last whole run
+     - See the results.
+   * - R11
+     - The bottom plates float for half a clock between leaving the inputs and taking the D9 trial
+       state, and swung to -0.38 V at typical.
+     - minor
+     - Measure the lowest bottom-plate voltage at fast with the input at either end of its range,
+       and drive the plates to VSS first if it goes below -0.3 V.
+     - a ``tracking`` or converter run at fast with the bottom plates probed
+     - See the results, Review runs.
+   * - R12
+     - On a clean clone ``make run`` stopped with an error before it printed the codes, because
+       ``signoff sim`` exits non-zero while a row of the bench has no figure.
+     - serious
+     - ``make run`` now runs ``scripts/run.tcl``, which prints the codes and exits 0 when the
+       measurement found eight codes and a calibration time, and fails with the reason otherwise.
+     - ``make run`` on a clean clone
+     - Met. See the results.

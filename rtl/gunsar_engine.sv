@@ -62,7 +62,8 @@ module gunsar_engine (
             end else begin
                 phase     <= phase_next;
                 sample    <= (phase_next <= 4'd3);
-                conn_rise <= (phase_next >= 4'd5);
+                // The DAC holds CONNECT back until its input switches are off.
+                conn_rise <= (phase_next >= 4'd4);
             end
         end
     end

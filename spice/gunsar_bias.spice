@@ -28,32 +28,34 @@ Xtop_2 top_mid VCM VSS sky130_fd_pr__res_high_po_0p35 l=20
 Xbottom_1 VCM bottom_mid VSS sky130_fd_pr__res_high_po_0p35 l=20
 Xbottom_2 bottom_mid VSS VSS sky130_fd_pr__res_high_po_0p35 l=20
 
-* Common-mode decoupling, 24 x 1.8 pF
-* About 44 pF holds VCM within 0.13 mV for 5 fC taken by a top-plate reset.
-Xdecouple_1 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_2 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_3 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_4 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_5 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_6 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_7 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_8 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_9 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_10 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_11 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_12 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_13 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_14 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_15 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_16 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_17 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_18 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_19 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_20 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_21 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_22 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_23 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xdecouple_24 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Common-mode decoupling, 24 x 0.48 pF
+* About 11.5 pF with the divider's 21 kOhm settles VCM with a time constant near 0.24 us,
+* so it has recovered from the top plates' first charge share before the trim search
+* decides. The 0.45 mV that a 5 fC top-plate reset takes from it is common mode only.
+Xdecouple_1 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_2 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_3 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_4 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_5 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_6 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_7 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_8 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_9 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_10 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_11 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_12 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_13 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_14 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_15 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_16 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_17 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_18 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_19 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_20 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_21 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_22 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_23 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+Xdecouple_24 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Estimated wire loads
 C_vcm_wire VCM VSS 50f

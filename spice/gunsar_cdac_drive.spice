@@ -57,12 +57,22 @@ Xn_track_inv3_n n_track_gate_n n_track_gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=
 Xn_track_inv3_p n_track_gate_n n_track_gate_p AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Buffer the connect phase for 18 bit slices
+* CONNECT passes only once both NMOS input-switch gates are low, so the engine can raise it
+* as TRACK falls and the bottom plates reach VSS or VREF within a gate delay of leaving the
+* inputs. Floating for half a clock, they dipped to -0.49 V at fast on the input switches'
+* charge, where the switch junctions conduct.
 Xconnect_inv1_n connect_buffer CONNECT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xconnect_inv1_p connect_buffer CONNECT AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xconnect_inv2_n connect_gate connect_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xconnect_inv2_p connect_gate connect_buffer AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xconnect_inv3_n connect_b connect_gate VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xconnect_inv3_p connect_b connect_gate AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xconnect_nor_n1 connect_ok connect_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xconnect_nor_n2 connect_ok p_track_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xconnect_nor_n3 connect_ok n_track_gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xconnect_nor_p1 connect_nor_1 connect_buffer AVDD AVDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xconnect_nor_p2 connect_nor_2 p_track_gate_n connect_nor_1 AVDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xconnect_nor_p3 connect_ok n_track_gate_n connect_nor_2 AVDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xconnect_inv2_n connect_b connect_ok VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xconnect_inv2_p connect_b connect_ok AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xconnect_inv3_n connect_gate connect_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xconnect_inv3_p connect_gate connect_b AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Add estimated loads of the long gate wires
 Cwire_p_track_p p_track_gate_p VSS 30f
