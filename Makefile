@@ -5,7 +5,7 @@ ENGINE  := build/engine/gunsar_engine.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
-.PHONY: all engine run check test pending plots review tracking cdac_settle comparator_step trim_steps clean
+.PHONY: all engine run check test pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float clean
 
 all: engine
 
@@ -49,6 +49,15 @@ comparator_step:
 
 trim_steps: engine
 	for corner in typical slow fast; do signoff sim $(CONFIG) trim_steps --corner $$corner; done
+
+# Calibrate alone and print the final trim code
+calibration: engine
+	signoff sim $(CONFIG) calibration --corner $(CORNER)
+	@grep -h "^cal_done" build/signoff/gunsar.sim.calibration/spec/calibration/$(CORNER)/engine.log
+
+# Lowest and highest bottom plates while they float, inputs at both ends
+bottom_float: engine
+	signoff sim $(CONFIG) bottom_float --corner fast
 
 clean:
 	rm -rf build

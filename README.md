@@ -72,7 +72,8 @@ To run the measurement tests and the whole sign-off of every configuration, as C
     make check
 
 `make run CORNER=slow` picks another corner. The review runs are `make tracking`,
-`make cdac_settle`, `make comparator_step` and `make trim_steps`. `make plots` redraws the two plots
+`make cdac_settle`, `make comparator_step`, `make trim_steps`, `make calibration` and
+`make bottom_float`. `make plots` redraws the two plots
 from the last whole sign-off run and needs gnuplot (Debian's `gnuplot-nox`).
 
 ## Pins

@@ -34,10 +34,141 @@ final trim codes of the `converter` runs were 63, 64 and 63.
 | `make comparator_step` | slow | gain 5.88, τ(preamp) 0.85 ns with 40 fF of trim load (the top level adds 10 fF more wire, about 0.12 ns), decision 1.46 ns after the clock, 0.6 mV after a 0.6 V opposite step decided correctly |
 | `make comparator_step` | typical, fast | gain 5.01 and 4.17, τ(preamp) 0.75 and 0.63 ns |
 | `comparator_trim --at vcm_in=0.5,0.7` | slow | calibrated at 0.6 V common mode, offset 0.32 and 0.35 LSB at 0.5 and 0.7 V, no mismatch |
-| `converter` at AVDD 1.62 V | fast | 0 LSB, 30 clocks, with DVDD left at 1.98 V and the preamplifier pair before its four-finger change; the supply current read -20 µA and is not meaningful there |
 | `make trim_steps` | typical | Iu 381 nA, one-code steps 1.166 to 1.173 mV |
 | `make trim_steps` | slow | steps 1.021 to 1.042 mV |
 | `make trim_steps` | fast | steps 1.289 to 1.295 mV |
+
+## Crossing runs
+
+The crossings were run once, outside CI, on the nominal part unless a row says otherwise. The
+locked limits file holds only the three sign-off corners, so the runs used a scratch copy of the
+configuration with the same bench entries and three more corners, each with the DVDD parameter
+`dvdd` equal to AVDD:
+
+| Corner | Process | AVDD, DVDD | Temperature | Passives |
+|---|---|---|---|---|
+| `typical_passives_high` | tt | 1.8 V | 27 °C | res and cap high |
+| `typical_passives_low` | tt | 1.8 V | 27 °C | res and cap low |
+| `fast_low_supply` | ff | 1.62 V | 105 °C | res and cap low |
+
+With CONFIG for that scratch configuration, every block bench ran in one command,
+`signoff sim CONFIG bias_op tracking cdac_settle comparator_step trim_steps converter --corner typical_passives_high,typical_passives_low,fast_low_supply -j 2`.
+
+| Bench | Figure | tt, passives high | tt, passives low | ff, low supply |
+|---|---|---|---|---|
+| bias_op | VCM | 0.59987 V | 0.59983 V | 0.59984 V |
+| bias_op | tail and trim reference currents | 10.30 and 4.96 µA | 10.30 and 4.96 µA | 10.30 and 4.96 µA |
+| bias_op | VREF current | 12.63 µA | 16.85 µA | 15.58 µA |
+| bias_op | IREF pin voltage | 0.629 V | 0.629 V | 0.574 V |
+| bias_op | tail and trim mirror margins | 1098 and 394 mV | 1098 and 394 mV | 1101 and 292 mV |
+| bias_op | VCM step from one reset charge | 101 µV | 128 µV | 128 µV |
+| tracking | delay over 0 to 1.2 V | 1.643 to 1.854 ns | 1.216 to 1.412 ns | 1.512 to 1.707 ns |
+| tracking | delay spread | 0.211 ns | 0.196 ns | 0.194 ns |
+| cdac_settle | τ(DAC), worse side | 0.744 ns | 0.540 ns | 0.522 ns |
+| cdac_settle | error 27 ns after a move | 0.0002 LSB | 0.0012 LSB | 0.0015 LSB |
+| cdac_settle | transfer error after one gain | 0.0081 LSB | 0.0109 LSB | 0.0061 LSB |
+| cdac_settle | array gain | 0.9725 | 0.9595 | 0.9599 |
+| cdac_settle | break before make, down and up | 0.136 and 0.024 ns | 0.136 and 0.024 ns | 0.137 and 0.063 ns |
+| cdac_settle | top-plate shift after sampling, common mode and difference | 0.47 mV, 0.006 LSB | 0.48 mV, 0.008 LSB | 0.43 mV, 0.003 LSB |
+| comparator_step | preamplifier gain | 5.27 | 4.56 | 3.91 |
+| comparator_step | τ(preamp) | 0.79 ns | 0.67 ns | 0.64 ns |
+| comparator_step | input seen after a 0.6 V opposite step | +0.600 and -0.600 mV | +0.600 and -0.600 mV | +0.600 and -0.600 mV |
+| comparator_step | decision after the clock, rise and fall | 0.82 and 0.77 ns | 0.77 and 0.73 ns | 0.85 and 0.81 ns |
+| comparator_step | small after large, enable hold | both correct | both correct | both correct |
+| trim_steps | Iu | 381.0 nA | 381.0 nA | 380.6 nA |
+| trim_steps | one-code steps | 1.165 to 1.173 mV | 1.166 to 1.173 mV | 1.065 to 1.073 mV |
+| trim_steps | steps in units of nominal | 0.994 to 1.001 | 0.995 to 1.001 | 0.993 to 1.001 |
+| trim_steps | imbalance moved by 50 mVpp | 0.123 % of 18.85 µA | 0.120 % of 18.86 µA | 0.133 % of 18.83 µA |
+| converter | codes of the eight levels | 60 190 320 450 580 710 840 964 | the same | the same |
+| converter | dc_error_lsb, cal_clocks, final trim | 0 LSB, 30, 63 | 0 LSB, 30, 63 | 0 LSB, 30, 63 |
+| converter | i_avdd_ua | 158.2 µA | 158.5 µA | 166.2 µA |
+
+Note that `trim_steps` and `bias_op` pick their stand-ins for the preamplifier (gm and output level)
+from AVDD alone, so at ff and 1.62 V they use the slow corner's gm of 0.71 mS. The step in mV in that
+column is therefore not the real one. The preamplifier gain there is 3.91 against 4.17 at fast, which
+puts gm near 0.56 mS and the one-code step near 1.36 mV, still inside 0.8 to 1.6 mV.
+
+The preamplifier gain of 3.91 at ff, 1.62 V and 105 °C is under the plan's 4 to 8. Nothing that was
+run there depends on it: the opposite-step decision is correct with the full 0.6 mV seen, the
+converter reads all eight levels exactly, and `comparator_trim` with mismatch (a row of two samples
+in the scratch configuration, since a row takes at least two) calibrates to the figures below.
+
+| Command | Sample | Final trim | offset_before_mv | offset_after_lsb |
+|---|---|---|---|---|
+| `signoff sim CONFIG comparator_trim --corner fast_low_supply -j 2` | 1 | 53 | -13.13 | 0.000 |
+| the same | 2 | 64 | 1.87 | 0.213 |
+
+To find what would restore the gain, `comparator_step` was run on scratch copies of the
+comparator, each with one change, through a copy of the scratch configuration that points the
+cells there. The comparator in `spice/` is unchanged.
+
+| Comparator | ff, low supply | slow | fast | typical |
+|---|---|---|---|---|
+| as it is (L = 0.5 pair, l = 22 loads, eight tail units) | 3.91, 0.64 ns | 5.88, 0.85 ns | 4.17, 0.63 ns | 5.01, 0.75 ns |
+| loads l = 23 | 3.84, 0.64 ns | 6.02, 0.87 ns | 4.18, 0.64 ns | 5.12, 0.76 ns |
+| nine tail units | 3.83, 0.58 ns | 6.28, 0.82 ns | 4.26, 0.59 ns | 5.32, 0.72 ns |
+| input pair L = 0.55 | 4.09, 0.68 ns | 6.04, 0.88 ns | 4.33, 0.66 ns | 5.15, 0.78 ns |
+| input pair L = 0.6 | 4.22, 0.71 ns | 6.20, 0.91 ns | 4.44, 0.69 ns | 5.28, 0.80 ns |
+| input pair L = 0.7 | 4.40, 0.75 ns | 6.48, 0.96 ns | 4.61, 0.72 ns | 5.49, 0.84 ns |
+
+Each cell gives the preamplifier gain and τ(preamp) on the bench's 40 fF of trim load. At 1.62 V and
+105 °C the gain is held by the input pair's output resistance, so more load resistance or more tail
+current lowers it there. A longer pair restores it. L = 0.55 gives 4.09 with τ(preamp) 0.88 ns at
+slow, which the top level's 10 fF of wire takes to about 1.0 ns, the plan's bound. L = 0.6 gives 4.22
+but about 1.03 ns at slow in the top level. Either change moves gm, and so the trim step and the
+offset, so `trim_steps`, `comparator_trim` and `converter` must run again after it.
+
+## Bottom plates while they float
+
+The bottom plates float for half a clock, from TRACK falling on clock 4 to CONNECT rising on
+clock 5. The `bottom_float` bench calibrates the nominal part on the whole-circuit harness and then
+runs two conversions, the first with VINP at 0 V and VINN at 1.2 V and the second with them swapped,
+with every bottom plate saved (`v(xadc.xdac.botp8)` and so on, dummies included). The figures below
+come from `make bottom_float`, which runs it at fast.
+
+| Input | Float | Side at 0 V, lowest | Side at 0 V, at CONNECT | Side at 1.2 V, highest |
+|---|---|---|---|---|
+| VINP 0 V, VINN 1.2 V | 31.5 ns | P: -0.487 V (bit 5) | P: -0.148 to -0.176 V | N: 1.511 V |
+| VINP 1.2 V, VINN 0 V | 31.2 ns | N: -0.487 V (bit 5) | N: -0.148 to -0.177 V | P: 1.511 V |
+
+Every bit dips alike, from -0.468 V (bit 0) to -0.487 V, because each TG is scaled with its
+capacitor. The plate at 0 V reaches its minimum 0.7 ns after TRACK falls and is back at about
+-0.15 V when CONNECT rises, which fits a junction that conducts for part of the float. The minimum is below
+the -0.3 V bound of the review, so the float must be shortened or the plates driven to VSS before
+they float. Both changes are in the DAC drivers or the engine and were not made here.
+
+## Trim codes under mismatch and supply ripple
+
+The calibrated trim code under mismatch was surveyed with the `calibration` bench, which runs reset
+release and calibration alone (2.2 µs) on the whole-circuit harness, and a row with `samples = 20`
+on its trim code in the scratch configuration. It ran as
+`signoff sim CONFIG calibration --corner slow -j 2` and the same at fast, with the default draw
+(`--seed 0`, samples 1 to 20). Every sample calibrated in 30 clocks. `make calibration` runs the
+nominal part at one corner and prints the final trim code.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow | 63 | 62 | 62 | 61 | 63 | 64 | 61 | 62 | 63 | 60 | 61 | 62 | 66 | 61 | 65 | 60 | 64 | 61 | 62 | 67 |
+| fast | 61 | 64 | 60 | 62 | 59 | 60 | 62 | 65 | 60 | 63 | 55 | 62 | 61 | 63 | 70 | 62 | 62 | 60 | 65 | 66 |
+
+The seeds reach 60 to 67 at slow (4 codes below centre and 3 above) and 55 to 70 at fast (9 below
+and 6 above), far from the 25 steps off centre of review case S1. The `ripple` bench was then run
+with mismatch at the extreme samples. `signoff sim` draws samples 1 to N and cannot run one sample
+alone, so each run took the survey sample's own deck, kept its header (models, `.option seed`,
+cells and harness) and replaced only the calibration stimulus and control block with those of the
+`ripple` bench, then ran `ngspice -b` and `scripts/measure.tcl ripple` on it. Each run's
+calibration ended on the survey's trim code, so the mismatch draw is the same in both decks.
+
+| Corner | Sample | Trim (survey, ripple run) | Mean code clean | On clock edges | Shifted 6.25 ns | shift_lsb |
+|---|---|---|---|---|---|---|
+| slow | 10 | 60, 60 | 511.375 | 511.375 | 511.250 | 0.125 LSB |
+| slow | 20 | 67, 67 | 511.375 | 511.375 | 511.375 | 0 LSB |
+| fast | 11 | 55, 55 | 511.375 | 511.375 | 511.375 | 0 LSB |
+| fast | 15 | 70, 70 | 511.750 | 511.750 | 511.750 | 0 LSB |
+
+The worst shift is 0.125 LSB against the limit of 1 LSB. Sample 16 at slow also calibrated to 60
+and was not run with ripple. With other work on the machine, each calibration run took 28 to 45 s
+of wall-clock time and each ripple run about 10 minutes.
 
 ## Run times
 
