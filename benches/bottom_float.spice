@@ -15,24 +15,26 @@ Vinn VINN_SRC 0 pwl(0 1.2 2.8855u 1.2 2.8905u 0)
 
 .control
 set num_threads=1
-save v(track) v(connect)
+save v(track) v(xadc.connect_gate)
 + v(xadc.xdac.botp8) v(xadc.xdac.botp7) v(xadc.xdac.botp6) v(xadc.xdac.botp5) v(xadc.xdac.botp4)
 + v(xadc.xdac.botp3) v(xadc.xdac.botp2) v(xadc.xdac.botp1) v(xadc.xdac.botp0) v(xadc.xdac.botpd)
 + v(xadc.xdac.botn8) v(xadc.xdac.botn7) v(xadc.xdac.botn6) v(xadc.xdac.botn5) v(xadc.xdac.botn4)
 + v(xadc.xdac.botn3) v(xadc.xdac.botn2) v(xadc.xdac.botn1) v(xadc.xdac.botn0) v(xadc.xdac.botnd)
 tran 0.5n 4.2u 2u
 
-* Find each float, from TRACK falling to CONNECT rising
+* Find each float, from TRACK falling to the DAC's own connect gate rising
 meas tran leave0 when v(track)=$&logic_half fall=1 from=2.1u
-meas tran take0 when v(connect)=$&logic_half rise=1 from=2.1u
+meas tran take0 when v(xadc.connect_gate)=$&logic_half rise=1 from=$&leave0
 meas tran leave1 when v(track)=$&logic_half fall=1 from=3.1u
-meas tran take1 when v(connect)=$&logic_half rise=1 from=3.1u
+meas tran take1 when v(xadc.connect_gate)=$&logic_half rise=1 from=$&leave1
 let float0_ns = (take0 - leave0) * 1e9
 let float1_ns = (take1 - leave1) * 1e9
 echo "float0_ns = $&float0_ns"
 echo "float1_ns = $&float1_ns"
 
-* Report the lowest and highest voltage of every plate in each float
+* Report the lowest and highest voltage of every plate in the half clock after TRACK falls
+let stop0 = leave0 + 31e-9
+let stop1 = leave1 + 31e-9
 foreach side p n
   let low0 = vector(10)
   let high0 = vector(10)
@@ -40,11 +42,11 @@ foreach side p n
   let high1 = vector(10)
   let k = 0
   foreach bit 8 7 6 5 4 3 2 1 0 d
-    meas tran l0 min v(xadc.xdac.bot$side$bit) from=$&leave0 to=$&take0
-    meas tran h0 max v(xadc.xdac.bot$side$bit) from=$&leave0 to=$&take0
+    meas tran l0 min v(xadc.xdac.bot$side$bit) from=$&leave0 to=$&stop0
+    meas tran h0 max v(xadc.xdac.bot$side$bit) from=$&leave0 to=$&stop0
     meas tran e0 find v(xadc.xdac.bot$side$bit) at=$&take0
-    meas tran l1 min v(xadc.xdac.bot$side$bit) from=$&leave1 to=$&take1
-    meas tran h1 max v(xadc.xdac.bot$side$bit) from=$&leave1 to=$&take1
+    meas tran l1 min v(xadc.xdac.bot$side$bit) from=$&leave1 to=$&stop1
+    meas tran h1 max v(xadc.xdac.bot$side$bit) from=$&leave1 to=$&stop1
     meas tran e1 find v(xadc.xdac.bot$side$bit) at=$&take1
     let low0[k] = l0
     let high0[k] = h0
