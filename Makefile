@@ -2,6 +2,7 @@
 
 CONFIG  := signoff/gunsar.toml
 ENGINE  := build/engine/gunsar_engine.vvp
+SEARCH  := build/engine/comparator_search.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
@@ -9,12 +10,16 @@ CORNER  ?= typical
 
 all: engine
 
-# Compile the engine for co-simulation
-engine: $(ENGINE)
+# Compile the engine for co-simulation, alone and with the comparator bench's search
+engine: $(ENGINE) $(SEARCH)
 
 $(ENGINE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+$(SEARCH): $(RTL) benches/logic/comparator_search.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s comparator_search_cosim -o $@ $(RTL) benches/logic/comparator_search.sv
 
 # Calibrate and convert at one corner, and print the codes
 run: engine

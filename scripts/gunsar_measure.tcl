@@ -56,7 +56,7 @@ proc gunsar::read_stimulus {path} {
     if {![file readable $path]} {
         error "no stimulus file at $path"
     }
-    set stimulus [dict create levels {} windows {} pwl {}]
+    set stimulus [dict create levels {} windows {}]
     set handle [open $path r]
     set number 0
     while {[gets $handle line] >= 0} {
@@ -81,7 +81,13 @@ proc gunsar::read_stimulus {path} {
                 }
                 dict set stimulus sine $values
             }
-            pwl    { dict set stimulus pwl [concat [dict get $stimulus pwl] $values] }
+            search {
+                if {[llength $values] != 2 || [lindex $values 0] <= 0} {
+                    close $handle
+                    error "search needs a positive step and a middle code on line $number of $path"
+                }
+                dict set stimulus search $values
+            }
             window {
                 if {[llength $values] != 3 || ![string is double -strict [lindex $values 1]]
                         || ![string is double -strict [lindex $values 2]]} {
@@ -108,28 +114,6 @@ proc gunsar::ideal_code {vdiff lsb} {
     variable full_scale_codes
     set code [expr {int(floor($vdiff / $lsb)) + $full_scale_codes / 2}]
     return [expr {min(max($code, 0), $full_scale_codes - 1)}]
-}
-
-# Evaluate a piecewise-linear waveform of time and value pairs
-proc gunsar::pwl_value {points time} {
-    if {[llength $points] < 4 || [llength $points] % 2} {
-        error "a waveform needs at least two time and value pairs"
-    }
-    set last_time [lindex $points 0]
-    set last_value [lindex $points 1]
-    if {$time <= $last_time} { return $last_value }
-    foreach {point_time value} [lrange $points 2 end] {
-        if {$point_time < $last_time} {
-            error "waveform times must not decrease"
-        }
-        if {$time <= $point_time} {
-            if {$point_time == $last_time} { return $value }
-            return [expr {$last_value + ($value - $last_value) * ($time - $last_time) / ($point_time - $last_time)}]
-        }
-        set last_time $point_time
-        set last_value $value
-    }
-    return $last_value
 }
 
 # Calibration clocks, given only for a trim code that is not at either end
@@ -191,8 +175,57 @@ proc gunsar::sine_error {samples codes sine lsb} {
     return [list $best_error [expr {$best_delay * 1e9}]]
 }
 
-# Switching input of a comparator from decisions along a ramp
-proc gunsar::switching_input {pairs} {
+# Read the trials of the bench's threshold search
+proc gunsar::read_trials {path} {
+    if {![file readable $path]} {
+        error "no search log at $path"
+    }
+    set trials {}
+    set handle [open $path r]
+    set number 0
+    while {[gets $handle line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        lassign $fields kind time level decision
+        if {$kind ne "trial" || [llength $fields] != 4 || ![string is double -strict $time]
+                || ![string is integer -strict $level] || $decision ni {0 1}} {
+            close $handle
+            error "unreadable line $number of $path: $line"
+        }
+        lappend trials [list $time $level $decision]
+    }
+    close $handle
+    return $trials
+}
+
+# Search trials in a time window, as input and decision pairs
+proc gunsar::window_trials {trials stimulus name} {
+    if {![dict exists $stimulus search]} {
+        error "the stimulus gives no search step"
+    }
+    lassign [dict get $stimulus search] step middle
+    set window ""
+    foreach candidate [dict get $stimulus windows] {
+        if {[lindex $candidate 0] eq $name} { set window $candidate }
+    }
+    if {$window eq ""} {
+        error "the stimulus has no window $name"
+    }
+    lassign $window name start end
+    set pairs {}
+    foreach trial $trials {
+        lassign $trial time level decision
+        set time [expr {$time * 1e-9}]
+        if {$time >= $start && $time <= $end} {
+            lappend pairs [list [expr {($level - $middle) * $step}] $decision]
+        }
+    }
+    return $pairs
+}
+
+# Switching input of a comparator, between the highest input decided low and the lowest decided high
+proc gunsar::switching_input {pairs {resolution Inf}} {
     set highest_low -Inf
     set lowest_high Inf
     foreach pair $pairs {
@@ -204,32 +237,13 @@ proc gunsar::switching_input {pairs} {
         }
     }
     if {$highest_low == -Inf || $lowest_high == Inf} {
-        error "the ramp never crossed the switching input"
+        error "the search never crossed the switching input"
+    }
+    if {$lowest_high - $highest_low > $resolution} {
+        error [format "the search ended %.3g V wide, wider than %.3g V" \
+            [expr {$lowest_high - $highest_low}] $resolution]
     }
     return [expr {($highest_low + $lowest_high) / 2.0}]
-}
-
-# Decisions in a time window, paired with the input at each firing
-proc gunsar::window_decisions {log stimulus name} {
-    set window ""
-    foreach candidate [dict get $stimulus windows] {
-        if {[lindex $candidate 0] eq $name} { set window $candidate }
-    }
-    if {$window eq ""} {
-        error "the stimulus has no window $name"
-    }
-    lassign $window name start end
-    set pairs {}
-    foreach fire [dict get $log fires] decision [dict get $log decisions] {
-        if {$fire eq "" || $decision eq ""} {
-            error "the log has [llength [dict get $log fires]] firings and [llength [dict get $log decisions]] decisions"
-        }
-        set time [expr {$fire * 1e-9}]
-        if {$time >= $start && $time <= $end} {
-            lappend pairs [list [pwl_value [dict get $stimulus pwl] $time] [lindex $decision 1]]
-        }
-    }
-    return $pairs
 }
 
 # Mean code in each window, and the worst shift from the clean one

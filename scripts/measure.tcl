@@ -26,8 +26,10 @@ if {[catch {
 
     switch -- $bench {
         comparator_trim {
-            set before [gunsar::switching_input [gunsar::window_decisions $log $stimulus before]]
-            set after [gunsar::switching_input [gunsar::window_decisions $log $stimulus after]]
+            set trials [gunsar::read_trials [file join $folder search.log]]
+            set width [expr {1.5 * [lindex [dict get $stimulus search] 0]}]
+            set before [gunsar::switching_input [gunsar::window_trials $trials $stimulus before] $width]
+            set after [gunsar::switching_input [gunsar::window_trials $trials $stimulus after] $width]
             lassign [dict get $log cal_done] time clocks trim
             puts "final trim code $trim"
             puts [format "offset_before_mv = %.4f" [expr {$before * 1e3}]]

@@ -24,17 +24,6 @@ test ideal-clamp {inputs past full scale clamp to the ends} -body {
     list [gunsar::ideal_code 1.3 $lsb] [gunsar::ideal_code -1.3 $lsb]
 } -result {1023 0}
 
-# Waveforms
-test pwl-middle {halfway along a segment} -body {
-    gunsar::pwl_value {0 0 1e-6 2.0} 0.5e-6
-} -result 1.0
-test pwl-ends {before and after the points} -body {
-    list [gunsar::pwl_value {1 5 2 7} 0] [gunsar::pwl_value {1 5 2 7} 3]
-} -result {5 7}
-test pwl-garbled {an odd point list fails} -body {
-    gunsar::pwl_value {0 1 2} 1
-} -returnCodes error -match glob -result {*pairs*}
-
 # Calibration clocks
 test clocks-good {a settled search gives its clocks} -body {
     gunsar::calibration_clocks [dict create cal_done {2001.7 30 49}]
@@ -94,23 +83,39 @@ test sine-count {codes and instants must pair} -body {
 } -returnCodes error -match glob -result {*2 sampling instants for 1 codes*}
 
 # Comparator switching input
-proc ramp_pairs {switch from to} {
+proc search_pairs {switch step bits} {
+    set middle [expr {1 << ($bits - 1)}]
+    set level $middle
+    set trial $middle
     set pairs {}
-    for {set k 0} {$k <= 100} {incr k} {
-        set input [expr {$from + ($to - $from) * $k / 100.0}]
-        lappend pairs [list $input [expr {$input > $switch}]]
+    while {$trial > 0} {
+        set input [expr {($level - $middle) * $step}]
+        set decision [expr {$input > $switch}]
+        lappend pairs [list $input $decision]
+        if {$decision} { set level [expr {$level & ~$trial}] }
+        set trial [expr {$trial >> 1}]
+        set level [expr {$level | $trial}]
     }
     return $pairs
 }
 test switch-positive {a positive switching input} -body {
-    format %.4f [expr {[gunsar::switching_input [ramp_pairs 0.00153 -0.005 0.005]] * 1e3}]
-} -result 1.5500
+    format %.4f [expr {[gunsar::switching_input [search_pairs 0.00153 15.625e-6 12]] * 1e3}]
+} -result 1.5234
 test switch-negative {a negative switching input keeps its sign} -body {
-    format %.4f [expr {[gunsar::switching_input [ramp_pairs -0.00307 -0.005 0.005]] * 1e3}]
-} -result -3.0500
-test switch-none {a ramp that never switches fails} -body {
-    gunsar::switching_input [ramp_pairs 0.01 -0.005 0.005]
+    format %.4f [expr {[gunsar::switching_input [search_pairs -0.00307 15.625e-6 12]] * 1e3}]
+} -result -3.0703
+test switch-order {the trials may come in either order} -body {
+    set pairs [search_pairs -0.00307 15.625e-6 12]
+    lmap order [list $pairs [lreverse $pairs]] {
+        format %.4f [expr {[gunsar::switching_input $order] * 1e3}]
+    }
+} -result {-3.0703 -3.0703}
+test switch-none {a search that never switches fails} -body {
+    gunsar::switching_input [search_pairs 0.04 15.625e-6 12]
 } -returnCodes error -match glob -result {*never crossed*}
+test switch-short {a search cut short fails} -body {
+    gunsar::switching_input [lrange [search_pairs 0.00153 15.625e-6 12] 0 8] 23.4e-6
+} -returnCodes error -match glob -result {*wider than*}
 
 # Ripple shift
 proc ripple_case {means} {
@@ -169,6 +174,18 @@ test command-saturated {a search at the end of its range gives no calibration ti
 test command-garbled {a garbled run fails} -body {
     exec tclsh $command converter [file join $here cases converter_garbled]
 } -returnCodes error -match glob -result {*unreadable*}
+test command-comparator {a comparator run gives both offsets} -body {
+    exec tclsh $command comparator_trim [file join $here cases comparator_trim_ok]
+} -match glob -result {*final trim code 63*offset_before_mv = -0.2734*offset_after_lsb = 0.1300}
+test command-comparator-saturated {a search pinned at the end of its range fails} -body {
+    exec tclsh $command comparator_trim [file join $here cases comparator_trim_saturated]
+} -returnCodes error -match glob -result {*never crossed*}
+test command-comparator-garbled {a garbled search log fails} -body {
+    exec tclsh $command comparator_trim [file join $here cases comparator_trim_garbled]
+} -returnCodes error -match glob -result {*unreadable line 14*}
+test command-comparator-missing {a comparator run with no search log fails} -body {
+    exec tclsh $command comparator_trim [file join $here cases comparator_trim_no_search]
+} -returnCodes error -match glob -result {*no search log*}
 test command-missing {a run with no log fails} -body {
     exec tclsh $command converter [file join $here cases]
 } -returnCodes error -match glob -result {*no engine log*}
