@@ -8,12 +8,13 @@
 .model search_cosim_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/engine/comparator_search.vvp"]
 
 * Search windows, the first with the trim at mid-code under reset and the second after calibration
-* The second window opens after CAL_DONE, so that 12 firings of the first two conversions fall in it.
-.param t_b0=0.3u t_b1=1.15u t_rel=1.2u t_cm={t_rel+2.0u} t_c0={t_rel+2.1u} t_c1={t_rel+3.45u}
+* The second window holds the ten firings of the first conversion, so that the finest trials are
+* decided on consecutive firings, as D1 and D0 are in a conversion.
+.param t_b0=0.3u t_b1=0.95u t_rel=1u t_cm={t_rel+2.0u} t_c0={t_rel+2.1u} t_c1={t_rel+3.05u}
 .csparam t_b0={t_b0} t_b1={t_b1} t_c0={t_c0} t_c1={t_c1}
 
-* Search DAC, 12 bits of 15.625 uV over +-32 mV differential
-.param step=15.625u middle=2048
+* Search DAC, 10 bits of 62.5 uV over +-32 mV differential
+.param step=62.5u middle=512
 .csparam step={step} middle={middle}
 
 * Supplies, reference and bias current
@@ -35,9 +36,8 @@ Rsearch SEARCH_SRC SEARCH 50
 * Differential input from the search code
 * Each bit comes from a bridge with 0.5 ns edges, and the sum reaches the top plates through
 * 1 kohm, so every trial settles with a 4.75 ns time constant.
-Bsearch VD 0 V = {step}/{dvdd} * (2048*v(L11) + 1024*v(L10) + 512*v(L9) + 256*v(L8)
-+ + 128*v(L7) + 64*v(L6) + 32*v(L5) + 16*v(L4) + 8*v(L3) + 4*v(L2) + 2*v(L1) + v(L0))
-+ - {step*middle}
+Bsearch VD 0 V = {step}/{dvdd} * (512*v(L9) + 256*v(L8) + 128*v(L7) + 64*v(L6) + 32*v(L5)
++ + 16*v(L4) + 8*v(L3) + 4*v(L2) + 2*v(L1) + v(L0)) - {step*middle}
 
 * Top plates: the DAC's capacitance, driven through 1 kohm around VCM
 * Calibration runs at 0.6 V, and vcm_in moves the common mode for the search after it.
@@ -63,11 +63,11 @@ Cw_trimn TRIMN 0 10f
 Ain [CLK RST_N DOUT SEARCH] [d_clk d_rst_n d_dout d_search] logic_in
 Alogic [d_clk d_rst_n d_dout d_search]
 + [d_en d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre
-+ d_l11 d_l10 d_l9 d_l8 d_l7 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0] search_cosim_model
++ d_l9 d_l8 d_l7 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0] search_cosim_model
 Aout [d_en d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre
-+ d_l11 d_l10 d_l9 d_l8 d_l7 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0]
++ d_l9 d_l8 d_l7 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0]
 + [EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE
-+ L11 L10 L9 L8 L7 L6 L5 L4 L3 L2 L1 L0] logic_out
++ L9 L8 L7 L6 L5 L4 L3 L2 L1 L0] logic_out
 
 .option klu
 

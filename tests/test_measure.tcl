@@ -176,13 +176,13 @@ test command-garbled {a garbled run fails} -body {
 } -returnCodes error -match glob -result {*unreadable*}
 test command-comparator {a comparator run gives both offsets} -body {
     exec tclsh $command comparator_trim [file join $here cases comparator_trim_ok]
-} -match glob -result {*final trim code 63*offset_before_mv = -0.2734*offset_after_lsb = 0.1300}
+} -match glob -result {*final trim code 63*offset_before_mv = -0.2813*offset_after_lsb = 0.1200}
 test command-comparator-saturated {a search pinned at the end of its range fails} -body {
     exec tclsh $command comparator_trim [file join $here cases comparator_trim_saturated]
 } -returnCodes error -match glob -result {*never crossed*}
 test command-comparator-garbled {a garbled search log fails} -body {
     exec tclsh $command comparator_trim [file join $here cases comparator_trim_garbled]
-} -returnCodes error -match glob -result {*unreadable line 14*}
+} -returnCodes error -match glob -result {*unreadable line 12*}
 test command-comparator-missing {a comparator run with no search log fails} -body {
     exec tclsh $command comparator_trim [file join $here cases comparator_trim_no_search]
 } -returnCodes error -match glob -result {*no search log*}

@@ -4,7 +4,7 @@
 
 // Successive approximation of the comparator's switching input, one decision a firing
 module comparator_search #(
-    parameter int BITS = 12
+    parameter int BITS = 10
 ) (
     input  logic            clk,
     input  logic            search,
@@ -51,12 +51,12 @@ endmodule
 // Engine and search in one co-simulation, since ivlng serves one vector each way
 module comparator_search_cosim (
     input  logic [3:0]  pins_in,
-    output logic [20:0] pins_out
+    output logic [18:0] pins_out
 );
 
     logic        clk, rst_n, dout, search;
     logic [29:0] engine_pins;
-    logic [11:0] level;
+    logic [9:0]  level;
 
     assign {clk, rst_n, dout, search} = pins_in;
 
@@ -65,7 +65,7 @@ module comparator_search_cosim (
 
     gunsar_engine_cosim engine (.pins_in({clk, rst_n, dout}), .pins_out(engine_pins));
 
-    comparator_search #(.BITS(12)) searcher (
+    comparator_search #(.BITS(10)) searcher (
         .clk(clk), .search(search), .en(engine_pins[8]), .dout(dout), .level(level));
 
 endmodule
