@@ -8,19 +8,7 @@
 * (32 um2) for 0.7 % sigma of Iu at gm/Id near 6. At that density the diode still
 * leaves 0.24 V across the bias mirror at the slow corner. The 25 pF of unit gates
 * to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu.
-Xdiode_1 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_2 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_3 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_4 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_5 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_6 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_7 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_8 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_9 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_10 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_11 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_12 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiode_13 ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdiode ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=26 l=16 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06
 C_itrim_wire ITRIM VSS 50f $ estimated wire load across the array
 
 * Input buffers
@@ -94,22 +82,7 @@ Xselect7n2 select7_n trim4 select7_n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * 40 fF at mid-code and 55 fF with every cell on it (69 fF at the fast corner).
 
 * Unary cell 1, 16 Iu
-Xunary1_1 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_2 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_3 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_4 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_5 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_6 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_7 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_8 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_9 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_10 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_11 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_12 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_13 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_14 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_15 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary1_16 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunary1 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 Xunary1_drive_np unary1_gate_n select1_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary1_drive_nn unary1_gate_n select1_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary1_drive_pp unary1_gate_p unary1_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -118,22 +91,7 @@ Xunary1_to_p OUTP unary1_gate_p unary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary1_to_n OUTN unary1_gate_n unary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 2, 16 Iu
-Xunary2_1 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_2 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_3 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_4 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_5 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_6 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_7 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_8 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_9 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_10 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_11 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_12 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_13 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_14 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_15 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary2_16 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunary2 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 Xunary2_drive_np unary2_gate_n select2_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary2_drive_nn unary2_gate_n select2_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary2_drive_pp unary2_gate_p unary2_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -142,22 +100,7 @@ Xunary2_to_p OUTP unary2_gate_p unary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary2_to_n OUTN unary2_gate_n unary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 3, 16 Iu
-Xunary3_1 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_2 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_3 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_4 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_5 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_6 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_7 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_8 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_9 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_10 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_11 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_12 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_13 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_14 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_15 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary3_16 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunary3 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 Xunary3_drive_np unary3_gate_n select3_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary3_drive_nn unary3_gate_n select3_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary3_drive_pp unary3_gate_p unary3_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -166,22 +109,7 @@ Xunary3_to_p OUTP unary3_gate_p unary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary3_to_n OUTN unary3_gate_n unary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 4, 16 Iu
-Xunary4_1 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_2 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_3 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_4 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_5 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_6 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_7 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_8 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_9 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_10 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_11 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_12 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_13 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_14 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_15 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary4_16 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunary4 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 Xunary4_drive_np unary4_gate_n trim6_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary4_drive_nn unary4_gate_n trim6_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary4_drive_pp unary4_gate_p unary4_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -190,22 +118,7 @@ Xunary4_to_p OUTP unary4_gate_p unary4_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary4_to_n OUTN unary4_gate_n unary4_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 5, 16 Iu
-Xunary5_1 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_2 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_3 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_4 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_5 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_6 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_7 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_8 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_9 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_10 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_11 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_12 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_13 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_14 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_15 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary5_16 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunary5 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 Xunary5_drive_np unary5_gate_n select5_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary5_drive_nn unary5_gate_n select5_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary5_drive_pp unary5_gate_p unary5_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -214,22 +127,7 @@ Xunary5_to_p OUTP unary5_gate_p unary5_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary5_to_n OUTN unary5_gate_n unary5_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 6, 16 Iu
-Xunary6_1 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_2 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_3 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_4 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_5 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_6 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_7 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_8 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_9 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_10 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_11 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_12 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_13 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_14 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_15 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary6_16 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunary6 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 Xunary6_drive_np unary6_gate_n select6_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary6_drive_nn unary6_gate_n select6_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary6_drive_pp unary6_gate_p unary6_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -238,22 +136,7 @@ Xunary6_to_p OUTP unary6_gate_p unary6_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary6_to_n OUTN unary6_gate_n unary6_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 7, 16 Iu
-Xunary7_1 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_2 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_3 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_4 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_5 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_6 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_7 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_8 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_9 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_10 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_11 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_12 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_13 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_14 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_15 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xunary7_16 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xunary7 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 Xunary7_drive_np unary7_gate_n select7_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary7_drive_nn unary7_gate_n select7_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary7_drive_pp unary7_gate_p unary7_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -262,14 +145,7 @@ Xunary7_to_p OUTP unary7_gate_p unary7_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary7_to_n OUTN unary7_gate_n unary7_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 3, 8 Iu
-Xbinary3_1 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary3_2 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary3_3 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary3_4 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary3_5 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary3_6 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary3_7 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary3_8 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbinary3 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 Xbinary3_drive_np binary3_gate_n trim3_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary3_drive_nn binary3_gate_n trim3_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary3_drive_pp binary3_gate_p binary3_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -278,10 +154,7 @@ Xbinary3_to_p OUTP binary3_gate_p binary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary3_to_n OUTN binary3_gate_n binary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 2, 4 Iu
-Xbinary2_1 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary2_2 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary2_3 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary2_4 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbinary2 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 Xbinary2_drive_np binary2_gate_n trim2_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary2_drive_nn binary2_gate_n trim2_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary2_drive_pp binary2_gate_p binary2_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -290,8 +163,7 @@ Xbinary2_to_p OUTP binary2_gate_p binary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary2_to_n OUTN binary2_gate_n binary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 1, 2 Iu
-Xbinary1_1 binary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbinary1_2 binary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbinary1 binary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xbinary1_drive_np binary1_gate_n trim1_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary1_drive_nn binary1_gate_n trim1_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary1_drive_pp binary1_gate_p binary1_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -300,7 +172,7 @@ Xbinary1_to_p OUTP binary1_gate_p binary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary1_to_n OUTN binary1_gate_n binary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 0, 1 Iu
-Xbinary0_1 binary0_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbinary0 binary0_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbinary0_drive_np binary0_gate_n trim0_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary0_drive_nn binary0_gate_n trim0_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary0_drive_pp binary0_gate_p binary0_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -325,10 +197,7 @@ Xcentre_to_n OUTN centre_gate_n centre_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 * cell tails from it. The level comes from AVDD-tracking units into a resistor, so it
 * holds still while AVDD ripples, and the MIM cap takes the driver kick when the code
 * changes.
-Xswitch_low_1 switch_low ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswitch_low_2 switch_low ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswitch_low_3 switch_low ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswitch_low_4 switch_low ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswitch_low switch_low ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 Xswitch_low_r1 switch_low switch_low_r1 VSS sky130_fd_pr__res_high_po_0p35 l=40
 Xswitch_low_r2 switch_low_r1 switch_low_r2 VSS sky130_fd_pr__res_high_po_0p35 l=40
 Xswitch_low_r3 switch_low_r2 switch_low_r3 VSS sky130_fd_pr__res_high_po_0p35 l=40

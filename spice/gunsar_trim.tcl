@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Trim current DAC netlist writer
 #
-# Types out spice/gunsar_trim.spice, whose 146 repeated unit current
-# sources are too many to keep by hand. Run it from the project root:
+# Types out spice/gunsar_trim.spice, whose decoder, steering pairs and
+# fingered unit cells are too many to keep by hand. Run it from the project root:
 #   tclsh spice/gunsar_trim.tcl
 
 set output [expr {[llength $argv] ? [lindex $argv 0] : "spice/gunsar_trim.spice"}]
@@ -65,13 +65,26 @@ proc nor {name inputs out} {
 set unit_w 2
 set unit_l 16
 
+# Junctions of a fingered device whose outer strips are sources
+proc finger_junctions {finger_w count} {
+    set strip_area [expr {$finger_w * 0.29}]
+    set strip_perimeter [expr {2 * $finger_w + 0.58}]
+    set drains [expr {($count + 1) / 2}]
+    set sources [expr {$count / 2 + 1}]
+    set values {}
+    foreach {key strips} [list ad $drains as $sources pd $drains ps $sources] {
+        set unit [expr {[string match a* $key] ? $strip_area : $strip_perimeter}]
+        lappend values "$key=[format %.4g [expr {$strips * $unit}]]"
+    }
+    return [join $values " "]
+}
+
+# Units of one cell as the fingers of one device, so that each finger keeps the unit width
+# and the kit's width dependence and mismatch see exactly what separate units would see.
 proc units {cell count node} {
     global unit_w unit_l
-    set lines {}
-    for {set i 1} {$i <= $count} {incr i} {
-        lappend lines [pfet X${cell}_$i $node ITRIM AVDD $unit_w $unit_l]
-    }
-    return $lines
+    set width [expr {$unit_w * $count}]
+    return [list "X${cell} $node ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=$width l=$unit_l nf=$count [finger_junctions $unit_w $count]"]
 }
 
 proc steering {cell node select} {
