@@ -105,6 +105,12 @@ echo "step_min_mv = $&step_min_mv"
 echo "step_max_units = $&step_max_units"
 echo "step_min_units = $&step_min_units"
 
+* Report the mid-code step, where every binary cell hands over to the fourth unary cell
+let midcode_low = (idiff[64] - idiff[63]) / (2 * iu)
+let midcode_high = (idiff[192] - idiff[191]) / (2 * iu)
+let midcode_step_units = min(midcode_low, midcode_high)
+echo "midcode_step_units = $&midcode_step_units"
+
 * Ripple on AVDD with code 88 and CENTRE high, about 20 uA of imbalance
 let dc_difference = idiff[216]
 alter vcentre dc = $&high
