@@ -30,7 +30,8 @@ Vinn VINN_SRC 0 pwl(0 {0.6-vd0/2} {t1} {0.6-vd0/2} {t1+tstep} {0.6-vd1/2} {t2} {
 .control
 set num_threads=1
 save i(Vavdd)
-tran 2n 10.2u
+* Let the step grow to 10 ns between clock edges, since the print step would cap it at 2 ns.
+tran 2n 10.2u 0 10n
 meas tran i_avdd avg i(Vavdd) from=$&t_first to=$&t_last
 let i_avdd_ua = -i_avdd * 1e6
 echo "i_avdd_ua = $&i_avdd_ua"

@@ -9,7 +9,8 @@
 .control
 set num_threads=1
 save v(dout)
-tran 2n 42.12u
+* Let the step grow to 10 ns between clock edges, since the print step would cap it at 2 ns.
+tran 2n 42.12u 0 10n
 
 * Stimulus for the measurement script
 let t1 = t_conv0 + t_set

@@ -17,7 +17,8 @@ Vinn VINN_SRC 0 sin(0.6 {-amp/2} {fin} 0 0 0)
 .control
 set num_threads=1
 save v(dout)
-tran 2n 18.2u
+* Let the step grow to 10 ns between clock edges, since the print step would cap it at 2 ns.
+tran 2n 18.2u 0 10n
 
 * Stimulus for the measurement script
 echo "lsb 2.34375e-3" > stimulus.txt
