@@ -85,6 +85,31 @@ Trim cells merged into single devices
    nominal at typical (``trim_steps``). The cells are units again, with a step range of 0.994 to
    1.001, and the whole-circuit runs keep their cost.
 
+Trim cells fingered across two model bins
+   Each trim cell is now one fingered device (``nf`` fingers of the unit width) instead of n
+   separate units, which halves the comparator bench's CPU time. The figures below are for the
+   2 µm by 16 µm unit of that change. The mismatch holds, because the
+   kit scales the threshold draw by the instance's whole area. In 40 copies at the slow corner,
+   16 separate units and one device of 16 fingers gave σ/mean of 0.18 to 0.21 % and 0.19 to
+   0.23 % (two seeds). ngspice picks the model bin by the whole width, though, and the kit's corner
+   shifts differ from bin to bin. At the slow corner a device of 16 fingers carries 8 % less
+   current at the same gate voltage than 16 separate units, while at typical the two agree. Every
+   cell of 8 µm and more shares the bin of the reference diode, so only the two smallest binary
+   cells (4 µm and 2 µm) stand apart. In ``trim_steps`` the one-code steps range over 0.995 to
+   1.012 of nominal at slow and 0.978 to 1.006 at fast, against 0.981 to 1.002 and 0.996 to 1.001
+   with separate units, and are identical at typical.
+
+Smallest trim step over five seeds
+   With units of W = 2 µm, L = 16 µm the smallest one-code step over five seeds was 0.901 of
+   nominal at the slow corner (``trim_steps``), outside the plan's 10 %. The step where every
+   binary cell hands over to a unary cell depends on 31 unit currents, so its spread is about
+   5.6 times σ(Iu). Two earlier attempts kept this unit. In strong inversion only a longer channel
+   lowers σ(Iu) at a fixed current, since a wider device gains in gm/Id what it loses in threshold
+   spread. The unit is now W = 2.5 µm, L = 20 µm, the longest length in the kit's bins, at the
+   same W/L. That scales the kit's threshold draw by 0.8, and the smallest step over the same five
+   seeds is 0.924 at slow and 0.923 at fast. ``comparator_trim`` over five seeds at slow then gives
+   0.013 to 0.413 LSB after calibration.
+
 Engine co-simulation
 --------------------
 
@@ -107,3 +132,29 @@ Ripple gate with expression points
    The first ripple deck switched each rippled set on and off with ``pwl(time, ...)`` inside a
    behavioural source, with points written as expressions. ngspice accepts only literal points
    there and stopped. The gate is now the difference of two ``tanh`` steps of 0.5 ns.
+
+Testbenches
+-----------
+
+Comparator bench too slow and too coarse
+   The first ``comparator_trim`` deck found the switching input from two slow ramps over 16.7 µs
+   and took 80 to 105 s a run. Its firings fell 1 mV apart on the wide ramp, and on the narrow ramp
+   0.125 mV apart inside a conversion but 0.875 mV apart across the idle clocks between
+   conversions, so both figures were uncertain by up to about 0.2 LSB. The bench now runs a
+   10-bit successive approximation of 62.5 µV steps over ±32 mV within one transient of 4.05 µs,
+   driven from DOUT by a small search module beside the engine. Each result lies within half a
+   step (0.013 LSB).
+
+Decision depends on the firing before it
+   In the old narrow ramp at the slow corner (seed 2) the comparator decided high at −0.75 mV and
+   low at −0.63 mV. The odd decisions fell on the first firing of a conversion, after six idle
+   clocks, so the threshold moves with the time since the last firing. The search after
+   calibration therefore takes all ten trials inside one conversion, where the finest ones are
+   decided on consecutive firings, as D1 and D0 are. The comparator itself is unchanged, and the
+   cause belongs to review finding R9.
+
+Trim code stepped at the first time step
+   The bridges hold every engine output low at the operating point, so the trim code steps from
+   0 to 64 at the first time step, and the switch low level of the trim block settles for about
+   1.5 µs. Moving the first search from 0.3 µs to 2.3 µs moved the untrimmed offset by 0.06 mV at
+   the slow corner (seed 2), which the bench accepts for a reported figure.

@@ -4,11 +4,13 @@
 .subckt gunsar_trim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM OUTP OUTN AVDD VSS
 
 * Reference diode, 13 units
-* The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2, L = 16
-* (32 um2) for 0.7 % sigma of Iu at gm/Id near 6. At that density the diode still
-* leaves 0.24 V across the bias mirror at the slow corner. The 25 pF of unit gates
+* The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2.5, L = 20
+* (50 um2) for 0.6 % sigma of Iu at gm/Id near 7, which keeps the smallest one-code step
+* within 10 % of nominal over five seeds. L = 20 is the longest that the kit's bins allow.
+* W/L is 1/8, a density at which the diode still leaves about 0.24 V across the bias mirror
+* at the slow corner. The 39 pF of unit gates
 * to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu.
-Xdiode ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=26 l=16 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06
+Xdiode ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32.5 l=20 nf=13 ad=5.075 as=5.075 pd=39.06 ps=39.06
 C_itrim_wire ITRIM VSS 50f $ estimated wire load across the array
 
 * Input buffers
@@ -82,7 +84,7 @@ Xselect7n2 select7_n trim4 select7_n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * 40 fF at mid-code and 55 fF with every cell on it (69 fF at the fast corner).
 
 * Unary cell 1, 16 Iu
-Xunary1 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xunary1 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 Xunary1_drive_np unary1_gate_n select1_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary1_drive_nn unary1_gate_n select1_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary1_drive_pp unary1_gate_p unary1_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -91,7 +93,7 @@ Xunary1_to_p OUTP unary1_gate_p unary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary1_to_n OUTN unary1_gate_n unary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 2, 16 Iu
-Xunary2 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xunary2 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 Xunary2_drive_np unary2_gate_n select2_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary2_drive_nn unary2_gate_n select2_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary2_drive_pp unary2_gate_p unary2_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -100,7 +102,7 @@ Xunary2_to_p OUTP unary2_gate_p unary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary2_to_n OUTN unary2_gate_n unary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 3, 16 Iu
-Xunary3 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xunary3 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 Xunary3_drive_np unary3_gate_n select3_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary3_drive_nn unary3_gate_n select3_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary3_drive_pp unary3_gate_p unary3_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -109,7 +111,7 @@ Xunary3_to_p OUTP unary3_gate_p unary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary3_to_n OUTN unary3_gate_n unary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 4, 16 Iu
-Xunary4 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xunary4 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 Xunary4_drive_np unary4_gate_n trim6_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary4_drive_nn unary4_gate_n trim6_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary4_drive_pp unary4_gate_p unary4_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -118,7 +120,7 @@ Xunary4_to_p OUTP unary4_gate_p unary4_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary4_to_n OUTN unary4_gate_n unary4_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 5, 16 Iu
-Xunary5 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xunary5 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 Xunary5_drive_np unary5_gate_n select5_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary5_drive_nn unary5_gate_n select5_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary5_drive_pp unary5_gate_p unary5_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -127,7 +129,7 @@ Xunary5_to_p OUTP unary5_gate_p unary5_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary5_to_n OUTN unary5_gate_n unary5_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 6, 16 Iu
-Xunary6 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xunary6 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 Xunary6_drive_np unary6_gate_n select6_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary6_drive_nn unary6_gate_n select6_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary6_drive_pp unary6_gate_p unary6_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -136,7 +138,7 @@ Xunary6_to_p OUTP unary6_gate_p unary6_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary6_to_n OUTN unary6_gate_n unary6_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 7, 16 Iu
-Xunary7 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32 l=16 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xunary7 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
 Xunary7_drive_np unary7_gate_n select7_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary7_drive_nn unary7_gate_n select7_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary7_drive_pp unary7_gate_p unary7_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -145,7 +147,7 @@ Xunary7_to_p OUTP unary7_gate_p unary7_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary7_to_n OUTN unary7_gate_n unary7_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 3, 8 Iu
-Xbinary3 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=16 l=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+Xbinary3 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.0 l=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
 Xbinary3_drive_np binary3_gate_n trim3_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary3_drive_nn binary3_gate_n trim3_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary3_drive_pp binary3_gate_p binary3_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -154,7 +156,7 @@ Xbinary3_to_p OUTP binary3_gate_p binary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary3_to_n OUTN binary3_gate_n binary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 2, 4 Iu
-Xbinary2 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+Xbinary2 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.0 l=20 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 Xbinary2_drive_np binary2_gate_n trim2_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary2_drive_nn binary2_gate_n trim2_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary2_drive_pp binary2_gate_p binary2_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -163,7 +165,7 @@ Xbinary2_to_p OUTP binary2_gate_p binary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary2_to_n OUTN binary2_gate_n binary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 1, 2 Iu
-Xbinary1 binary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=16 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xbinary1 binary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.0 l=20 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 Xbinary1_drive_np binary1_gate_n trim1_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary1_drive_nn binary1_gate_n trim1_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary1_drive_pp binary1_gate_p binary1_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -172,7 +174,7 @@ Xbinary1_to_p OUTP binary1_gate_p binary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary1_to_n OUTN binary1_gate_n binary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 0, 1 Iu
-Xbinary0 binary0_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbinary0 binary0_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xbinary0_drive_np binary0_gate_n trim0_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary0_drive_nn binary0_gate_n trim0_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary0_drive_pp binary0_gate_p binary0_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -182,8 +184,8 @@ Xbinary0_to_n OUTN binary0_gate_n binary0_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 
 * Centring cell, Iu/2
 * Two units in series give Iu/2, a little less from the body effect of the lower one.
-Xcentre_1 centre_mid ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcentre_2 centre_tail ITRIM centre_mid AVDD sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcentre_1 centre_mid ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xcentre_2 centre_tail ITRIM centre_mid AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xcentre_drive_np centre_gate_n centre_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcentre_drive_nn centre_gate_n centre_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcentre_drive_pp centre_gate_p centre_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -197,7 +199,7 @@ Xcentre_to_n OUTN centre_gate_n centre_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 * cell tails from it. The level comes from AVDD-tracking units into a resistor, so it
 * holds still while AVDD ripples, and the MIM cap takes the driver kick when the code
 * changes.
-Xswitch_low switch_low ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=8 l=16 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+Xswitch_low switch_low ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.0 l=20 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 Xswitch_low_r1 switch_low switch_low_r1 VSS sky130_fd_pr__res_high_po_0p35 l=40
 Xswitch_low_r2 switch_low_r1 switch_low_r2 VSS sky130_fd_pr__res_high_po_0p35 l=40
 Xswitch_low_r3 switch_low_r2 switch_low_r3 VSS sky130_fd_pr__res_high_po_0p35 l=40

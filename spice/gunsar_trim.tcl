@@ -62,8 +62,8 @@ proc nor {name inputs out} {
 }
 
 # Unit current source and steering pair
-set unit_w 2
-set unit_l 16
+set unit_w 2.5
+set unit_l 20
 
 # Junctions of a fingered device whose outer strips are sources
 proc finger_junctions {finger_w count} {
@@ -112,9 +112,11 @@ set netlist [list \
 # Reference diode
 lappend netlist "" \
     "* Reference diode, 13 units" \
-    "* The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2, L = 16" \
-    "* (32 um2) for 0.7 % sigma of Iu at gm/Id near 6. At that density the diode still" \
-    "* leaves 0.24 V across the bias mirror at the slow corner. The 25 pF of unit gates" \
+    "* The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2.5, L = 20" \
+    "* (50 um2) for 0.6 % sigma of Iu at gm/Id near 7, which keeps the smallest one-code step" \
+    "* within 10 % of nominal over five seeds. L = 20 is the longest that the kit's bins allow." \
+    "* W/L is 1/8, a density at which the diode still leaves about 0.24 V across the bias mirror" \
+    "* at the slow corner. The 39 pF of unit gates" \
     "* to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu."
 lappend netlist {*}[units diode 13 ITRIM]
 lappend netlist "C_itrim_wire ITRIM VSS 50f \$ estimated wire load across the array"
