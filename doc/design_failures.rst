@@ -106,8 +106,9 @@ Smallest trim step over five seeds
    5.6 times σ(Iu). Two earlier attempts kept this unit. In strong inversion only a longer channel
    lowers σ(Iu) at a fixed current, since a wider device gains in gm/Id what it loses in threshold
    spread. The unit is now W = 2.5 µm, L = 20 µm, the longest length in the kit's bins, at the
-   same W/L. That scales the kit's threshold draw by 0.8, and the smallest step over the same five
-   seeds is 0.924 at slow and 0.923 at fast. ``comparator_trim`` over five seeds at slow then gives
+   same W/L. That scales the kit's threshold draw by 0.8. Over the same five seeds the fingered
+   2 µm by 16 µm cells gave a smallest step of 0.909 at slow and 0.905 at fast, and the longer unit
+   gives 0.924 and 0.923. ``comparator_trim`` over five seeds at slow then gives
    0.013 to 0.413 LSB after calibration.
 
 Engine co-simulation
