@@ -37,7 +37,7 @@ has been made and what it gave.
        step stays within 0.8 to 1.6 mV at every corner.
      - row ``offset_after_trim`` (20 seeds, three corners); ``make trim_steps`` (largest step over all
        codes at each corner)
-     - Met. ``trim_steps`` gave steps of 1.166 to 1.173 mV at typical, 1.021 to 1.042 mV at slow and 1.289 to 1.295 mV at fast, and 0.915 to 1.367 mV over five seeds at each corner. The smallest mid-code step of those seeds is 0.901 of nominal at slow, just outside the plan's 10 %.
+     - Met. With fingered units of W = 2.5 µm, L = 20 µm, ``trim_steps`` gave steps of 1.166 to 1.173 mV at typical, 1.036 to 1.049 mV at slow and 1.271 to 1.300 mV at fast, and 0.955 to 1.329 mV over five seeds at each corner. The smallest one-code step of those seeds is 0.923 of nominal (fast) and 0.924 (slow), within the plan's 10 %.
    * - R3
      - The settling budget ignored the preamplifier pole. In cascade with the DAC pole, the D9 step
        left up to 0.77 LSB after 27 ns and the DC sum reached 2.18 LSB.
