@@ -159,3 +159,12 @@ Trim code stepped at the first time step
    0 to 64 at the first time step, and the switch low level of the trim block settles for about
    1.5 µs. Moving the first search from 0.3 µs to 2.3 µs moved the untrimmed offset by 0.06 mV at
    the slow corner (seed 2), which the bench accepts for a reported figure.
+
+Slow-corner codes moved with the solver settings
+   Device bypass and a 10 ns step limit cut the CPU time of the whole-circuit runs by about 40 %.
+   At typical the converter's codes, trim code and supply current stayed the same. At slow,
+   bypass alone turned code 711 into 710, the step limit alone turned 840 into 841, and the two
+   together moved the calibrated trim code from 64 to 63, after which all eight levels converted
+   exactly. Those levels lie near a code transition once the threshold moves as review finding R9
+   describes, so a change of the solver's own size flips them. In ``comparator_trim`` bypass moved
+   the offset after calibration by 0.05 LSB at typical, so that bench runs without it.
