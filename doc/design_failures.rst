@@ -161,7 +161,8 @@ Trim code stepped at the first time step
    the slow corner (seed 2), which the bench accepts for a reported figure.
 
 Slow-corner codes moved with the solver settings
-   Device bypass and a 10 ns step limit cut the CPU time of the whole-circuit runs by about 40 %.
+   Device bypass and a 10 ns step limit cut the CPU time of the whole-circuit runs by about a
+   third (203 s to 135 s for ``converter`` at slow).
    At typical the converter's codes, trim code and supply current stayed the same. At slow,
    bypass alone turned code 711 into 710, the step limit alone turned 840 into 841, and the two
    together moved the calibrated trim code from 64 to 63, after which all eight levels converted
