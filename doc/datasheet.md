@@ -85,7 +85,7 @@ the untrimmed comparator can be read on DOUT.
 |---|---|
 | `gunsar_cdac` | 2 × 512 units of `cap_mim_m3_1`, 2 µm × 2 µm. LVT transmission gates of 1.2 µm per unit to the inputs, scaled TGs to VREF and VSS with a NAND3 and NOR3 non-overlap per bit, and NMOS top-plate switches of 4 µm with half-width dummies and an 8 µm short between the plates |
 | `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch, a NOR set-reset latch and an output buffer |
-| `gunsar_trim` | PMOS unit cells of 2/16 µm, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair. Iu is about 0.38 µA |
+| `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair. Iu is about 0.38 µA |
 | `gunsar_bias` | NMOS diode for IREF with mirrors of 10 µA for the comparator tail and 5 µA for the trim reference, and VCM from four 21 kΩ `res_high_po` units decoupled by about 44 pF of MIM |
 
 ## Known limits of this release
