@@ -66,7 +66,8 @@ has been made and what it gave.
        comparator at 0.5 V and 0.7 V of common mode at the slow corner.
      - crossing run of ``comparator_trim`` (``--at vcm_in=0.5,0.7`` at slow)
      - Met, nominal only. ``comparator_trim`` at slow, calibrated at 0.6 V and then measured with the
-       comparator common mode at 0.5 V and 0.7 V, gave 0.32 and 0.35 LSB. ``comparator_step`` at slow
+       comparator common mode at 0.5 V and 0.7 V, gave 0.44 LSB at both with the successive-approximation
+       search inside one conversion (0.32 and 0.35 LSB with the earlier ramps). ``comparator_step`` at slow
        decided correctly at both common modes, with gains of 5.85 and 5.88.
    * - R6
      - A reversed IREF leaves every mirror off, yet CAL_DONE still rises after 30 clocks because the
