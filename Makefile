@@ -2,6 +2,7 @@
 
 CONFIG  := signoff/gunsar.toml
 ENGINE  := build/engine/gunsar_engine.vvp
+SEARCH  := build/engine/comparator_search.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
@@ -9,8 +10,8 @@ CORNER  ?= typical
 
 all: engine
 
-# Compile the engine for co-simulation
-engine: $(ENGINE)
+# Compile the engine for co-simulation, alone and with the comparator bench's search
+engine: $(ENGINE) $(SEARCH)
 
 $(ENGINE): $(RTL)
 	mkdir -p $(dir $@)
@@ -28,6 +29,10 @@ build/gds/gunsar_cdac.gds: layout/gunsar_cdac.tcl
 # Picture of the drawn DAC for the documents, with KLayout
 picture: build/gds/gunsar_cdac.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/gunsar_cdac.gds doc/img/cdac_layout.png 1200
+
+$(SEARCH): $(RTL) benches/logic/comparator_search.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s comparator_search_cosim -o $@ $(RTL) benches/logic/comparator_search.sv
 
 # Calibrate and convert at one corner, and print the codes
 run: engine layout

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Trim current DAC netlist writer
 #
-# Types out spice/gunsar_trim.spice, whose 146 repeated unit current
-# sources are too many to keep by hand. Run it from the project root:
+# Types out spice/gunsar_trim.spice, whose decoder, steering pairs and
+# fingered unit cells are too many to keep by hand. Run it from the project root:
 #   tclsh spice/gunsar_trim.tcl
 
 set output [expr {[llength $argv] ? [lindex $argv 0] : "spice/gunsar_trim.spice"}]
@@ -62,16 +62,29 @@ proc nor {name inputs out} {
 }
 
 # Unit current source and steering pair
-set unit_w 2
-set unit_l 16
+set unit_w 2.5
+set unit_l 20
 
+# Junctions of a fingered device whose outer strips are sources
+proc finger_junctions {finger_w count} {
+    set strip_area [expr {$finger_w * 0.29}]
+    set strip_perimeter [expr {2 * $finger_w + 0.58}]
+    set drains [expr {($count + 1) / 2}]
+    set sources [expr {$count / 2 + 1}]
+    set values {}
+    foreach {key strips} [list ad $drains as $sources pd $drains ps $sources] {
+        set unit [expr {[string match a* $key] ? $strip_area : $strip_perimeter}]
+        lappend values "$key=[format %.4g [expr {$strips * $unit}]]"
+    }
+    return [join $values " "]
+}
+
+# Units of one cell as the fingers of one device, so that each finger keeps the unit width
+# and the kit's width dependence and mismatch see exactly what separate units would see.
 proc units {cell count node} {
     global unit_w unit_l
-    set lines {}
-    for {set i 1} {$i <= $count} {incr i} {
-        lappend lines [pfet X${cell}_$i $node ITRIM AVDD $unit_w $unit_l]
-    }
-    return $lines
+    set width [expr {$unit_w * $count}]
+    return [list "X${cell} $node ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=$width l=$unit_l nf=$count [finger_junctions $unit_w $count]"]
 }
 
 proc steering {cell node select} {
@@ -99,9 +112,11 @@ set netlist [list \
 # Reference diode
 lappend netlist "" \
     "* Reference diode, 13 units" \
-    "* The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2, L = 16" \
-    "* (32 um2) for 0.7 % sigma of Iu at gm/Id near 6. At that density the diode still" \
-    "* leaves 0.24 V across the bias mirror at the slow corner. The 25 pF of unit gates" \
+    "* The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2.5, L = 20" \
+    "* (50 um2) for 0.6 % sigma of Iu at gm/Id near 7, which keeps the smallest one-code step" \
+    "* within 10 % of nominal over five seeds. L = 20 is the longest that the kit's bins allow." \
+    "* W/L is 1/8, a density at which the diode still leaves about 0.24 V across the bias mirror" \
+    "* at the slow corner. The 39 pF of unit gates" \
     "* to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu."
 lappend netlist {*}[units diode 13 ITRIM]
 lappend netlist "C_itrim_wire ITRIM VSS 50f \$ estimated wire load across the array"
