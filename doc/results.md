@@ -119,24 +119,82 @@ slow, which the top level's 10 fF of wire takes to about 1.0 ns, the plan's boun
 but about 1.03 ns at slow in the top level. Either change moves gm, and so the trim step and the
 offset, so `trim_steps`, `comparator_trim` and `converter` must run again after it.
 
+## Threshold during conversion
+
+The `converter` bench places the transition into code 711 with four levels a quarter LSB apart
+across it, after the eight DC levels, and prints its distance from the ideal input as
+`threshold_lsb`. The runs below were made at slow on the nominal part with `signoff sim` on copies
+of the converter deck that also saved the top plates, the preamplifier outputs and the latch nodes.
+All but the last used the schematic DAC.
+
+| Run | Codes of the eight levels | Step codes | Transition into 711 |
+|---|---|---|---|
+| first design | 60 190 320 450 580 711 840 965 | 710 711 711 711 | -0.25 LSB |
+| VCM divider and decoupling both halved (0.23 µs), latch unchanged | 60 190 320 450 580 711 840 965 | not run | |
+| inverters between the latch and the set-reset latch | 60 190 320 450 580 711 840 965 | not run | |
+| first design, relative tolerance 3e-4 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 LSB |
+| first design, relative tolerance 1e-4 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 LSB |
+| latch tail reset | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 LSB |
+| latch tail reset, relative tolerance 1e-4 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 LSB |
+
+The first design's latch decided 0 in calibration with -1.5 mV across the preamplifier outputs and
+1 in conversion with +1.4 mV, and its tail started each firing at 1.05 V after a calibration step but
+at 1.10 V after a conversion decision. With the tail reset and the default tolerance the decisions
+agree with the run at 1e-4. The design that lands has the tail reset and 11.5 pF of VCM decoupling,
+so that VCM has settled before the trim search decides (it sat 40 to 110 mV low through the search
+before).
+
+The converter deck was also run with four mismatch samples at slow and at fast (`signoff sim` on a
+scratch configuration with rows of `samples = 4` on `dc_error_lsb` and `threshold_lsb`), with the
+latch tail reset, the schematic DAC and the first VCM decoupling, and again at slow with three
+samples and the 11.5 pF decoupling. A set of step codes that all convert low puts the transition
+beyond the steps, more than 0.5 LSB high, and gives no `threshold_lsb`.
+
+| Corner, decoupling | Sample | Final trim | Codes of the eight levels | Step codes | threshold_lsb |
+|---|---|---|---|---|---|
+| slow, 44 pF | 1 | 62 | 59 190 319 450 580 710 840 964 | 710 710 710 710 | none |
+| slow, 44 pF | 2 | 63 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 |
+| slow, 44 pF | 3 | 61 | 60 190 320 450 580 710 840 964 | 710 710 710 710 | none |
+| slow, 44 pF | 4 | 61 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 |
+| fast, 44 pF | 1 | 60 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 |
+| fast, 44 pF | 2 | 64 | 60 190 319 449 579 710 840 964 | 710 710 710 711 | 0.25 |
+| fast, 44 pF | 3 | 61 | 60 190 320 450 580 710 840 964 | 710 711 711 711 | 0.25 |
+| fast, 44 pF | 4 | 62 | 60 190 320 450 580 710 840 964 | 710 711 711 711 | 0.25 |
+| slow, 11.5 pF | 1 | 63 | 60 190 320 450 580 710 840 964 | 711 710 711 711 | 0.25 |
+| slow, 11.5 pF | 2 | 63 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 |
+| slow, 11.5 pF | 3 | 61 | 60 190 320 450 580 710 840 964 | 710 710 710 711 | 0.25 |
+
+With the 11.5 pF decoupling every level of the three slow samples converts to its ideal code. Note
+that the first slow sample's step codes are not monotonic, so a decision within about 0.1 LSB of the
+threshold still depends on the simulator's tolerance. The fast samples were not run again with the
+11.5 pF decoupling.
+
 ## Bottom plates while they float
 
-The bottom plates float for half a clock, from TRACK falling on clock 4 to CONNECT rising on
-clock 5. The `bottom_float` bench calibrates the nominal part on the whole-circuit harness and then
-runs two conversions, the first with VINP at 0 V and VINN at 1.2 V and the second with them swapped,
-with every bottom plate saved (`v(xadc.xdac.botp8)` and so on, dummies included). The figures below
-come from `make bottom_float`, which runs it at fast.
+The `bottom_float` bench calibrates the nominal part on the whole-circuit harness and then runs two
+conversions, the first with VINP at 0 V and VINN at 1.2 V and the second with them swapped, with
+every bottom plate saved (`v(xadc.xdac.botp8)` and so on, dummies included). It reports each plate's
+lowest and highest voltage over the half clock after TRACK falls, and the float, from TRACK falling
+to the DAC's own connect gate rising. `make bottom_float` runs it at fast.
 
-| Input | Float | Side at 0 V, lowest | Side at 0 V, at CONNECT | Side at 1.2 V, highest |
-|---|---|---|---|---|
-| VINP 0 V, VINN 1.2 V | 31.5 ns | P: -0.487 V (bit 5) | P: -0.148 to -0.176 V | N: 1.511 V |
-| VINP 1.2 V, VINN 0 V | 31.2 ns | N: -0.487 V (bit 5) | N: -0.148 to -0.177 V | P: 1.511 V |
+In the first design the engine raised CONNECT on the rising edge after TRACK fell, so the plates
+floated for half a clock. The DAC drive now holds CONNECT back until both NMOS input-switch gates are
+low, and the engine raises it half a clock earlier, so the plates are driven to VSS or VREF as soon as
+the input switches are off.
 
-Every bit dips alike, from -0.468 V (bit 0) to -0.487 V, because each TG is scaled with its
-capacitor. The plate at 0 V reaches its minimum 0.7 ns after TRACK falls and is back at about
--0.15 V when CONNECT rises, which fits a junction that conducts for part of the float. The minimum is below
-the -0.3 V bound of the review, so the float must be shortened or the plates driven to VSS before
-they float. Both changes are in the DAC drivers or the engine and were not made here.
+| Design | DAC | Input | Float | Side at 0 V, lowest | Side at 1.2 V, highest |
+|---|---|---|---|---|---|
+| half-clock float | schematic | VINP 0 V, VINN 1.2 V | 31.5 ns | P: -0.487 V (bit 5) | N: 1.511 V |
+| half-clock float | schematic | VINP 1.2 V, VINN 0 V | 31.2 ns | N: -0.487 V (bit 5) | P: 1.511 V |
+| CONNECT held back by the input switches | extracted | VINP 0 V, VINN 1.2 V | 1.16 ns | P: -0.482 V | N: 1.513 V |
+| CONNECT held back by the input switches | extracted | VINP 1.2 V, VINN 0 V | 1.18 ns | N: -0.483 V | P: 1.512 V |
+
+Every bit dips alike, because each input switch is scaled with its capacitor. The dip is the input
+switches' own charge as they open, and it comes 0.7 ns after TRACK falls, so it is as deep with the
+shorter float. In the half-clock float the plate was still at about -0.15 V when CONNECT rose, which
+fits a junction that conducted for part of the float. Now the plate is driven within 1.2 ns. Note
+that ngspice does not model the minority carriers that such a junction injects into the substrate,
+so the effect of the 0.7 ns dip on the top-plate switches is not simulated.
 
 ## Trim codes under mismatch and supply ripple
 
