@@ -24,6 +24,13 @@ VREF and VSS switches overlapped
    NOR3 pull-down now hold the VREF switch off until the VSS gate is low, with a gap of 24 ps at
    typical and 187 ps at slow.
 
+Bottom plates below VSS while they floated
+   With CONNECT raised on the rising edge after TRACK fell, the bottom plates floated for half a
+   clock, and at fast with an input at 0 V the input switches' charge took that side to -0.487 V
+   (``bottom_float``), where the switch junctions conduct. The drive now passes CONNECT only once
+   both NMOS input-switch gates are low, and the engine raises it half a clock earlier, so the plates
+   are driven 1.2 ns after TRACK falls. The dip itself comes 0.7 ns after TRACK falls and is as deep.
+
 Capacitor DAC layout
 --------------------
 
@@ -102,6 +109,16 @@ Threshold moved between calibration and conversion
    nodes, which put the transition at 0 LSB and the codes at 710 and 964. The same deck with the old
    latch and a relative tolerance of 1e-4 also gave 0 LSB, so the shift needed both the floating tail
    and the default tolerance.
+
+VCM still settling during the trim search
+   The top plates take their first charge from VCM when the engine closes the top-plate switches
+   at reset, and with 44 pF on a 21 kΩ divider VCM recovered with a 0.9 µs time constant. It sat 40
+   to 110 mV below 0.6 V through the search, so the search trimmed the comparator at another common
+   mode than the conversions, and with mismatch two of four samples at slow put the transition into
+   code 711 more than 0.5 LSB high (``converter`` with four samples). Halving the divider resistors
+   as well cut the settling but loaded the 20 Ω reference source with 29 µA, which lowers VREF by
+   0.58 mV and gives a gain error of about 0.25 LSB at full scale, twice that of the first divider.
+   The decoupling is now 11.5 pF on the same divider, for 0.24 µs.
 
 Trim and bias
 -------------

@@ -66,10 +66,12 @@ has been made and what it gave.
      - The input common mode is VREF/2 and every bench drives 0.6 V. A crossing run holds the
        comparator at 0.5 V and 0.7 V of common mode at the slow corner.
      - crossing run of ``comparator_trim`` (``--at vcm_in=0.5,0.7`` at slow)
-     - Met, nominal only. ``comparator_trim`` at slow, calibrated at 0.6 V and then measured with the
-       comparator common mode at 0.5 V and 0.7 V, gave 0.44 LSB at both with the successive-approximation
-       search inside one conversion (0.32 and 0.35 LSB with the earlier ramps). ``comparator_step`` at slow
-       decided correctly at both common modes, with gains of 5.85 and 5.88.
+     - Met. ``comparator_trim`` at slow with 20 mismatch seeds, calibrated at 0.6 V and then
+       searched with the comparator common mode at 0.5 V and 0.7 V, gave offsets after trim of 0.013
+       to 0.44 LSB and 0.013 to 0.547 LSB, on the design with the latch tail reset
+       (``signoff sim signoff/gunsar.toml comparator_trim --corner slow --samples 20 --at
+       vcm_in=0.5,0.7``). ``comparator_step`` at slow decided correctly at both common modes on the
+       first design, with gains of 5.85 and 5.88.
    * - R6
      - A reversed IREF leaves every mirror off, yet CAL_DONE still rises after 30 clocks because the
        engine only counts.
@@ -101,10 +103,12 @@ has been made and what it gave.
      - serious
      - A ripple run with device mismatch, at seeds whose calibrated trim code lies well off centre on
        either side.
-     - not built yet, listed in ``signoff/pending``
-     - Not built as a whole-circuit run. The mismatch seeds of ``comparator_trim`` end between trim codes
-       55 and 67, so no seed reaches 25 steps off centre, and the run needs seeds chosen for it. The
-       block runs bound the case: ``trim_steps`` moves 0.12, 0.34 and 0.09 % of a 19 µA imbalance for
+     - ``calibration`` with 20 mismatch samples at slow and fast to find the extreme trim codes, then
+       ``ripple`` with mismatch at those samples
+     - Partly covered, on the first design with the schematic DAC. The 20 samples end between trim
+       codes 60 and 67 at slow and 55 and 70 at fast, so no sample reaches 25 steps off centre. At the
+       four extreme samples ``ripple`` shifted the mean code by at most 0.125 LSB. The block runs bound
+       the rest of the case: ``trim_steps`` moves 0.12, 0.34 and 0.09 % of a 19 µA imbalance for
        50 mVpp at typical, slow and fast (about 0.1 mV at the input), and ``comparator_offset`` at slow
        with 20 µA of imbalance gives 41 dB, a 0.22 mV shift.
    * - S2
@@ -132,7 +136,8 @@ has been made and what it gave.
        across it and prints ``threshold_lsb``.
      - row ``conversion_threshold`` (``converter`` at three corners); measurement tests
        ``transition-*``; ``converter`` with four mismatch samples at slow and fast, run once
-     - Met at slow on the nominal part. See the results for the runs before and after and for
+     - Met at slow on the nominal part: codes 710 and 964 and the transition within a quarter LSB
+       of ideal. See the results, Threshold during conversion, for the runs before and after and for
        each mismatch sample's codes.
    * - R10
      - The whole sign-off run took about 190 CPU minutes, past the plan's 150.
@@ -144,10 +149,13 @@ has been made and what it gave.
      - The bottom plates float for half a clock between leaving the inputs and taking the D9 trial
        state, and swung to -0.38 V at typical.
      - minor
-     - Measure the lowest bottom-plate voltage at fast with the input at either end of its range,
-       and drive the plates to VSS first if it goes below -0.3 V.
-     - a ``tracking`` or converter run at fast with the bottom plates probed
-     - See the results, Review runs.
+     - Measured with ``bottom_float`` at fast: -0.487 V for a float of 31.5 ns. The drive now passes
+       CONNECT only once both NMOS input-switch gates are low, and the engine raises it as TRACK
+       falls, so the plates are driven 1.2 ns after they leave the inputs.
+     - ``make bottom_float`` (fast, inputs at 0 and 1.2 V, both ways)
+     - Float shortened. The dip of -0.48 V from the input switches' own charge remains for under
+       1 ns, and its substrate current is not simulated. See the results, Bottom plates while they
+       float.
    * - R12
      - On a clean clone ``make run`` stopped with an error before it printed the codes, because
        ``signoff sim`` exits non-zero while a row of the bench has no figure.
@@ -155,4 +163,5 @@ has been made and what it gave.
      - ``make run`` now runs ``scripts/run.tcl``, which prints the codes and exits 0 when the
        measurement found eight codes and a calibration time, and fails with the reason otherwise.
      - ``make run`` on a clean clone
-     - Met. See the results.
+     - Met. ``make run`` on a clean clone of the landing with an empty HOME printed the eight codes
+       (60 190 320 450 580 710 840 964 at typical) and exited 0.

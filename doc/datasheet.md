@@ -50,8 +50,7 @@ A conversion takes 16 clocks. The clock count n below is the rising edge since t
 |---|---|
 | 0 to 3 | top plates on VCM; bottom plates on the inputs from the falling edge of clock 0 |
 | 4, rising | top-plate switches open, which is the sampling instant |
-| 4, falling | bottom plates leave the inputs |
-| 5, rising | bottom plates take the D9 trial state |
+| 4, falling | bottom plates leave the inputs and take the D9 trial state as soon as the input switches are off |
 | 6 to 15, rising | the latch fires, D9 first |
 | 6 to 15, falling | the engine takes the decision and moves the DAC, with 31 ns left to settle |
 | 15, falling | D0 is taken, CODE and VALID are updated and the DAC is released |
@@ -79,15 +78,18 @@ step. CAL_DONE rises 30 clocks after the release and the first conversion starts
 While RST_N is held low, the trim sits at mid-code (64) and the latch fires on every clock, so that
 the untrimmed comparator can be read on DOUT.
 
+VCM settles with a time constant of about 0.24 µs. Hold RST_N low for at least 1 µs after VREF is
+applied, so that the search runs at the common mode of the conversions.
+
 ## Blocks
 
 | Block | Contents |
 |---|---|
 | `gunsar_cdac` | 2 × 512 units of `cap_mim_m3_1`, 2 µm × 2 µm, with a ring of dummy units. LVT transmission gates of 1.2 µm per unit to the inputs, scaled TGs to VREF and VSS, and NMOS top-plate switches of 4 µm with half-width dummies and an 8 µm short between the plates. Drawn by `layout/gunsar_cdac.tcl`, 45,544 µm² |
-| `gunsar_cdac_drive` | the sample, track and connect buffers, and a NAND3 and NOR3 non-overlap per bit for the reference and ground switches |
-| `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch, a NOR set-reset latch and an output buffer |
+| `gunsar_cdac_drive` | the sample, track and connect buffers, a gate that holds CONNECT back until the input switches are off, and a NAND3 and NOR3 non-overlap per bit for the reference and ground switches |
+| `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch whose tail is reset with its other nodes, a NOR set-reset latch and an output buffer |
 | `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair. Iu is about 0.38 µA |
-| `gunsar_bias` | NMOS diode for IREF with mirrors of 10 µA for the comparator tail and 5 µA for the trim reference, and VCM from four 21 kΩ `res_high_po` units decoupled by about 44 pF of MIM |
+| `gunsar_bias` | NMOS diode for IREF with mirrors of 10 µA for the comparator tail and 5 µA for the trim reference, and VCM from four 21 kΩ `res_high_po` units decoupled by about 11.5 pF of MIM |
 
 ## Known limits of this release
 

@@ -41,9 +41,10 @@ final trim codes of the `converter` runs were 63, 64 and 63.
 
 ## Crossing runs
 
-The crossings were run once, outside CI, on the nominal part unless a row says otherwise. The
-locked limits file holds only the three sign-off corners, so the runs used a scratch copy of the
-configuration with the same bench entries and three more corners, each with the DVDD parameter
+The crossings were run once, outside CI, on the design that lands, with the extracted DAC in every
+bench that holds it and the nominal part unless a table says otherwise. The locked limits file
+holds only the three sign-off corners, so the runs used a scratch copy of the configuration with
+the same cells, layout entry and bench entries and three more corners, each with the DVDD parameter
 `dvdd` equal to AVDD:
 
 | Corner | Process | AVDD, DVDD | Temperature | Passives |
@@ -52,56 +53,62 @@ configuration with the same bench entries and three more corners, each with the 
 | `typical_passives_low` | tt | 1.8 V | 27 °C | res and cap low |
 | `fast_low_supply` | ff | 1.62 V | 105 °C | res and cap low |
 
-With CONFIG for that scratch configuration, every block bench ran in one command,
-`signoff sim CONFIG bias_op tracking cdac_settle comparator_step trim_steps converter --corner typical_passives_high,typical_passives_low,fast_low_supply -j 2`.
+With CONFIG for that scratch configuration, the block benches ran as
+`signoff sim CONFIG bias_op tracking cdac_settle comparator_step trim_steps --corner typical_passives_high,typical_passives_low,fast_low_supply -j 2`
+and the converter as `signoff sim CONFIG converter` at the same corners.
 
 | Bench | Figure | tt, passives high | tt, passives low | ff, low supply |
 |---|---|---|---|---|
 | bias_op | VCM | 0.59987 V | 0.59983 V | 0.59984 V |
-| bias_op | tail and trim reference currents | 10.30 and 4.96 µA | 10.30 and 4.96 µA | 10.30 and 4.96 µA |
+| bias_op | tail and trim reference currents | 10.30 and 4.96 µA | 10.30 and 4.96 µA | 10.30 and 4.95 µA |
 | bias_op | VREF current | 12.63 µA | 16.85 µA | 15.58 µA |
 | bias_op | IREF pin voltage | 0.629 V | 0.629 V | 0.574 V |
-| bias_op | tail and trim mirror margins | 1098 and 394 mV | 1098 and 394 mV | 1101 and 292 mV |
-| bias_op | VCM step from one reset charge | 101 µV | 128 µV | 128 µV |
-| tracking | delay over 0 to 1.2 V | 1.643 to 1.854 ns | 1.216 to 1.412 ns | 1.512 to 1.707 ns |
-| tracking | delay spread | 0.211 ns | 0.196 ns | 0.194 ns |
-| cdac_settle | τ(DAC), worse side | 0.744 ns | 0.540 ns | 0.522 ns |
-| cdac_settle | error 27 ns after a move | 0.0002 LSB | 0.0012 LSB | 0.0015 LSB |
-| cdac_settle | transfer error after one gain | 0.0081 LSB | 0.0109 LSB | 0.0061 LSB |
-| cdac_settle | array gain | 0.9725 | 0.9595 | 0.9599 |
-| cdac_settle | break before make, down and up | 0.136 and 0.024 ns | 0.136 and 0.024 ns | 0.137 and 0.063 ns |
-| cdac_settle | top-plate shift after sampling, common mode and difference | 0.47 mV, 0.006 LSB | 0.48 mV, 0.008 LSB | 0.43 mV, 0.003 LSB |
+| bias_op | tail and trim mirror margins | 1098 and 386 mV | 1098 and 386 mV | 1101 and 282 mV |
+| bias_op | VCM step from one reset charge | 388 µV | 486 µV | 488 µV |
+| tracking | delay over 0 to 1.2 V | 1.747 to 1.964 ns | 1.319 to 1.521 ns | 1.652 to 1.854 ns |
+| tracking | delay spread | 0.217 ns | 0.202 ns | 0.203 ns |
+| cdac_settle | τ(DAC), worse side | 0.914 ns | 0.702 ns | 0.696 ns |
+| cdac_settle | error 27 ns after a move | 0.0005 LSB | 0.0002 LSB | 0.0015 LSB |
+| cdac_settle | transfer error after one gain | 0.149 LSB | 0.214 LSB | 0.192 LSB |
+| cdac_settle | array gain | 0.9780 | 0.9686 | 0.9691 |
+| cdac_settle | break before make, down and up | 0.158 and 0.182 ns | 0.158 and 0.182 ns | 0.156 and 0.178 ns |
+| cdac_settle | top-plate shift after sampling, common mode and difference | 0.62 mV, 0.104 LSB | 0.63 mV, 0.147 LSB | 0.57 mV, 0.129 LSB |
 | comparator_step | preamplifier gain | 5.27 | 4.56 | 3.91 |
 | comparator_step | τ(preamp) | 0.79 ns | 0.67 ns | 0.64 ns |
 | comparator_step | input seen after a 0.6 V opposite step | +0.600 and -0.600 mV | +0.600 and -0.600 mV | +0.600 and -0.600 mV |
-| comparator_step | decision after the clock, rise and fall | 0.82 and 0.77 ns | 0.77 and 0.73 ns | 0.85 and 0.81 ns |
+| comparator_step | decision after the clock, rise and fall | 0.83 and 0.79 ns | 0.78 and 0.74 ns | 0.87 and 0.83 ns |
 | comparator_step | small after large, enable hold | both correct | both correct | both correct |
-| trim_steps | Iu | 381.0 nA | 381.0 nA | 380.6 nA |
-| trim_steps | one-code steps | 1.165 to 1.173 mV | 1.166 to 1.173 mV | 1.065 to 1.073 mV |
-| trim_steps | steps in units of nominal | 0.994 to 1.001 | 0.995 to 1.001 | 0.993 to 1.001 |
-| trim_steps | imbalance moved by 50 mVpp | 0.123 % of 18.85 µA | 0.120 % of 18.86 µA | 0.133 % of 18.83 µA |
+| trim_steps | Iu | 380.8 nA | 380.9 nA | 380.4 nA |
+| trim_steps | one-code steps | 1.165 to 1.173 mV | 1.167 to 1.173 mV | 1.050 to 1.077 mV |
+| trim_steps | steps in units of nominal | 0.995 to 1.001 | 0.995 to 1.001 | 0.980 to 1.005 |
+| trim_steps | imbalance moved by 50 mVpp | 0.129 % of 18.85 µA | 0.126 % of 18.85 µA | 0.140 % of 18.82 µA |
 | converter | codes of the eight levels | 60 190 320 450 580 710 840 964 | the same | the same |
-| converter | dc_error_lsb, cal_clocks, final trim | 0 LSB, 30, 63 | 0 LSB, 30, 63 | 0 LSB, 30, 63 |
-| converter | i_avdd_ua | 158.2 µA | 158.5 µA | 166.2 µA |
+| converter | dc_error_lsb, threshold_lsb | 0 LSB, 0 LSB | 0 LSB, 0 LSB | 0 LSB, 0 LSB |
+| converter | cal_clocks, final trim | 30, 63 | 30, 63 | 30, 63 |
+| converter | i_avdd_ua | 160.0 µA | 160.2 µA | 167.9 µA |
 
-Note that `trim_steps` and `bias_op` pick their stand-ins for the preamplifier (gm and output level)
-from AVDD alone, so at ff and 1.62 V they use the slow corner's gm of 0.71 mS. The step in mV in that
-column is therefore not the real one. The preamplifier gain there is 3.91 against 4.17 at fast, which
-puts gm near 0.56 mS and the one-code step near 1.36 mV, still inside 0.8 to 1.6 mV.
+`trim_steps` and `bias_op` pick their stand-ins for the preamplifier from AVDD alone, so at ff and
+1.62 V they use the slow corner's gm of 0.71 mS, and the step in mV in that column is not the real
+one. The gain of 3.91 there puts gm near 0.56 mS and the step near 1.35 mV, inside 0.8 to 1.6 mV.
+That is an estimate, not a run.
 
-The preamplifier gain of 3.91 at ff, 1.62 V and 105 °C is under the plan's 4 to 8. Nothing that was
-run there depends on it: the opposite-step decision is correct with the full 0.6 mV seen, the
-converter reads all eight levels exactly, and `comparator_trim` with mismatch (a row of two samples
-in the scratch configuration, since a row takes at least two) calibrates to the figures below.
+The preamplifier gain of 3.91 at ff, 1.62 V and 105 °C is under the plan's 4 to 8, and it is the
+same on the first design. Nothing that was run there depends on it: the decision after a 0.6 V
+opposite step is correct with the full 0.6 mV seen, the converter reads every level exactly with
+the transition into code 711 on its ideal input, and `comparator_trim` with five mismatch samples
+there (a scratch row of `samples = 5`) calibrates to the figures below.
 
-| Command | Sample | Final trim | offset_before_mv | offset_after_lsb |
-|---|---|---|---|---|
-| `signoff sim CONFIG comparator_trim --corner fast_low_supply -j 2` | 1 | 53 | -13.13 | 0.000 |
-| the same | 2 | 64 | 1.87 | 0.213 |
+| Sample | Final trim | offset_before_mv | offset_after_lsb |
+|---|---|---|---|
+| 1 | 53 | -13.91 | 0.013 |
+| 2 | 64 | 0.47 | 0.013 |
+| 3 | 61 | -3.78 | 0.013 |
+| 4 | 69 | 6.22 | 0.040 |
+| 5 | 63 | -1.78 | 0.093 |
 
-To find what would restore the gain, `comparator_step` was run on scratch copies of the
-comparator, each with one change, through a copy of the scratch configuration that points the
-cells there. The comparator in `spice/` is unchanged.
+On the first design, `comparator_step` was also run on scratch copies of the comparator with one
+change each, to find what would restore the gain. Each cell gives the gain and τ(preamp) on the
+bench's 40 fF of trim load.
 
 | Comparator | ff, low supply | slow | fast | typical |
 |---|---|---|---|---|
@@ -112,12 +119,14 @@ cells there. The comparator in `spice/` is unchanged.
 | input pair L = 0.6 | 4.22, 0.71 ns | 6.20, 0.91 ns | 4.44, 0.69 ns | 5.28, 0.80 ns |
 | input pair L = 0.7 | 4.40, 0.75 ns | 6.48, 0.96 ns | 4.61, 0.72 ns | 5.49, 0.84 ns |
 
-Each cell gives the preamplifier gain and τ(preamp) on the bench's 40 fF of trim load. At 1.62 V and
-105 °C the gain is held by the input pair's output resistance, so more load resistance or more tail
-current lowers it there. A longer pair restores it. L = 0.55 gives 4.09 with τ(preamp) 0.88 ns at
-slow, which the top level's 10 fF of wire takes to about 1.0 ns, the plan's bound. L = 0.6 gives 4.22
-but about 1.03 ns at slow in the top level. Either change moves gm, and so the trim step and the
-offset, so `trim_steps`, `comparator_trim` and `converter` must run again after it.
+At 1.62 V and 105 °C the gain is held by the input pair's output resistance, so a longer pair
+restores it, at the cost of τ(preamp) at slow, which reaches the plan's 1 ns with the top level's
+wire at L = 0.55. Since nothing depends on the gain there, the pair is left as it is.
+
+`comparator_trim` at slow with the comparator common mode moved to 0.5 V and 0.7 V after a
+calibration at 0.6 V, 20 mismatch samples each (`signoff sim signoff/gunsar.toml comparator_trim
+--corner slow --samples 20 --at vcm_in=0.5,0.7`), gave offsets after trim of 0.013 to 0.44 LSB at
+0.5 V and 0.013 to 0.547 LSB at 0.7 V, against the limit of 1 LSB.
 
 ## Threshold during conversion
 
@@ -197,6 +206,9 @@ that ngspice does not model the minority carriers that such a junction injects i
 so the effect of the 0.7 ns dip on the top-plate switches is not simulated.
 
 ## Trim codes under mismatch and supply ripple
+
+The runs in this section were made on the first design, before the latch tail reset and the
+11.5 pF VCM decoupling, with the schematic DAC, and were not repeated.
 
 The calibrated trim code under mismatch was surveyed with the `calibration` bench, which runs reset
 release and calibration alone (2.2 µs) on the whole-circuit harness, and a row with `samples = 20`
