@@ -142,9 +142,16 @@ has been made and what it gave.
    * - R10
      - The whole sign-off run took about 190 CPU minutes, past the plan's 150.
      - serious
-     - See the results, Run times, for each bench's CPU time and what was changed.
-     - the CPU table of the last whole run
-     - See the results.
+     - ``comparator_trim`` finds the switching input by a successive approximation that the bench
+       runs inside one 4 µs transient. The trim cells are fingered devices, the whole-circuit decks
+       bypass idle devices and let the step grow to 10 ns between clock edges, and the ripple comes
+       from PULSE edges in place of a behavioural source. No row, corner, seed or conversion was
+       dropped.
+     - the CPU table of the last whole run (results, Run times)
+     - Partly met. The whole ``.ci/run`` of 25 December 2026 took 107 CPU minutes against 150, with
+       the extracted DAC, the layout checks and every planted fault. One run of ``sine``,
+       ``ripple`` and ``ripple_edges`` still takes 6.1 to 6.4, 9.1 to 9.2 and 13.6 to 13.7 minutes,
+       over the 6-minute cap, and is listed in ``signoff/pending``.
    * - R11
      - The bottom plates float for half a clock between leaving the inputs and taking the D9 trial
        state, and swung to -0.38 V at typical.

@@ -31,41 +31,50 @@ processor die, reading supply and sensor voltages next to switching logic.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, from the whole sign-off run
-that CI made on a clean clone on 24 December 2026 (`signoff run signoff/gunsar.toml`), before the
-DAC was drawn. Its per-corner figures and run times are in GUNSAR results, Sign-off rows and Run
-times, and the drawn DAC's own figures in GUNSAR results, Capacitor DAC layout. The limits are the specification's, and `signoff/pending` lists every
-row and part that is not met or not built yet. No block has
-feedback or self-biasing, so no stability or start-up row applies.
+Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
+2026 (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml`, inside `.ci/run`).
+In that run the capacitor DAC is its netlist extracted by Magic from the drawn layout, and every
+other block is its schematic with estimated wire loads. The per-corner figures and run times are in
+GUNSAR results, Sign-off rows and Run times. The limits are the specification's, and
+`signoff/pending` lists every row and part that is not met or not built yet. No block has feedback
+or self-biasing, so no stability or start-up row applies.
 
 ![Sine codes at typical](doc/img/sine_typical.png)
 ![Comparator offset before and after trim](doc/img/offset_trim.png)
+![Capacitor DAC layout](doc/img/cdac_layout.png)
 
-| Row | Limit | Worst of typical, slow and fast | Bench |
-|---|---|---|---|
-| Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.51 LSB (fast) | comparator_trim |
-| Offset before trim, 20 seeds a corner | reported | -14.1 to 8.9 mV | comparator_trim |
-| Calibration time | at most 64 clocks | 30 clocks | converter |
-| Eight DC levels within 90 % of full scale, schematic DAC | at most 2 LSB | 1 LSB (slow) | converter |
-| Analog supply current, typical | at most 400 µA | 158.4 µA | converter |
-| Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | sine |
-| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB (slow) | ripple |
-| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.25 LSB (slow) | ripple_edges |
-| ENOB and DNL, on the model | at least 9.0 bit | not built | model |
-| Model and transistor agreement | at most 1 LSB | not built | converter |
-| Engine outputs unknown after reset | none | none | logic |
+| Row | Limit | Worst of typical, slow and fast | Netlist | Bench |
+|---|---|---|---|---|
+| Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.52 LSB (slow) | schematic | comparator_trim |
+| Offset before trim, 20 seeds a corner | reported | -15.8 to 8.8 mV | schematic | comparator_trim |
+| Calibration time | at most 64 clocks | 30 clocks | extracted DAC | converter |
+| Eight DC levels within 90 % of full scale | at most 2 LSB | 0 LSB | extracted DAC | converter |
+| Transition into code 711, to a quarter LSB | at most 0.5 LSB | 0.25 LSB (slow, fast) | extracted DAC | converter |
+| Analog supply current, typical | at most 400 µA | 160.1 µA | extracted DAC | converter |
+| Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | extracted DAC | sine |
+| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB | extracted DAC | ripple |
+| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.375 LSB (slow) | extracted DAC | ripple_edges |
+| DAC residue at the eight levels, drawn DAC alone | at most 2 LSB | 0.26 LSB (fast) | extracted DAC | cdac_levels |
+| DAC DRC and LVS | clean, matched | clean, matched, 45,544 µm² | layout | signoff |
+| ENOB and DNL, on the model | at least 9.0 bit | not built | model | model |
+| Model and transistor agreement | at most 1 LSB | not built | model | converter |
+| Engine outputs unknown after reset | none | none | RTL | logic |
 
 ## Using it
 
 You need the tools that the machine image provides: ngspice 45 with XSPICE `d_cosim` and the
-Icarus Verilog bridge (`ivlng`), Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make, the SKY130 kit
-under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is
+Icarus Verilog bridge (`ivlng`), Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make, Magic, Netgen and
+KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and the sign-off
+command `signoff`. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
 To calibrate and convert at the typical corner and print the codes:
 
     make run
+
+It exits 0 when the converter calibrated and gave its eight codes, and fails with the reason when it
+did not.
 
 `make layout` draws the capacitor DAC into `build/gds/gunsar_cdac.gds` in a few seconds, and every
 bench that holds the DAC simulates its extracted netlist. `make run` and the DAC review runs build it

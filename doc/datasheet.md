@@ -6,10 +6,10 @@ VCM. A PMOS preamplifier drives a regenerative latch, and a 7-bit current trim o
 outputs cancels the comparator offset. The trim is found by a binary search at every release of
 reset, before the first conversion.
 
-Every figure in this datasheet comes from ngspice simulations of the schematic with estimated wire
-loads. No block is drawn yet. Each figure names the bench that made it and the corner, and the runs
-are those of the whole sign-off run that CI made on 24 December 2026, whose per-corner figures are in
-GUNSAR results, Sign-off rows.
+Every figure in this datasheet comes from ngspice simulations in the whole sign-off run that CI
+made on 25 December 2026, whose per-corner figures are in GUNSAR results, Sign-off rows. In that run
+the capacitor DAC is its netlist extracted from the drawn layout, and every other block is its
+schematic with estimated wire loads. Each figure names the bench that made it.
 
 ## Operating conditions
 
@@ -28,19 +28,21 @@ capacitors high) and fast (ff, 1.98 V, 105 °C, resistors and capacitors low).
 
 ## Performance
 
-| Row | Limit | Worst of typical, slow and fast | Bench |
-|---|---|---|---|
-| Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.51 LSB (fast) | comparator_trim |
-| Offset before trim, 20 seeds a corner | reported | -14.1 to 8.9 mV | comparator_trim |
-| Calibration time | at most 64 clocks | 30 clocks | converter |
-| Eight DC levels within 90 % of full scale, schematic DAC (not yet extracted) | at most 2 LSB | 1 LSB (slow) | converter |
-| Analog supply current, typical | at most 400 µA | 158.4 µA | converter |
-| Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | sine |
-| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB (slow) | ripple |
-| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.25 LSB (slow) | ripple_edges |
-| ENOB and DNL, on the model | at least 9.0 bit | not built | model |
-| Model and transistor agreement | at most 1 LSB | not built | converter |
-| Engine outputs unknown after reset | none | none | logic |
+| Row | Limit | Worst of typical, slow and fast | Netlist | Bench |
+|---|---|---|---|---|
+| Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.52 LSB (slow) | schematic | comparator_trim |
+| Offset before trim, 20 seeds a corner | reported | -15.8 to 8.8 mV | schematic | comparator_trim |
+| Calibration time | at most 64 clocks | 30 clocks | extracted DAC | converter |
+| Eight DC levels within 90 % of full scale | at most 2 LSB | 0 LSB | extracted DAC | converter |
+| Transition into code 711, to a quarter LSB | at most 0.5 LSB | 0.25 LSB (slow, fast) | extracted DAC | converter |
+| Analog supply current, typical | at most 400 µA | 160.1 µA | extracted DAC | converter |
+| Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | extracted DAC | sine |
+| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB | extracted DAC | ripple |
+| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.375 LSB (slow) | extracted DAC | ripple_edges |
+| DAC residue at the eight levels, drawn DAC alone | at most 2 LSB | 0.26 LSB (fast) | extracted DAC | cdac_levels |
+| ENOB and DNL, on the model | at least 9.0 bit | not built | model | model |
+| Model and transistor agreement | at most 1 LSB | not built | model | converter |
+| Engine outputs unknown after reset | none | none | RTL | logic |
 
 ## Conversion timing
 
@@ -94,6 +96,5 @@ applied, so that the search runs at the common mode of the conversions.
 ## Known limits of this release
 
 The open items, with their reasons, are listed in `signoff/pending`. The main ones are that only the
-capacitor DAC is drawn, so the tables above still hold the schematic figures of the last whole run,
-and that the real-number model, the logic testbench around it and the engine's place-and-route flow
-are not built yet.
+capacitor DAC is drawn, and that the real-number model, the logic testbench around it and the
+engine's place-and-route flow are not built yet.

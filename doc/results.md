@@ -1,31 +1,50 @@
 # GUNSAR results
 
-The figures below come from the schematic with estimated wire loads. The sign-off figures are from
-the whole sign-off run that CI made on a clean clone on 24 December 2026 (`signoff run
-signoff/gunsar.toml`, inside `.ci/run`), and the review figures from the single-bench runs
-named in each table. Only the capacitor DAC is drawn. Its own figures, and the single runs made on
-its extracted netlist, are in Capacitor DAC layout. No figure comes from the model, which does not
-exist yet.
+The sign-off figures below are from the whole sign-off run that `.ci/run` made on a clean clone on
+25 December 2026 (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml`), which
+ended `42 passed, 0 failed`. In that run every bench that holds the capacitor DAC simulated its
+netlist extracted by Magic from the drawn layout, and every other block was simulated as its
+schematic with estimated wire loads. Note that `signoff` labels such a run "schematic" in its
+tables, because the other blocks are schematics, while each run's `cells.spice` holds the DAC
+"extracted by Magic". The review figures come from the single-bench runs named in each table. No
+figure comes from the model, which does not exist yet.
 
 ## Sign-off rows
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0 to 0.29 LSB | 0 to 0.37 LSB | 0 to 0.51 LSB |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -9.1 to 3.9 mV | -7.1 to 2.9 mV | -14.1 to 8.9 mV |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.013 to 0.333 LSB | 0.013 to 0.52 LSB | 0.013 to 0.413 LSB |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -9.47 to 4.03 mV | -7.03 to 3.03 mV | -15.78 to 8.78 mV |
 | calibration_clocks | converter | at most 64 clocks | 30 | 30 | 30 |
-| dc_levels | converter | at most 2 LSB | 0 LSB | 1 LSB | 0 LSB |
-| supply_current | converter | at most 400 µA | 158.4 µA | | |
+| dc_levels, extracted DAC | converter | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB |
+| conversion_threshold, extracted DAC | converter | at most 0.5 LSB | 0 LSB | 0.25 LSB | 0.25 LSB |
+| supply_current | converter | at most 400 µA | 160.1 µA | | |
 | logic_reset | logic | at most 0 | 0 unknown output bits | | |
-| convert_typical | sine | at most 2 LSB | 1 LSB | | |
-| convert | sine | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB |
-| supply_ripple | ripple | at most 1 LSB | | 0.125 LSB | 0 LSB |
-| supply_ripple_edges | ripple_edges | at most 1 LSB | | 0.25 LSB | 0 LSB |
+| convert_typical, extracted DAC | sine | at most 2 LSB | 1 LSB | | |
+| convert, extracted DAC | sine | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB |
+| supply_ripple, extracted DAC | ripple | at most 1 LSB | | 0.125 LSB | 0.125 LSB |
+| supply_ripple_edges, extracted DAC | ripple_edges | at most 1 LSB | | 0.375 LSB | 0.125 LSB |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.17 to 0.26 LSB over the three corners | | |
 
-The `sine` bench fitted a tracking delay of 0.45, 0.45 and 0.43 ns at typical, slow and fast. The
-final trim codes of the `converter` runs were 63, 64 and 63.
+The drawn DAC passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in the same
+run, with an area of 45,544 µm². The planted faults were all caught: the swapped trim outputs by
+`dc_levels`, the engine's code register without reset by `logic_reset`, and the dummy unit's
+missing bottom-plate track by LVS.
+
+Against the last whole run on the schematic DAC (24 December 2026), `dc_levels` at slow went from
+1 LSB to 0, `supply_ripple` at fast from 0 to 0.125 LSB, `supply_ripple_edges` from 0.25 to 0.375
+LSB at slow and from 0 to 0.125 LSB at fast, the worst offset after trim from 0.29, 0.37 and
+0.51 LSB to 0.33, 0.52 and 0.41 LSB at typical, slow and fast, and the supply current from 158.4 to
+160.1 µA. The other rows kept their figures. The two runs differ in the latch tail reset, the VCM decoupling, the
+fingered trim units and the solver settings as well as the DAC, so these changes are not the DAC's
+alone.
 
 ## Review runs
+
+These runs were made on the first design with the schematic DAC. On the extracted DAC,
+`make tracking` at slow gives a spread of 0.306 ns, over the plan's 0.3 ns, and `make cdac_settle` at
+slow a τ(DAC) of 1.39 ns with 0.0004 LSB left after 27 ns. The crossing runs below were made on the
+design that lands.
 
 | Run | Corner | Figures |
 |---|---|---|
@@ -243,19 +262,24 @@ of wall-clock time and each ripple run about 10 minutes.
 
 ## Run times
 
-The times below are the wall-clock time of each run in that sign-off, with eight runs sharing eight
-cores and two single-bench runs beside them, so they are close to CPU time and somewhat above it. The
-plan caps a whole-circuit run at 6 CPU minutes and a comparator run at 20 s.
+The times below are the wall-clock time of each ngspice run in the sign-off run of 25 December 2026,
+from its deck to its log, with at most eight runs on eight cores and two single-bench runs of
+another check beside them for part of the time, so they are close to CPU time and somewhat above
+it. The whole `.ci/run` took 27 minutes of wall-clock time and 107 CPU minutes (user time of the
+whole command and its children), against the plan's 150. The spec check took 21 minutes and the
+planted faults 5 minutes.
 
-| Bench | Simulated time | Typical | Slow | Fast |
-|---|---|---|---|---|
-| comparator_trim, one seed | 16.7 µs | 105 s | 81 s | 103 s |
-| converter | 10.2 µs | 215 s | 252 s | 280 s |
-| sine | 18.2 µs | 469 s | 468 s | 490 s |
-| ripple | 26.1 µs | | 679 s | 642 s |
-| ripple_edges | 42.1 µs | | 1071 s | 1065 s |
+| Bench | Simulated time | Typical | Slow | Fast | Plan's cap |
+|---|---|---|---|---|---|
+| comparator_trim, one seed | 4.05 µs | 28 s (mean of 20) | 16 s | 13 s | 20 s |
+| converter | 14.2 µs | 273 s | 301 s | 304 s | 6 min |
+| sine | 18.2 µs | 372 s | 383 s | 366 s | 6 min |
+| ripple | 26.1 µs | | 552 s | 544 s | 6 min |
+| ripple_edges | 42.1 µs | | 816 s | 821 s | 6 min |
 
-The spec check of that sign-off took 33 minutes on eight cores.
+The typical seeds of `comparator_trim` ran first, beside the start of every other run, which is why
+they took longer than the others. The sum of these runs is 98 minutes. `sine`, `ripple` and
+`ripple_edges` are still over the plan's cap for one run, so `cpu_budget` stays in `signoff/pending`.
 
 ## Capacitor DAC layout
 
@@ -273,7 +297,7 @@ the top-plate switches between the two sides under the two met4 collectors.
 
 ![Capacitor DAC layout](img/cdac_layout.png)
 
-Figures of `signoff run signoff/gunsar_cdac.toml` (SIGNOFF PASS, 82 s):
+Figures of `signoff run signoff/gunsar_cdac.toml` in a single run while the layout was drawn (SIGNOFF PASS, 82 s). The sign-off run of 25 December 2026 gave the same, with `dac_levels` from 0.17 to 0.26 LSB:
 
 | Item | Typical | Slow | Fast |
 |---|---|---|---|
@@ -290,7 +314,7 @@ attenuation is measured in the same run as the change of the top-plate differenc
 of both sides swing together by 1022 LSB, and every residue is divided by it before it is compared
 with the ideal half LSB below zero.
 
-Single runs on the extracted DAC, with every other block still a schematic:
+Single runs on the extracted DAC, with every other block still a schematic, made on the first design before the latch tail reset:
 
 | Run | Corner | Extracted DAC | Schematic DAC |
 |---|---|---|---|
