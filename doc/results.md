@@ -197,6 +197,26 @@ that the first slow sample's step codes are not monotonic, so a decision within 
 threshold still depends on the simulator's tolerance. The fast samples were not run again with the
 11.5 pF decoupling.
 
+The design that lands was run last with four mismatch samples at slow and at fast, on the extracted
+DAC (`signoff sim` on the same scratch configuration with the DAC's layout entry added). The
+extracted netlist changes the order of the devices, so the samples draw differently from those above.
+
+| Corner | Sample | Final trim | Codes of the eight levels | Step codes | threshold_lsb |
+|---|---|---|---|---|---|
+| slow | 1 | 60 | 59 190 320 450 580 710 840 964 | 710 710 710 711 | 0.25 |
+| slow | 2 | 63 | 59 190 320 450 580 710 840 964 | 710 710 710 711 | 0.25 |
+| slow | 3 | 66 | 60 190 320 451 580 710 840 965 | 711 710 711 711 | 0.25 |
+| slow | 4 | 66 | 59 190 320 450 580 710 840 964 | 710 710 711 710 | 0.25 |
+| fast | 1 | 56 | 59 190 319 450 580 710 840 964 | 710 710 710 711 | 0.25 |
+| fast | 2 | 64 | 60 190 320 450 580 710 840 964 | 710 711 711 711 | 0.25 |
+| fast | 3 | 68 | 60 190 320 450 580 710 840 964 | 710 710 711 711 | 0 |
+| fast | 4 | 67 | 59 189 320 450 580 710 840 964 | 710 710 710 711 | 0.25 |
+
+Every sample places the transition into code 711 within a quarter LSB, and the worst DC error is
+1 LSB against the limit of 2. The lowest level, the centre of code 60, reads 59 in five of the eight
+samples, so with mismatch the transitions near negative full scale sit about half an LSB high. The
+nominal part reads 60 there at every corner. The cause was not looked into further.
+
 ## Bottom plates while they float
 
 The `bottom_float` bench calibrates the nominal part on the whole-circuit harness and then runs two
