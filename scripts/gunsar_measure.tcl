@@ -56,7 +56,7 @@ proc gunsar::read_stimulus {path} {
     if {![file readable $path]} {
         error "no stimulus file at $path"
     }
-    set stimulus [dict create levels {} steps {} windows {} pwl {}]
+    set stimulus [dict create levels {} steps {} windows {}]
     set handle [open $path r]
     set number 0
     while {[gets $handle line] >= 0} {
