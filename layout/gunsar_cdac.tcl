@@ -19,8 +19,8 @@ set slot_bits {8 7 6 5 4 3 2 1 0 d}
 
 proc on_grid {x} {return [expr {round($x * 200) / 200.0}]}
 
-# Paint one rectangle, mirrored about the block's axis on side N
-proc rect {layer x1 y1 x2 y2} {
+# Set the box, mirrored about the block's axis on side N
+proc mirrored_box {x1 y1 x2 y2} {
     global mirror axis
     if {$mirror} {
         set t [expr {2 * $axis - $x2}]
@@ -28,6 +28,11 @@ proc rect {layer x1 y1 x2 y2} {
         set x1 $t
     }
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+}
+
+# Paint one rectangle
+proc rect {layer x1 y1 x2 y2} {
+    mirrored_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -38,13 +43,7 @@ proc place_x {x} {
 }
 
 proc tag {name layer x1 y1 x2 y2} {
-    global mirror axis
-    if {$mirror} {
-        set t [expr {2 * $axis - $x2}]
-        set x2 [expr {2 * $axis - $x1}]
-        set x1 $t
-    }
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    mirrored_box $x1 $y1 $x2 $y2
     label $name center $layer
 }
 
