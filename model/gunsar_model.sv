@@ -1,0 +1,180 @@
+// GUNSAR real-number model
+
+`timescale 1ns / 1ps
+
+module gunsar_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  real        vinp,
+    input  real        vinn,
+    input  real        slope_p,
+    input  real        slope_n,
+    output logic [9:0] code,
+    output logic       valid,
+    output logic       cal_done,
+    output logic [6:0] trim
+);
+
+    localparam real BOLTZMANN = 1.380649e-23;
+    localparam int  DUMMY = 9;
+    localparam int  TRACKING_POINTS = 32;
+    localparam int  MAX_VALUES = 128;
+    localparam int  SIDE_P = 0;
+    localparam int  SIDE_N = 1;
+
+    // Parameters simulated at the corner and sample, read from the file given by +parameters=
+    real vref, temp_c;
+    real cap [0:1][0:9];
+    real parasitic [0:1];
+    real offset, centre_offset, noise;
+    real trim_offset [0:127];
+    int  tracking_count;
+    real tracking_vin [0:TRACKING_POINTS-1];
+    real tracking_delay [0:TRACKING_POINTS-1];
+    int  seed;
+
+    // Engine, the product's own logic
+    logic       dout;
+    logic       sample, track, connect, en, centre;
+    logic [8:0] up_p, up_n;
+
+    gunsar_engine engine (.*);
+
+    // Read the parameter file, and stop on an unknown, short or missing entry
+    task automatic read_parameters(input string path);
+        string names [0:10] = '{"vref", "temp_c", "cap_p", "cap_n", "parasitic_p", "parasitic_n",
+                                "offset", "centre_offset", "noise", "trim_offset", "tracking"};
+        int expected [0:10] = '{1, 1, 10, 10, 1, 1, 1, 1, 1, 128, 0};
+        bit seen [0:10];
+        integer file, count, index, entry;
+        real value;
+        real values [0:MAX_VALUES-1];
+        reg [8*32:1] word;
+        string key;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "gunsar_model: cannot open parameter file %s", path);
+        while (!$feof(file)) begin
+            if ($fscanf(file, "%s", word) != 1) continue;
+            key = word;
+            entry = -1;
+            foreach (names[index]) if (names[index] == key) entry = index;
+            if (entry < 0) $fatal(1, "gunsar_model: unknown parameter %s in %s", key, path);
+
+            // Take every number up to the next name
+            count = 0;
+            while (count < MAX_VALUES && $fscanf(file, "%g", value) == 1) begin
+                values[count] = value;
+                count++;
+            end
+
+            if (key == "tracking") begin
+                tracking_count = $rtoi(values[0]);
+                count--;
+                expected[entry] = 2 * tracking_count;
+                if (tracking_count < 2 || tracking_count > TRACKING_POINTS)
+                    $fatal(1, "gunsar_model: tracking needs 2 to %0d points in %s", TRACKING_POINTS, path);
+            end
+            if (count != expected[entry])
+                $fatal(1, "gunsar_model: parameter %s in %s has %0d values, not %0d", key, path, count, expected[entry]);
+
+            case (entry)
+                0: vref = values[0];
+                1: temp_c = values[0];
+                2: for (index = 0; index <= DUMMY; index++) cap[SIDE_P][index] = values[index];
+                3: for (index = 0; index <= DUMMY; index++) cap[SIDE_N][index] = values[index];
+                4: parasitic[SIDE_P] = values[0];
+                5: parasitic[SIDE_N] = values[0];
+                6: offset = values[0];
+                7: centre_offset = values[0];
+                8: noise = values[0];
+                9: for (index = 0; index < 128; index++) trim_offset[index] = values[index];
+                10: for (index = 0; index < tracking_count; index++) begin
+                    tracking_vin[index] = values[2 * index + 1];
+                    tracking_delay[index] = values[2 * index + 2];
+                end
+            endcase
+            seen[entry] = 1'b1;
+        end
+        $fclose(file);
+
+        foreach (names[index])
+            if (!seen[index]) $fatal(1, "gunsar_model: parameter %s is missing from %s", names[index], path);
+    endtask
+
+    // Seeded unit Gaussian
+    function automatic real gauss();
+        return $dist_normal(seed, 0, 1000000) * 1.0e-6;
+    endfunction
+
+    // Tracking delay at one side's input, interpolated in the simulated table
+    function automatic real tracking_at(real vin);
+        int index;
+        if (vin <= tracking_vin[0]) return tracking_delay[0];
+        for (index = 1; index < tracking_count; index++) begin
+            if (vin <= tracking_vin[index])
+                return tracking_delay[index - 1] + (tracking_delay[index] - tracking_delay[index - 1])
+                       * (vin - tracking_vin[index - 1]) / (tracking_vin[index] - tracking_vin[index - 1]);
+        end
+        return tracking_delay[tracking_count - 1];
+    endfunction
+
+    // Whole capacitance on one top plate, the units and the parasitic
+    function automatic real total(int side);
+        real sum = parasitic[side];
+        for (int index = 0; index <= DUMMY; index++) sum += cap[side][index];
+        return sum;
+    endfunction
+
+    // Bottom-plate voltage of one capacitor in the hold phase
+    function automatic real bottom(int side, int index);
+        if (index == DUMMY) return 0.0;
+        return (side == SIDE_P ? up_p[index] : up_n[index]) ? vref : 0.0;
+    endfunction
+
+    // Charge on each top plate, with VCM taken as zero
+    real charge [0:1];
+
+    // Sample: the top plate opens at VCM while the bottom plates sit on the delayed input or on
+    // the calibration trial state, and takes kT/C on its whole capacitance.
+    task automatic take_sample(int side, real vin, real slope);
+        real held = vin - slope * tracking_at(vin);
+        charge[side] = 0.0;
+        for (int index = 0; index <= DUMMY; index++)
+            charge[side] -= cap[side][index] * (track ? held : bottom(side, index));
+        charge[side] += gauss() * $sqrt(BOLTZMANN * (temp_c + 273.15) * total(side));
+    endtask
+
+    // Top-plate voltage above VCM with the bottom plates in the present DAC state
+    function automatic real top(int side);
+        real sum = charge[side];
+        for (int index = 0; index <= DUMMY; index++) sum += cap[side][index] * bottom(side, index);
+        return sum / total(side);
+    endfunction
+
+    // Comparator threshold: offset before trim, the trim code's shift and the centring cell
+    function automatic real threshold();
+        return offset + trim_offset[trim] + (centre ? centre_offset : 0.0);
+    endfunction
+
+    initial begin
+        string path;
+        if (!$value$plusargs("parameters=%s", path)) path = "model.params";
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        read_parameters(path);
+        dout = 1'b0;
+    end
+
+    always @(negedge sample) begin
+        take_sample(SIDE_P, vinp, slope_p);
+        take_sample(SIDE_N, vinn, slope_n);
+    end
+
+    // Fire the latch: the comparator's positive input is the N top plate
+    always @(posedge clk) begin
+        if (rst_n && en) begin
+            dout <= (top(SIDE_N) - top(SIDE_P) + noise * gauss()) > threshold();
+        end
+    end
+
+endmodule
