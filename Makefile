@@ -43,7 +43,7 @@ check: engine layout
 	bash scripts/check.sh
 
 test: engine
-	tclsh tests/test_measure.tcl
+	for test_file in tests/test_*.tcl; do tclsh $$test_file || exit 1; done
 
 pending:
 	@cat signoff/pending

@@ -17,21 +17,23 @@ for tool in tclsh iverilog ngspice signoff; do
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "missing kit: PDK_ROOT/sky130A"; failed=$((failed + 1)); }
 
-# Run the measurement tests
-echo "== measurement tests"
-output=$(tclsh tests/test_measure.tcl 2>&1)
-status=$?
-echo "$output"
-summary=$(echo "$output" | grep "Total" | tail -n 1)
-if [ $status -ne 0 ] || [ -z "$summary" ]; then
-    echo "measurement tests did not run"
-    failed=$((failed + 1))
-else
-    test_passed=$(echo "$summary" | sed -n 's/.*Passed[[:space:]]*\([0-9]*\).*/\1/p')
-    test_failed=$(echo "$summary" | sed -n 's/.*Failed[[:space:]]*\([0-9]*\).*/\1/p')
-    passed=$((passed + ${test_passed:-0}))
-    failed=$((failed + ${test_failed:-1}))
-fi
+# Run each measurement test file
+for test_file in tests/test_*.tcl; do
+    echo "== $test_file"
+    output=$(tclsh "$test_file" 2>&1)
+    status=$?
+    echo "$output"
+    summary=$(echo "$output" | grep "Total" | tail -n 1)
+    if [ $status -ne 0 ] || [ -z "$summary" ]; then
+        echo "$test_file did not run"
+        failed=$((failed + 1))
+    else
+        test_passed=$(echo "$summary" | sed -n 's/.*Passed[[:space:]]*\([0-9]*\).*/\1/p')
+        test_failed=$(echo "$summary" | sed -n 's/.*Failed[[:space:]]*\([0-9]*\).*/\1/p')
+        passed=$((passed + ${test_passed:-0}))
+        failed=$((failed + ${test_failed:-1}))
+    fi
+done
 
 # Run the whole sign-off of each configuration
 for config in signoff/*.toml; do
