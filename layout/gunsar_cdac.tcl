@@ -143,22 +143,23 @@ proc side_devices {s} {
     set devices {}
     foreach b {8 7 6 5 4 3 2 1 0 d} {
         if {$b eq "d"} {
-            lappend devices [list ${s}d_in_n n bot d ${s}_track_gate_n VIN 1.2]
+            lappend devices [list ${s}d_in_n n bot d ${s}_track_gate_n VIN 1.6]
             lappend devices [list ${s}d_vss_n n bot d connect_gate VSS 0.42]
             lappend devices [list ${s}d_in_p p bot d ${s}_track_gate_p VIN 1.2]
             lappend devices [list ${s}d_vss_p p bot d connect_b VSS 0.55]
             continue
         }
         set scale [expr {pow(2, $b - 8)}]
-        set in [expr {1.2 * (1 << $b)}]
+        set in_n [expr {1.6 * (1 << $b)}]
+        set in_p [expr {1.2 * (1 << $b)}]
         set ref_n [expr {max(16 * $scale, 0.42)}]
         set ref_p [expr {max(32 * $scale, 0.55)}]
         set vss_n [expr {max(8 * $scale, 0.42)}]
         set vss_p [expr {max(4 * $scale, 0.55)}]
-        lappend devices [list ${s}${b}_in_n n bot $b ${s}_track_gate_n VIN $in]
+        lappend devices [list ${s}${b}_in_n n bot $b ${s}_track_gate_n VIN $in_n]
         lappend devices [list ${s}${b}_ref_n n bot $b ${s}${b}_ref_gate_n VREF $ref_n]
         lappend devices [list ${s}${b}_vss_n n bot $b ${s}${b}_vss_gate_n VSS $vss_n]
-        lappend devices [list ${s}${b}_in_p p bot $b ${s}_track_gate_p VIN $in]
+        lappend devices [list ${s}${b}_in_p p bot $b ${s}_track_gate_p VIN $in_p]
         lappend devices [list ${s}${b}_ref_p p bot $b ${s}${b}_ref_gate_p VREF $ref_p]
         lappend devices [list ${s}${b}_vss_p p bot $b ${s}${b}_vss_gate_p VSS $vss_p]
     }

@@ -9,12 +9,13 @@ set drive_deck spice/gunsar_cdac_drive.spice
 set begin_marker "* begin lines typed by spice/gunsar_cdac_array.tcl"
 set end_marker "* end lines typed by spice/gunsar_cdac_array.tcl"
 
-# Input switch width per unit capacitor, for both devices of the TG. The width
+# Input switch width per unit capacitor, for each device of the TG. The width
 # doubles with the weight, so every bit has the same Ron*C. At the slow corner
-# both devices are weakest near VIN = 0.95 V, and 1.2 um per unit holds the
-# tracking delay spread under 0.3 ns there. Going wider gains little, because
-# the TG's own capacitance on VINP also varies with VIN.
-set track_width_n 1.2
+# both devices are weakest near VIN = 0.95 V. A 1.6 um NMOS with a 1.2 um PMOS
+# per unit holds the tracking delay spread of the extracted DAC under 0.3 ns
+# there. A wider PMOS made the spread worse, because its own capacitance on
+# VINP and on the bottom plate grows faster than its conductance.
+set track_width_n 1.6
 set track_width_p 1.2
 
 # Reference and ground switch widths of the 256-unit bit, for a DAC time
