@@ -233,3 +233,12 @@ Slow-corner codes moved with the solver settings
    exactly. Those levels lie near a code transition once the threshold moves as review finding R9
    describes, so a change of the solver's own size flips them. In ``comparator_trim`` bypass moved
    the offset after calibration by 0.05 LSB at typical, so that bench runs without it.
+
+Tracking spread on the extracted DAC
+------------------------------------
+
+The drawn DAC's wiring raised the tracking delay spread at the slow corner from 0.288 ns on the
+schematic to 0.306 ns, over the plan's 0.3 ns. The peak sits near VIN = 0.95 V, where both devices of
+the input switch have the least overdrive. A PMOS of 1.8 µm a unit made it 0.320 ns, because the
+device's own capacitance grew faster than its conductance. The NMOS was widened to 1.6 µm a unit
+instead, which gives 0.290 ns.

@@ -42,9 +42,21 @@ alone.
 ## Review runs
 
 These runs were made on the first design with the schematic DAC. On the extracted DAC,
-`make tracking` at slow gives a spread of 0.306 ns, over the plan's 0.3 ns, and `make cdac_settle` at
-slow a τ(DAC) of 1.39 ns with 0.0004 LSB left after 27 ns. The crossing runs below were made on the
-design that lands.
+`make cdac_settle` at slow gives a τ(DAC) of 1.39 ns with 0.0004 LSB left after 27 ns. The crossing
+runs below were made on the design before the input switches were widened.
+
+The tracking delay spread of the extracted DAC took three layouts, each measured with
+`make tracking` (slow) after `make layout` and a clean DRC and LVS
+(`signoff run signoff/gunsar_cdac.toml --only drc,lvs`):
+
+| Input switch per unit | Delay over 0 to 1.2 V at slow | Spread at slow | Area |
+|---|---|---|---|
+| NMOS 1.2 µm, PMOS 1.2 µm | 1.918 to 2.224 ns | 0.306 ns | 45,544 µm² |
+| NMOS 1.2 µm, PMOS 1.8 µm | 1.937 to 2.257 ns | 0.320 ns | |
+| NMOS 1.6 µm, PMOS 1.2 µm (drawn) | 1.994 to 2.284 ns | 0.290 ns | 46,761 µm² |
+
+On the drawn switches the spread is 0.191 ns at typical and 0.168 ns at fast, and `make bottom_float`
+at fast gives floats of 1.21 and 1.23 ns with the lowest bottom plate at -0.507 V for under 1 ns.
 
 | Run | Corner | Figures |
 |---|---|---|
