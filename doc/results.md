@@ -292,6 +292,13 @@ The worst shift is 0.125 LSB against the limit of 1 LSB. Sample 16 at slow also 
 and was not run with ripple. With other work on the machine, each calibration run took 28 to 45 s
 of wall-clock time and each ripple run about 10 minutes.
 
+A part 25 steps off centre was then sought with the kit's mismatch scaled. A scratch configuration
+ran `calibration` at slow for samples 1 to 3 with `--at mismatch_factor=3`, on a copy of the deck
+that reads `{mismatch_factor}`. The run's deck carries the row's `.param mismatch_factor=3.0` and
+then signoff's own `.param mismatch_factor=1`, and the trim codes (69, 64 and 63) equal those of the
+same samples without the scaling, so the scaling never reached the devices. These runs were made
+after the input switches were widened, which changes the draw of every sample.
+
 ## Run times
 
 The times below are the wall-clock time of each ngspice run in the sign-off run of 25 December 2026,
