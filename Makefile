@@ -5,6 +5,8 @@ ENGINE  := build/engine/gunsar_engine.vvp
 SEARCH  := build/engine/comparator_search.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
+RUN     ?= build/signoff/gunsar/spec
+PLOTS   ?=
 
 .PHONY: all engine layout picture run check test pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float clean
 
@@ -48,9 +50,9 @@ test: engine
 pending:
 	@cat signoff/pending
 
-# Datasheet plots from the last whole sign-off run, with gnuplot
+# Draw the datasheet plots from a whole sign-off run, with gnuplot
 plots:
-	tclsh scripts/plots.tcl
+	tclsh scripts/plots.tcl $(RUN) $(PLOTS)
 
 # Review runs, one bench at one corner each
 review: tracking comparator_step trim_steps
