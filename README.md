@@ -33,32 +33,46 @@ processor die, reading supply and sensor voltages next to switching logic.
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
 2026 (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml`, inside `.ci/run`).
-In that run the capacitor DAC is its netlist extracted by Magic from the drawn layout, and every
-other block is its schematic with estimated wire loads. The per-corner figures and run times are in
-GUNSAR results, Sign-off rows and Run times. The limits are the specification's, and
-`signoff/pending` lists every row and part that is not met or not built yet. No block has feedback
-or self-biasing, so no stability or start-up row applies.
+The netlist column says what was simulated. "extracted DAC" is the capacitor DAC extracted by Magic
+from the drawn layout with every other block as its schematic with estimated wire loads, and
+"schematic" has every block as its schematic. The limits are the specification's, and "own" marks
+the project's own rows. A row marked not built had no bench or figure in that run and stands in
+`signoff/pending`. The per-corner figures and run times are in GUNSAR results, Sign-off rows and
+Run times, and the datasheet gives the same table with its plots. No block has feedback or
+self-biasing, so no stability or start-up row applies.
 
 ![Sine codes at typical](doc/img/sine_typical.png)
 ![Comparator offset before and after trim](doc/img/offset_trim.png)
 ![Capacitor DAC layout](doc/img/cdac_layout.png)
 
-| Row | Limit | Worst of typical, slow and fast | Netlist | Bench |
-|---|---|---|---|---|
-| Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.52 LSB (slow) | schematic | comparator_trim |
-| Offset before trim, 20 seeds a corner | reported | -15.8 to 8.8 mV | schematic | comparator_trim |
-| Calibration time | at most 64 clocks | 30 clocks | extracted DAC | converter |
-| Eight DC levels within 90 % of full scale | at most 2 LSB | 0 LSB | extracted DAC | converter |
-| Transition into code 711, to a quarter LSB | at most 0.5 LSB | 0.25 LSB (slow, fast) | extracted DAC | converter |
-| Analog supply current, typical | at most 400 µA | 160.1 µA | extracted DAC | converter |
-| Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | extracted DAC | sine |
-| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB | extracted DAC | ripple |
-| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.375 LSB (slow) | extracted DAC | ripple_edges |
-| DAC residue at the eight levels, drawn DAC alone | at most 2 LSB | 0.26 LSB (fast) | extracted DAC | cdac_levels |
-| DAC DRC and LVS | clean, matched | clean, matched, 45,544 µm² | layout | signoff |
-| ENOB and DNL, on the model | at least 9.0 bit | not built | model | model |
-| Model and transistor agreement | at most 1 LSB | not built | model | converter |
-| Engine outputs unknown after reset | none | none | RTL | logic |
+| Row | Bench | Limit | Figure | Worst at | Netlist | Run |
+|---|---|---|---|---|---|---|
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 160.1 µA | typical | extracted DAC | CI, 25 Dec 2026 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.375 LSB | slow | extracted DAC | CI, 25 Dec 2026 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | not built in that run | | model and extracted DAC | CI, 25 Dec 2026 |
+| enob, 5 samples a corner | model | at least 9.0 bit | not built in that run | | model | CI, 25 Dec 2026 |
+| enob_stretch (stretch) | model | at least 9.5 bit | not built in that run | | model | CI, 25 Dec 2026 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | not built in that run | | model | CI, 25 Dec 2026 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026 |
+| logic_bench, failures of the bench around the model | logic | none | not built in that run | | RTL and model | CI, 25 Dec 2026 |
+| flow_drc, routing violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
+| flow_antenna, antenna violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.26 LSB | fast | extracted DAC | CI, 25 Dec 2026 |
+| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026 |
+| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026 |
+| DAC area | signoff | reported | 45,544 µm² | | layout | CI, 25 Dec 2026 |
 
 ## Using it
 
@@ -86,8 +100,13 @@ To run the measurement tests and the whole sign-off of every configuration, as C
 
 `make run CORNER=slow` picks another corner. The review runs are `make tracking`,
 `make cdac_settle`, `make comparator_step`, `make trim_steps`, `make calibration` and
-`make bottom_float`. `make plots` redraws the two plots
-from the last whole sign-off run and needs gnuplot (Debian's `gnuplot-nox`).
+`make bottom_float`.
+
+`make plots` redraws the datasheet plots in `doc/img/` from the spec folder of the last whole
+sign-off run (`build/signoff/gunsar/spec`) and prints the run folder of each plot. It needs gnuplot
+(Debian's `gnuplot-nox`), which `.ci/run` does not install, and it stops with the reason when an
+input is missing or unreadable. `make plots RUN=FOLDER PLOTS="levels offsets"` draws some of the
+plots (`sine`, `offsets`, `levels`, `spectrum`, `linearity`) from another spec folder.
 
 ## Pins
 

@@ -1,15 +1,18 @@
 # GUNSAR datasheet
 
-GUNSAR is a 10-bit, 1 MS/s fully differential charge-redistribution SAR ADC for SKY130. The input is
-sampled passively on the bottom plates of two 512-unit MIM arrays while the top plates are held at
-VCM. A PMOS preamplifier drives a regenerative latch, and a 7-bit current trim on the preamplifier
-outputs cancels the comparator offset. The trim is found by a binary search at every release of
-reset, before the first conversion.
+GUNSAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC, delivered as a hard
+macro for SKY130. It converts by charge redistribution on two binary-weighted arrays of 512
+`cap_mim_m3_1` units. The input is sampled passively on the bottom plates while the top plates are
+held at the common mode. The top-plate switch opens first, at a fixed voltage, so its charge
+injection does not depend on the input, and the top-plate parasitics scale the input and the DAC
+alike. A PMOS preamplifier drives a regenerative latch, and a 7-bit current trim on the
+preamplifier outputs cancels the comparator offset. The trim is found by a binary search at every
+release of reset, before the first conversion, so the comparator is calibrated at every power-up
+without test access or a stored trim.
 
-Every figure in this datasheet comes from ngspice simulations in the whole sign-off run that CI
-made on 25 December 2026, whose per-corner figures are in GUNSAR results, Sign-off rows. In that run
-the capacitor DAC is its netlist extracted from the drawn layout, and every other block is its
-schematic with estimated wire loads. Each figure names the bench that made it.
+One SystemVerilog engine runs the trim search and then the conversions, one every 16 clocks of the
+16 MHz clock that you supply. The reference (1.2 V) and the bias current (10 µA) also come from
+outside, so full scale is 2.4 Vpp differential and one LSB is 2.34375 mV.
 
 ## Operating conditions
 
@@ -23,42 +26,62 @@ schematic with estimated wire loads. Each figure names the bench that made it.
 | Clock | | 16 | | MHz |
 | Sample rate | | 1 | | MS/s |
 
-The corners used throughout are typical (tt, 1.8 V, 27 °C), slow (ss, 1.62 V, -40 °C, resistors and
-capacitors high) and fast (ff, 1.98 V, 105 °C, resistors and capacitors low).
+The figures in this datasheet are given at three corners: typical (tt, 1.8 V, 27 °C), slow (ss,
+1.62 V, -40 °C, resistors and capacitors high) and fast (ff, 1.98 V, 105 °C, resistors and
+capacitors low).
 
-## Performance
+## Pins
 
-| Row | Limit | Worst of typical, slow and fast | Netlist | Bench |
-|---|---|---|---|---|
-| Offset after calibration, 20 seeds a corner | at most 1 LSB | 0.52 LSB (slow) | schematic | comparator_trim |
-| Offset before trim, 20 seeds a corner | reported | -15.8 to 8.8 mV | schematic | comparator_trim |
-| Calibration time | at most 64 clocks | 30 clocks | extracted DAC | converter |
-| Eight DC levels within 90 % of full scale | at most 2 LSB | 0 LSB | extracted DAC | converter |
-| Transition into code 711, to a quarter LSB | at most 0.5 LSB | 0.25 LSB (slow, fast) | extracted DAC | converter |
-| Analog supply current, typical | at most 400 µA | 160.1 µA | extracted DAC | converter |
-| Near-Nyquist sine, 16 conversions | at most 2 LSB | 1 LSB | extracted DAC | sine |
-| 50 mVpp, 10 MHz on AVDD, slow and fast | at most 1 LSB | 0.125 LSB | extracted DAC | ripple |
-| The same with edges 2 ns before the deciding clocks | at most 1 LSB | 0.375 LSB (slow) | extracted DAC | ripple_edges |
-| DAC residue at the eight levels, drawn DAC alone | at most 2 LSB | 0.26 LSB (fast) | extracted DAC | cdac_levels |
-| ENOB and DNL, on the model | at least 9.0 bit | not built | model | model |
-| Model and transistor agreement | at most 1 LSB | not built | model | converter |
-| Engine outputs unknown after reset | none | none | RTL | logic |
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VINP, VINN | analog input | 0 to 1.2 V each, common mode 0.6 V | differential input, sampled on the bottom plates |
+| VREF | analog input | 1.2 V | DAC reference and the VCM divider |
+| IREF | analog input | 10 µA sourced into the pin | the only bias input, sunk to VSS by an NMOS diode |
+| CLK | digital input | 16 MHz, 50 % duty | conversion and calibration clock |
+| RST_N | digital input | active low, asserted asynchronously | calibration starts at its release |
+| CODE[9:0] | digital output | | conversion result, offset binary |
+| VALID | digital output | | high for one clock when CODE is new |
+| CAL_DONE | digital output | | high once calibration has finished |
+| TRIM[6:0] | digital output | | trim code found by calibration, for test |
+| AVDD | supply | 1.62 to 1.98 V | analog supply |
+| DVDD | supply | 1.62 to 1.98 V | engine supply, which feeds nothing else |
+| VSS | ground | | one ground for both supplies |
 
-## Conversion timing
+The engine and the analog part meet at the signals below, which are the ports of
+`spice/gunsar_top.spice` and of `rtl/gunsar_engine.sv`. They are not pins of the macro, but the
+testbenches probe them and you will see them in the waveforms.
 
-A conversion takes 16 clocks. The clock count n below is the rising edge since the conversion began.
+| Signal | Engine port | Driven by | Function |
+|---|---|---|---|
+| SAMPLE | `sample` | engine | high while the top plates are held on VCM. Its fall is the sampling instant |
+| TRACK | `track` | engine | high while the bottom plates follow the inputs |
+| CONNECT | `connect` | engine | lets the bottom plates reach VREF and VSS. The DAC driver holds it back until the input switches are off |
+| UPP[8:0], UPN[8:0] | `up_p`, `up_n` | engine | bit n high ties Cn of that side to VREF, low ties it to VSS |
+| EN | `en` | engine | arms the latch for the next rising clock edge |
+| TRIM[6:0], CENTRE | `trim`, `centre` | engine | trim code and the centring cell |
+| DOUT | `dout` | comparator | decision, high when the N top plate is above the P top plate by more than the threshold |
 
-| Clock | Action |
-|---|---|
-| 0 to 3 | top plates on VCM; bottom plates on the inputs from the falling edge of clock 0 |
-| 4, rising | top-plate switches open, which is the sampling instant |
-| 4, falling | bottom plates leave the inputs and take the D9 trial state as soon as the input switches are off |
-| 6 to 15, rising | the latch fires, D9 first |
-| 6 to 15, falling | the engine takes the decision and moves the DAC, with 31 ns left to settle |
-| 15, falling | D0 is taken, CODE and VALID are updated and the DAC is released |
+## Timing
 
-The ideal code is floor(Vdiff/LSB) + 512 with LSB = 2.34375 mV. Each bit's bottom plate is switched
-as follows.
+### Conversion
+
+A conversion takes 16 clocks. Clock n below is the n-th rising edge since the conversion began, and
+its falling edge is the one that follows it.
+
+| Clock | Edge | Signals | Action |
+|---|---|---|---|
+| 0 | rising | SAMPLE rises | top plates on VCM |
+| 0 | falling | TRACK rises | bottom plates on the inputs |
+| 4 | rising | SAMPLE falls, CONNECT rises | top-plate switches open, which is the sampling instant |
+| 4 | falling | TRACK falls, UPP8 and UPN8 rise | bottom plates leave the inputs and take the D9 trial state once the input switches are off |
+| 5 to 14 | falling | EN high | latch armed for the next rising edge |
+| 6 to 15 | rising | DOUT | the latch fires, D9 at clock 6 and D0 at clock 15 |
+| 6 to 14 | falling | UPP, UPN | the engine takes D9 to D1 and opens the next trial, leaving 31 ns for the DAC to settle |
+| 15 | falling | CODE, VALID, CONNECT falls | D0 is taken, CODE is updated, VALID rises for one clock and the DAC is released |
+
+The result of the input sampled at clock 4 appears 11.5 clocks later (719 ns). Each bit's bottom
+plates are switched as follows, and the ideal code is floor(Vdiff/LSB) + 512, clamped to 0 and
+1023, where Vdiff = VINP − VINN.
 
 | Bit state | Side P | Side N |
 |---|---|---|
@@ -67,21 +90,188 @@ as follows.
 | decided 1 | VREF | VSS |
 | decided 0 | VSS | VREF |
 
-## Calibration
+### Calibration
 
-After RST_N is released, two clocks synchronise the release and the engine then searches the 7-bit
-trim from the MSB down, four clocks a bit. Both DAC sides are held in the D9 trial state and the top
-plates are sampled on VCM exactly as at the first decision. Each bit is set on trial, the top plates
-are sampled for two clocks and released, the latch fires once, and the bit is cleared if the
-comparator still reads high. A centring cell of half a unit current sits on the negative side during
-the search and on the positive side afterwards, so that the residual offset lies within half a trim
-step. CAL_DONE rises 30 clocks after the release and the first conversion starts on the next clock.
+Clock n below counts rising edges after RST_N is released, and k = 0 to 6 is the trim bit on trial,
+from TRIM6 (k = 0) down to TRIM0 (k = 6).
 
-While RST_N is held low, the trim sits at mid-code (64) and the latch fires on every clock, so that
-the untrimmed comparator can be read on DOUT.
+| Clock | Edge | Action |
+|---|---|---|
+| 1, 2 | rising | the release passes a two-stage synchroniser |
+| 3 + 4k, 4 + 4k | rising | top plates sampled on VCM with both sides in the D9 trial state, TRIM[6−k] on trial |
+| 5 + 4k | rising | top-plate switches open |
+| 5 + 4k | falling | EN rises |
+| 6 + 4k | rising | the latch fires once |
+| 6 + 4k | falling | TRIM[6−k] is cleared if DOUT is high, and the next bit is set on trial |
+| 30 | falling | CAL_DONE rises, CENTRE is set and the DAC is released |
+| 31 | rising | clock 0 of the first conversion |
+| 46 | falling | the first VALID |
 
-VCM settles with a time constant of about 0.24 µs. Hold RST_N low for at least 1 µs after VREF is
-applied, so that the search runs at the common mode of the conversions.
+The centring cell of half a unit current sits on the negative side during the search and on the
+positive side afterwards, so that the residual offset lies within half a trim step.
+
+## Using the converter
+
+### Power-up and reset
+
+Apply AVDD, DVDD, VREF and IREF with RST_N low and CLK running. VCM is derived from VREF and settles
+with a time constant of about 0.24 µs, so hold RST_N low for at least 1 µs after VREF is applied.
+The search then runs at the common mode of the conversions. While RST_N is low, TRIM sits at
+mid-code (64), CAL_DONE, VALID and CODE are low, and the latch fires on every clock, so the
+untrimmed comparator can be read on DOUT.
+
+### Calibration
+
+Calibration starts at the release of RST_N and needs no action from you. TRACK stays low throughout,
+so the inputs are never connected and need not be held at the common mode. The converter testbench
+drives its first level, close to negative full scale, through calibration. CAL_DONE rises 30 clocks
+after the release. The trim found is held until the next reset and can be read on TRIM[6:0]. To
+calibrate again, for example after a large change of temperature, pull RST_N low and release it.
+
+### Reading the code
+
+Take CODE on the rising edge of CLK at which VALID is high. CODE changes only on the falling edge of
+clock 15 and then holds for 16 clocks.
+
+### Input and reference
+
+Drive VINP and VINN around a common mode of VREF/2 (0.6 V), each within 0 to 1.2 V. A common-mode
+error narrows the usable range. Each side samples onto about 4.7 pF at typical (3.9 to 5.8 pF over
+the capacitor corners) through its input switches, and every testbench drives the inputs through
+100 Ω. The bottom plates follow the input with a delay of about 1.3 to 2.2 ns over the corners that
+were run, and the delay varies with the input level by up to 0.306 ns (see Open items). Only the
+input at the sampling instant counts, so the input may move while the DAC resolves the code.
+
+Every testbench supplies VREF from 1.2 V through 20 Ω and sources 10 µA into IREF. The VCM divider
+draws about 14 µA from VREF (12.6 to 16.9 µA over the passives in `bias_op`), and the IREF pin sits
+near 0.6 V.
+
+## Specification
+
+Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
+2026 (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml` inside `.ci/run`,
+ended `42 passed, 0 failed`). The limits are the specification's, and the rows marked as the
+project's own are checks that the project added. The figure is the worst over the corners that the
+row names and over its mismatch samples. The netlist column says what was simulated.
+
+| Netlist | Meaning |
+|---|---|
+| extracted DAC | the capacitor DAC extracted by Magic from its layout, every other block as its schematic with estimated wire loads |
+| schematic | every block as its schematic with estimated wire loads |
+| model | the real-number model with its parameters from the block testbenches |
+| RTL | the engine in Icarus Verilog |
+| layout | the drawn DAC, or for the flow rows the placed and routed engine |
+
+Note that signoff's own tables label the runs on the extracted DAC "schematic", because the other
+blocks are schematics.
+
+| Row | Bench | Limit | Figure | Worst at | Netlist | Run |
+|---|---|---|---|---|---|---|
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 160.1 µA | typical | extracted DAC | CI, 25 Dec 2026 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.375 LSB | slow | extracted DAC | CI, 25 Dec 2026 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | not built in that run | | model and extracted DAC | CI, 25 Dec 2026 |
+| enob, 5 samples a corner | model | at least 9.0 bit | not built in that run | | model | CI, 25 Dec 2026 |
+| enob_stretch (stretch) | model | at least 9.5 bit | not built in that run | | model | CI, 25 Dec 2026 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | not built in that run | | model | CI, 25 Dec 2026 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026 |
+| logic_bench, failures of the bench around the model | logic | none | not built in that run | | RTL and model | CI, 25 Dec 2026 |
+| flow_drc, routing violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
+| flow_antenna, antenna violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.26 LSB | fast | extracted DAC | CI, 25 Dec 2026 |
+| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026 |
+| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026 |
+| DAC area | signoff | reported | 45,544 µm² | | layout | CI, 25 Dec 2026 |
+
+A row marked not built had no bench or figure in that run and stands in `signoff/pending`. The
+per-corner figures are in GUNSAR results, Sign-off rows. The macro has no feedback amplifier and no
+self-biased block, so no stability or start-up row applies.
+
+## Curves
+
+The plots are drawn by `make plots` from the spec folder of a whole sign-off run, and each caption
+names the run that made its data.
+
+### Conversion of a near-Nyquist sine
+
+![Sine codes at typical](img/sine_typical.png)
+
+Sixteen conversions of a 437.5 kHz sine of 1.17 V peak at typical, against the ideal input. From
+the `sine` bench of the CI run of 25 December 2026, on the extracted DAC.
+
+### DC levels
+
+![Code error of the eight DC levels](img/dc_levels.png)
+
+Code error of the eight DC levels against the ideal code. This plot holds the typical corner alone
+and comes from the single converter run
+`signoff sim signoff/gunsar.toml converter --corner typical` on the design of the CI run, which gave
+the same figures as the CI run at typical (codes 60, 190, 320, 450, 580, 710, 840 and 964,
+160.11 µA, 30 clocks). A whole sign-off run gives the plot at typical, slow and fast.
+
+### Comparator offset before and after trim
+
+![Comparator offset before and after trim](img/offset_trim.png)
+
+Offset of the comparator with the trim at mid-code, and the magnitude left after calibration, for
+20 mismatch seeds at each of typical, slow and fast. From the `comparator_trim` bench of the CI run
+of 25 December 2026, on the schematic.
+
+### Spectrum and linearity on the model
+
+`make plots` draws the model's spectrum (`img/model_spectrum.png`) at the corner and sample of the
+lowest ENOB, and its DNL and INL against code (`img/model_linearity.png`) from the same model run.
+The CI run of 25 December 2026 had no model bench, so these plots are not drawn yet.
+
+### Layout of the capacitor DAC
+
+![Capacitor DAC layout](img/cdac_layout.png)
+
+The drawn DAC, 45,544 µm², as written by `make layout` and drawn by `make picture`. Each side is a
+common-centroid grid of 32 by 16 units in a ring of dummy units, with the switches in one row under
+the arrays.
+
+## Limits of use
+
+The converter was simulated only at an input common mode of 0.6 V. The comparator alone was
+calibrated at 0.6 V and then held at 0.5 and 0.7 V of common mode at slow, where its offsets were
+0.32 and 0.35 LSB. The trim is found once, at reset, and no run covers a change of temperature or
+supply after calibration. The inputs were always driven through 100 Ω and VREF through 20 Ω, so a
+higher source impedance is not covered. The transient runs have silent devices, so no figure above
+includes noise, and the noise that the model will carry is an estimate from `.noise`.
+
+Only the capacitor DAC is drawn. The comparator, the trim DAC, the bias and the DAC drivers are
+simulated as schematics with estimated wire loads, and the engine has not been through
+place-and-route. Gain calibration of the MSB capacitors is not part of this release.
+
+At ff, 105 °C and AVDD of 1.62 V the preamplifier gain is 3.91, below the 4 to 8 of the design
+plan. The converter read every level exactly there, with a trim that calibrated in 30 clocks.
+
+## Open items
+
+Each item below stands in `signoff/pending` and is not met or not built in this release.
+
+| Item | State |
+|---|---|
+| enob, model_agreement | the model bench and the converter's model run are not built, so neither row has a figure |
+| logic_bench | the self-checking bench around the model is not built, so the logic bench prints only the reset test |
+| flow_drc, flow_antenna and the four slack rows | the engine's stock OpenROAD flow script is not built |
+| model | the model exists, but the block simulations that feed it (DAC capacitances, offset, trim step, noise from `.noise`, tracking delay against VIN) and its bench do not |
+| fault_circuit_model | the planted circuit fault that must move a figure of the model is not built |
+| supply_ripple_mismatch | ripple with mismatch at the extreme calibrated trim codes of 20 seeds shifted the mean code by at most 0.125 LSB on the first design, and was not repeated on this one. No seed reached 25 trim steps off centre |
+| tracking_extracted | on the extracted DAC the tracking delay spread at slow is 0.306 ns over 0 to 1.2 V, over the plan's 0.3 ns (the schematic gave 0.288 ns). The sine rows hold at 1 LSB |
+| cpu_budget | one run of `sine` takes 366 to 383 s, of `ripple` 544 to 552 s and of `ripple_edges` 816 to 821 s, over the plan's 6 CPU minutes for a whole-circuit run. The whole CI took 107 CPU minutes against the plan's 150 |
 
 ## Blocks
 
@@ -90,11 +280,6 @@ applied, so that the search runs at the common mode of the conversions.
 | `gunsar_cdac` | 2 × 512 units of `cap_mim_m3_1`, 2 µm × 2 µm, with a ring of dummy units. LVT transmission gates of 1.2 µm per unit to the inputs, scaled TGs to VREF and VSS, and NMOS top-plate switches of 4 µm with half-width dummies and an 8 µm short between the plates. Drawn by `layout/gunsar_cdac.tcl`, 45,544 µm² |
 | `gunsar_cdac_drive` | the sample, track and connect buffers, a gate that holds CONNECT back until the input switches are off, and a NAND3 and NOR3 non-overlap per bit for the reference and ground switches |
 | `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch whose tail is reset with its other nodes, a NOR set-reset latch and an output buffer |
-| `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair. Iu is about 0.38 µA |
+| `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair. Iu is about 0.38 µA and the step about 1.17 mV at typical |
 | `gunsar_bias` | NMOS diode for IREF with mirrors of 10 µA for the comparator tail and 5 µA for the trim reference, and VCM from four 21 kΩ `res_high_po` units decoupled by about 11.5 pF of MIM |
-
-## Known limits of this release
-
-The open items, with their reasons, are listed in `signoff/pending`. The main ones are that only the
-capacitor DAC is drawn, and that the real-number model, the logic testbench around it and the
-engine's place-and-route flow are not built yet.
+| `gunsar_engine` | the search engine in `rtl/gunsar_engine.sv`, co-simulated with the analog blocks through `d_cosim` and Icarus Verilog |
