@@ -110,7 +110,9 @@ has been made and what it gave.
        four extreme samples ``ripple`` shifted the mean code by at most 0.125 LSB. The block runs bound
        the rest of the case: ``trim_steps`` moves 0.12, 0.34 and 0.09 % of a 19 µA imbalance for
        50 mVpp at typical, slow and fast (about 0.1 mV at the input), and ``comparator_offset`` at slow
-       with 20 µA of imbalance gives 41 dB, a 0.22 mV shift.
+       with 20 µA of imbalance gives 41 dB, a 0.22 mV shift. A draw with the kit's mismatch scaled by
+       3 did not reach the devices, because signoff writes its own ``mismatch_factor`` after the row's,
+       so the case stays open as a tool item.
    * - S2
      - Both planned ripple phases keep supply edges away from the decisions that set the mid-scale
        code (D9, D1 and D0 at clocks 6, 14 and 15). Edges 3 ns before D9 and D1 could shift the mean
