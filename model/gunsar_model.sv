@@ -50,6 +50,7 @@ module gunsar_model (
         real value;
         real values [0:MAX_VALUES-1];
         reg [8*32:1] word;
+        reg [8*256:1] comment;
         string key;
 
         file = $fopen(path, "r");
@@ -57,6 +58,13 @@ module gunsar_model (
         while (!$feof(file)) begin
             if ($fscanf(file, "%s", word) != 1) continue;
             key = word;
+
+            // Skip a comment to the end of its line
+            if (key.substr(0, 0) == "#") begin
+                count = $fgets(comment, file);
+                continue;
+            end
+
             entry = -1;
             foreach (names[index]) if (names[index] == key) entry = index;
             if (entry < 0) $fatal(1, "gunsar_model: unknown parameter %s in %s", key, path);
