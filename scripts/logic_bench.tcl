@@ -1,29 +1,46 @@
 #!/usr/bin/env tclsh
 # GUNSAR engine logic benches
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname [file normalize [info script]]]
+set root [file dirname $root]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
 file mkdir $folder
 
-# Compile and run the reset test
-puts "compiling the reset test in $folder"
-set binary [file join $folder reset_tb.vvp]
-if {[catch {
-    exec iverilog -g2012 -o $binary [file join $root rtl gunsar_engine.sv] \
-        [file join $root benches logic gunsar_engine_reset_tb.sv] 2>@1
-} message]} {
-    puts stderr "logic_bench.tcl: the reset test did not compile: $message"
-    exit 1
-}
-puts "running the reset test"
-if {[catch {exec vvp -n $binary} output]} {
-    puts stderr "logic_bench.tcl: the reset test did not run: $output"
-    exit 1
-}
-puts $output
+set engine [file join $root rtl gunsar_engine.sv]
+set model [file join $root model gunsar_model.sv]
+set parameters [file join $root tests cases model_nominal.params]
 
-# Pass on the figure only when the run printed it
-if {![regexp -line {^unknown_outputs = (\d+)$} $output -> unknown]} {
-    puts stderr "logic_bench.tcl: the reset test printed no unknown_outputs figure"
-    exit 1
+# Compile one bench, run it and return the figure it printed
+proc run_bench {name figure sources arguments} {
+    global folder
+    set binary [file join $folder $name.vvp]
+    puts "compiling the $name bench in $folder"
+    if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
+        puts stderr "logic_bench.tcl: the $name bench did not compile: $message"
+        exit 1
+    }
+    puts "running the $name bench"
+    if {[catch {exec vvp -n $binary {*}$arguments} output]} {
+        puts $output
+        puts stderr "logic_bench.tcl: the $name bench did not run to its end"
+        exit 1
+    }
+    foreach line [split $output \n] {
+        if {![regexp "^$figure = " $line]} { puts $line }
+    }
+    if {![regexp -line "^$figure = (\\d+)\$" $output -> value]} {
+        puts stderr "logic_bench.tcl: the $name bench printed no $figure figure"
+        exit 1
+    }
+    return $value
 }
+
+# Run the reset test and the model bench, then print both figures
+set unknown [run_bench reset unknown_outputs \
+    [list $engine [file join $root benches logic gunsar_engine_reset_tb.sv]] {}]
+set failures [run_bench model failures \
+    [list $engine $model [file join $root benches logic gunsar_model_tb.sv]] \
+    [list +parameters=$parameters +seed=1]]
+
+puts "unknown_outputs = $unknown"
+puts "failures = $failures"
