@@ -1,0 +1,5 @@
+# Tie cell padding
+
+# The kit's conb_1 breaks npc.2 beside some cells, so every legalisation keeps one site free
+# on either side of it.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
