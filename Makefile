@@ -6,7 +6,7 @@ SEARCH  := build/engine/comparator_search.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
-.PHONY: all engine layout picture run check test pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float clean
+.PHONY: all engine layout picture run check test logic flow pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float clean
 
 all: engine
 
@@ -44,6 +44,14 @@ check: engine layout
 
 test: engine
 	for test_file in tests/test_*.tcl; do tclsh $$test_file || exit 1; done
+
+# Engine reset test and model testbench in Icarus
+logic:
+	tclsh scripts/logic_bench.tcl
+
+# Engine through the stock OpenROAD flow, timed at slow and fast
+flow:
+	tclsh scripts/flow.tcl
 
 pending:
 	@cat signoff/pending
