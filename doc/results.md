@@ -6,8 +6,9 @@ ended `42 passed, 0 failed`. In that run every bench that holds the capacitor DA
 netlist extracted by Magic from the drawn layout, and every other block was simulated as its
 schematic with estimated wire loads. Note that `signoff` labels such a run "schematic" in its
 tables, because the other blocks are schematics, while each run's `cells.spice` holds the DAC
-"extracted by Magic". The review figures come from the single-bench runs named in each table. No
-figure comes from the model, which does not exist yet.
+"extracted by Magic". The review figures come from the single-bench runs named in each table.
+Only the logic testbench runs the model, on nominal parameters, and no converter figure comes from
+it yet.
 
 ## Sign-off rows
 
@@ -343,3 +344,97 @@ Single runs on the extracted DAC, with every other block still a schematic, made
 | `make cdac_settle` | slow | τ(DAC) 1.39 ns, 0.0004 LSB left after 27 ns, transfer error 0.13 LSB after one gain | τ(DAC) 1.03 ns, 0.0026 LSB, 0.0013 LSB |
 
 The converter run took 331 s on the extracted DAC and 260 s on the schematic.
+
+## Logic testbench and flow
+
+The `logic` bench (`make logic`, which runs `tclsh scripts/logic_bench.tcl`) compiles and runs two
+Icarus benches on `rtl/gunsar_engine.sv`. The reset test prints `unknown_outputs`, and the model
+testbench `benches/logic/gunsar_model_tb.sv` prints `failures`. The script exits non-zero and
+prints neither figure when a bench does not compile, stops early or prints no figure.
+
+The model testbench runs the engine inside `model/gunsar_model.sv` with a 16 MHz clock, the model
+noise seed 1 and the nominal parameters of `tests/cases/model_nominal.params`, which
+`tests/cases/model_nominal.tcl` writes. These are round values for the typical corner, not
+simulated ones.
+
+| Parameter | Value |
+|---|---|
+| C0 to C8, dummy | 1 to 256 units of 9.25 fF, and one unit |
+| Top-plate parasitic | 0.3 pF a side |
+| Offset before trim | 4.1 mV |
+| Trim step | 1.17 mV a code, linear |
+| Centring shift | -0.585 mV, half a step |
+| Comparator noise | 0.234 mV rms (0.1 LSB) |
+| Tracking delay | 1.9 to 2.1 ns over 0 to 1.2 V |
+
+Every miss of a check below counts as one failure and is printed when it happens. A code passes
+when it lies between the ideal codes, floor(Vdiff/LSB) + 512, of the input shifted by the residual
+offset after trim and then by 4σ either way, where σ is the model's decision noise (comparator
+noise and the kT/C of both top plates) referred to the input through the array gain. With these
+parameters σ is 253 µV (0.108 LSB). The inputs are held still, so the tracking delay moves no code.
+
+| Check | Stimulus | Passes when |
+|---|---|---|
+| Calibration | RST_N released 10 ns after a falling edge | CAL_DONE rises within 64 clocks, and TRIM is a code that the search reaches from the offset and the trim table when each decision within 4σ of its threshold may go either way |
+| Random inputs | 300 inputs over full scale, fixed seed | every code within the window |
+| Edge of range | the first and last four transitions at ±0.25 and ±0.75 LSB, and ±1.2 V to 2 LSB inside it in half-LSB steps, 42 inputs | every code within the window |
+| Over range | 1 LSB, 10 LSB and 0.2 V beyond either end, each followed by a random input | 1023 or 0, and the next code within the window |
+| Reset in mid-conversion | RST_N asserted 5 clocks after SAMPLE falls | CAL_DONE and VALID fall at once, a new calibration passes as above, and 8 random inputs convert within the window |
+| VALID | every conversion | high for exactly one clock, 16 clocks after the previous VALID or CAL_DONE, and once per sample |
+
+`signoff sim signoff/gunsar.toml logic --corner typical` gave `unknown_outputs = 0` and
+`failures = 0` in 1.5 s. Both calibrations took 30 clocks and ended on trim code 67 (the search
+can reach 66 to 68), with 0.005 mV of residual offset. The largest code error against the ideal
+was one code, next to a transition, over 362 conversions. Under the planted fault
+`tests/faults/code_without_reset.patch`, applied to a copy outside `signoff`, the reset test printed 10
+unknown output bits and the model testbench no failure, because it reads CODE only when VALID is
+high.
+
+The `flow` bench (`make flow`, which runs `tclsh scripts/flow.tcl`) takes the engine through the
+stock OpenROAD flow in `$FLOW_HOME` for sky130hd, from synthesis to the final report, in
+`orfs/` of its run folder (`build/flow` under make). It reads the violations after detailed
+routing from `5_route_drc.rpt`, which must agree with the routing log, and the antenna
+violations from the last check in that log. It then times `6_final.v` with `6_final.spef` in one
+OpenSTA run per corner (`flow/sta.tcl`), each with only that corner's Liberty and a 5 % derate,
+early and late, on cells and nets. A flow or timing run that fails prints every figure it could
+not measure as -1 and exits non-zero.
+
+| Setting in `flow/config.mk` | Value |
+|---|---|
+| CORNERS | slow fast |
+| SLOW_LIB_FILES | `sky130_fd_sc_hd__ss_n40C_1v60.lib` |
+| FAST_LIB_FILES | `sky130_fd_sc_hd__ff_100C_1v95.lib` |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.2 ns |
+| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.55 |
+| NUM_CORES | 2 |
+| PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL | `flow/tie_padding.tcl`, one free site each side of `conb_1` |
+
+| Constraint in `flow/constraint.sdc` | Value |
+|---|---|
+| CLK | 62.5 ns, 0.25 ns of uncertainty |
+| DOUT | 0.5 to 5 ns after the rising edge, taken on the falling edge |
+| RST_N | asynchronous, at most 31.25 ns to the clear pins, no hold check |
+| SAMPLE, TRACK, CONNECT, EN, CENTRE, UP_P, UP_N, TRIM | out within 3 ns of the edge that launches them |
+| CODE, VALID, CAL_DONE | 10 ns before the next rising edge |
+| Inputs, outputs | driven by `buf_2`, loaded by 20 fF |
+
+`signoff sim signoff/gunsar.toml flow --corner typical` gave the figures below. The flow itself
+took 130 s of wall time and 172 s of CPU time, and the whole command 133 s and about 175 s.
+
+| Figure | Limit | Value |
+|---|---|---|
+| drc_violations | at most 0 | 0 |
+| antenna_violations | at most 0 | 0 |
+| setup_slack_slow_ns | at least 0 | 0.018 ns |
+| hold_slack_slow_ns | at least 0 | 1.080 ns |
+| setup_slack_fast_ns | at least 0 | 1.934 ns |
+| hold_slack_fast_ns | at least 0 | 0.212 ns |
+
+Synthesis gives 255 cells and 2,655 µm², and the routed block is 89.1 µm square at 54 %
+utilisation after 58 hold buffers. Note that the setup margin at slow is small. The worst path
+ends at CONNECT: 0.91 ns of clock tree to `conn_hold`, 1.31 ns in its `dfstp_1` and 0.51 ns in the
+AND gate and the output buffer. A `dfstp_4` there was 0.17 ns slower in a trial timing run, and
+flow runs with SETUP_SLACK_MARGIN = 0.5 and with MATCH_CELL_FOOTPRINT = 0 gave the same 0.017 to
+0.018 ns. The kit's KLayout deck (`sky130A_mr.drc` with FEOL, BEOL and off-grid checks, one
+thread) found nothing on the `6_final.gds` of that run in 8 s. It was run once outside the bench,
+which does not run it.
