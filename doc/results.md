@@ -388,7 +388,9 @@ can reach 66 to 68), with 0.005 mV of residual offset. The largest code error ag
 was one code, next to a transition, over 362 conversions. Under the planted fault
 `tests/faults/code_without_reset.patch`, applied to a copy outside `signoff`, the reset test printed 10
 unknown output bits and the model testbench no failure, because it reads CODE only when VALID is
-high.
+high. `tests/test_logic.tcl` runs the testbench on engines with one planted slip each (the last
+decision inverted, the trim search inverted, VALID two clocks long, CAL_DONE without reset), which
+it must fail, and on short, unknown and missing parameters, which must stop it.
 
 The `flow` bench (`make flow`, which runs `tclsh scripts/flow.tcl`) takes the engine through the
 stock OpenROAD flow in `$FLOW_HOME` for sky130hd, from synthesis to the final report, in
@@ -397,7 +399,8 @@ routing from `5_route_drc.rpt`, which must agree with the routing log, and the a
 violations from the last check in that log. It then times `6_final.v` with `6_final.spef` in one
 OpenSTA run per corner (`flow/sta.tcl`), each with only that corner's Liberty and a 5 % derate,
 early and late, on cells and nets. A flow or timing run that fails prints every figure it could
-not measure as -1 and exits non-zero.
+not measure as -1 and exits non-zero. `tests/test_flow.tcl` tests the reading of the reports and of
+OpenSTA's output on small recorded cases.
 
 | Setting in `flow/config.mk` | Value |
 |---|---|
