@@ -23,7 +23,7 @@ proc write_text {path text} {
     close $handle
 }
 
-# Copy of the engine with one line changed, which must be found
+# Deliberate test bugs: a copy of the engine with one line changed, which the bench must find
 proc mutant {name from to} {
     set text [read_text [file join $::root rtl gunsar_engine.sv]]
     if {[string first $from $text] < 0} {
@@ -75,7 +75,7 @@ test offset-sign {a negative offset lands below mid-code and still passes} -body
     list [regexp {trim 60 } $output] [failures $output]
 } -result {1 0}
 
-# Planted engine faults
+# Planted engine faults, each a deliberate test bug in a copy
 test fault-d0 {an inverted last decision fails most codes} -body {
     set output [model_bench [mutant d0_inverted "code <= {up_p, dout};" "code <= {up_p, !dout};"] $nominal]
     expr {[failures $output] > 100}
