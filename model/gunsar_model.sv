@@ -119,12 +119,15 @@ module gunsar_model (
         return tracking_delay[tracking_count - 1];
     endfunction
 
-    // Whole capacitance on one top plate, the units and the parasitic
-    function automatic real total(int side);
-        real sum = parasitic[side];
-        for (int index = 0; index <= DUMMY; index++) sum += cap[side][index];
-        return sum;
-    endfunction
+    // Whole capacitance on each top plate, the units and the parasitic, summed once read
+    real whole [0:1];
+
+    task automatic sum_capacitance();
+        for (int side = SIDE_P; side <= SIDE_N; side++) begin
+            whole[side] = parasitic[side];
+            for (int index = 0; index <= DUMMY; index++) whole[side] += cap[side][index];
+        end
+    endtask
 
     // Bottom-plate voltage of one capacitor in the hold phase
     function automatic real bottom(int side, int index);
@@ -142,14 +145,17 @@ module gunsar_model (
         charge[side] = 0.0;
         for (int index = 0; index <= DUMMY; index++)
             charge[side] -= cap[side][index] * (track ? held : bottom(side, index));
-        charge[side] += gauss() * $sqrt(BOLTZMANN * (temp_c + 273.15) * total(side));
+        charge[side] += gauss() * $sqrt(BOLTZMANN * (temp_c + 273.15) * whole[side]);
     endtask
 
     // Top-plate voltage above VCM with the bottom plates in the present DAC state
+    // The dummy stays on VSS, and the sum skips the bits on VSS, because this runs at every
+    // firing and function calls dominate the model's run time in Icarus.
     function automatic real top(int side);
+        logic [8:0] up = (side == SIDE_P) ? up_p : up_n;
         real sum = charge[side];
-        for (int index = 0; index <= DUMMY; index++) sum += cap[side][index] * bottom(side, index);
-        return sum / total(side);
+        for (int index = 0; index < DUMMY; index++) if (up[index]) sum += cap[side][index] * vref;
+        return sum / whole[side];
     endfunction
 
     // Comparator threshold: offset before trim, the trim code's shift and the centring cell
@@ -162,6 +168,7 @@ module gunsar_model (
         if (!$value$plusargs("parameters=%s", path)) path = "model.params";
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         read_parameters(path);
+        sum_capacitance();
         dout = 1'b0;
     end
 
