@@ -1,0 +1,123 @@
+// GUNSAR model testbench
+
+`timescale 1ns / 1ps
+
+module gunsar_model_tb;
+
+    localparam real PERIOD_NS = 62.5;
+    localparam real COMMON = 0.6;
+    localparam real PI = 3.14159265358979;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    real        vinp = COMMON;
+    real        vinn = COMMON;
+    real        slope_p = 0.0;
+    real        slope_n = 0.0;
+    logic [9:0] code;
+    logic       valid, cal_done;
+    logic [6:0] trim;
+
+    gunsar_model model (.*);
+
+    always #(PERIOD_NS / 2) clk = !clk;
+
+    // Stimulus settings from the plusargs
+    localparam int SINE = 0;
+    localparam int RAMP = 1;
+    localparam int LEVELS = 2;
+    string mode, codes_path, levels_path;
+    int    shape;
+    int    count;
+    real   amplitude, frequency, start, stop;
+    real   levels [$];
+    real   calibrated_ns;
+    int    taken = 0;
+    int    recorded = 0;
+    integer codes_file;
+
+    // Read one differential level a line
+    task automatic read_levels(input string path);
+        integer file;
+        real value;
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "gunsar_model_tb: cannot open levels file %s", path);
+        while ($fscanf(file, "%g", value) == 1) levels.push_back(value);
+        $fclose(file);
+        if (levels.size() == 0) $fatal(1, "gunsar_model_tb: no levels in %s", path);
+    endtask
+
+    // Set both inputs from the differential value and its slope in V/s
+    task automatic apply(real difference, real slope);
+        vinp = COMMON + 0.5 * difference;
+        vinn = COMMON - 0.5 * difference;
+        slope_p = 0.5 * slope;
+        slope_n = -0.5 * slope;
+    endtask
+
+    // Drive the inputs at every rising edge, before the model samples on the same edge
+    always @(posedge clk) begin
+        real seconds;
+        seconds = $realtime * 1e-9;
+        if (cal_done) begin
+            case (shape)
+                SINE: apply(amplitude * $sin(2.0 * PI * frequency * seconds),
+                              amplitude * 2.0 * PI * frequency * $cos(2.0 * PI * frequency * seconds));
+                RAMP: apply(start + (stop - start) * ($realtime - calibrated_ns) / (count * 1000.0),
+                              (stop - start) / (count * 1e-6));
+                LEVELS: apply(levels[taken < levels.size() ? taken : levels.size() - 1], 0.0);
+            endcase
+        end
+        if (valid) begin
+            $fdisplay(codes_file, "%0d", code);
+            recorded++;
+            if (recorded == count) begin
+                $fclose(codes_file);
+                $display("recorded %0d codes in %s", recorded, codes_path);
+                $finish;
+            end
+        end
+    end
+
+    // Count the samples taken, so that each level is held for one conversion
+    always @(negedge model.sample) begin
+        if (cal_done) taken++;
+    end
+
+    always @(posedge cal_done) begin
+        calibrated_ns = $realtime;
+        $display("calibrated at %0.1f ns, trim code %0d", $realtime, trim);
+    end
+
+    initial begin
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "gunsar_model_tb: no +mode=");
+        if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "gunsar_model_tb: no +codes=");
+        // Icarus cannot switch on a string in a clocked block, so the mode becomes a number here.
+        if (mode == "sine") begin
+            shape = SINE;
+            if (!$value$plusargs("count=%d", count) || !$value$plusargs("amplitude=%g", amplitude)
+                    || !$value$plusargs("frequency=%g", frequency))
+                $fatal(1, "gunsar_model_tb: a sine needs +count=, +amplitude= and +frequency=");
+        end else if (mode == "ramp") begin
+            shape = RAMP;
+            if (!$value$plusargs("count=%d", count) || !$value$plusargs("start=%g", start)
+                    || !$value$plusargs("stop=%g", stop))
+                $fatal(1, "gunsar_model_tb: a ramp needs +count=, +start= and +stop=");
+        end else if (mode == "levels") begin
+            shape = LEVELS;
+            if (!$value$plusargs("levels=%s", levels_path))
+                $fatal(1, "gunsar_model_tb: levels need +levels=");
+            read_levels(levels_path);
+            count = levels.size();
+        end else begin
+            $fatal(1, "gunsar_model_tb: unknown mode %s", mode);
+        end
+        codes_file = $fopen(codes_path, "w");
+        if (codes_file == 0) $fatal(1, "gunsar_model_tb: cannot write %s", codes_path);
+        $display("converting %0d points, mode %s", count, mode);
+
+        // Release reset after four clocks, as the transistor benches do
+        #250 rst_n = 1'b1;
+    end
+
+endmodule
