@@ -58,9 +58,9 @@ Ain [clk dout search] [d_clk d_dout d_search] logic_in
 Asearch [d_clk d_dout d_search] [d_l9 d_l8 d_l7 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0] search_cosim_model
 Aout [d_l9 d_l8 d_l7 d_l6 d_l5 d_l4 d_l3 d_l2 d_l1 d_l0] [l9 l8 l7 l6 l5 l4 l3 l2 l1 l0] logic_out
 
-* Integrate with Gear's method, because the trapezoidal rule rang in the latch and gave
-* wrong decisions with 100 mV on the preamplifier outputs at a 1 ns step limit. Bypass
-* skips the trim cells, which sit still, and saves about a third of the run.
+* Integrate with Gear's method, because the trapezoidal rule gave wrong latch decisions with
+* 100 mV on the preamplifier outputs at a 1 ns step limit. Bypass skips the trim cells, which
+* sit still, and saves about a quarter of the run.
 .option rshunt=1e10 method=gear bypass=1
 
 .control
