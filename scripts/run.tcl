@@ -6,7 +6,7 @@
 # the measurement's own log: eight codes and a calibration time.
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "typical"}]
 set out build/run/$corner
-set post [file join $out spec converter $corner post.log]
+set post [file join $out spec converter $corner command.log]
 
 # Run the converter bench
 puts "running the converter at $corner"

@@ -1,0 +1,43 @@
+#!/usr/bin/env tclsh
+# GUNSAR converter bench
+
+source [file join [file dirname [file normalize [info script]]] gunsar_model_runs.tcl]
+
+if {[catch {
+    set folder [gunsar::setting SIGNOFF_DIR]
+    puts "converter bench at [gunsar::setting SIGNOFF_CORNER] in $folder"
+    gunsar::spice_settings $folder
+
+    # Transistor converter with the engine in co-simulation
+    set log [gunsar::run_deck $folder converter benches/converter.spice]
+    if {![regexp -line {^i_avdd_ua = (\S+)$} $log -> current] || ![string is double -strict $current]} {
+        error "the converter deck printed no supply current"
+    }
+    puts "i_avdd_ua = $current"
+
+    # Measure its codes as the deck bench did
+    set status [catch {exec tclsh [file join $gunsar::root scripts measure.tcl] converter $folder} output]
+    puts $output
+    if {$status} {
+        error "the converter measurement failed"
+    }
+    set stimulus [gunsar::read_stimulus [file join $folder stimulus.txt]]
+    set levels [dict get $stimulus levels]
+    set inputs [concat $levels [dict get $stimulus steps]]
+    set transistor [gunsar::code_values [gunsar::read_log [file join $folder engine.log]]]
+
+    # Model on the same inputs, from block simulations at this corner
+    lassign [gunsar::block_parameters $folder] parameters figures
+    set handle [open [file join $folder levels.txt] w]
+    puts $handle [join $inputs "\n"]
+    close $handle
+    lassign [gunsar::model_run $folder levels [llength $inputs] [list +mode=levels +levels=levels.txt]] model trim
+    set count [llength $levels]
+    puts "model codes [lrange $model 0 [expr {$count - 1}]]"
+    puts "model step codes [lrange $model $count end]"
+    puts "model trim code $trim"
+    puts "agreement_lsb = [gunsar::agreement [lrange $model 0 [expr {$count - 1}]] [lrange $transistor 0 [expr {$count - 1}]]]"
+} message]} {
+    puts stderr "converter_bench.tcl: $message"
+    exit 1
+}
