@@ -6,7 +6,7 @@ SEARCH  := build/engine/comparator_search.vvp
 RTL     := rtl/gunsar_engine.sv rtl/gunsar_engine_cosim.sv
 CORNER  ?= typical
 
-.PHONY: all engine layout picture run check test pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float clean
+.PHONY: all engine layout picture run model check test pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float clean
 
 all: engine
 
@@ -37,6 +37,10 @@ $(SEARCH): $(RTL) benches/logic/comparator_search.sv
 # Calibrate and convert at one corner, and print the codes
 run: engine layout
 	tclsh scripts/run.tcl $(CORNER)
+
+# Block simulations and the real-number model at one corner, every mismatch sample of its rows
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 2
 
 # Own tests, then the whole sign-off
 check: engine layout
