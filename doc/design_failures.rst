@@ -233,3 +233,48 @@ Slow-corner codes moved with the solver settings
    exactly. Those levels lie near a code transition once the threshold moves as review finding R9
    describes, so a change of the solver's own size flips them. In ``comparator_trim`` bypass moved
    the offset after calibration by 0.05 LSB at typical, so that bench runs without it.
+
+Real-number model
+-----------------
+
+These were met while the ``model`` bench and its decks were brought up, at typical unless another
+corner is named.
+
+Latch decisions wrong with the trapezoidal rule
+   A ramp across the comparator's switching point with a 1 ns step limit gave decisions that
+   alternated with 100 mV on the preamplifier outputs, and four of those firings rerun at a 0.05 ns
+   limit were right. The offset deck now integrates with Gear's method. At a 5 ns limit the same
+   ramp then switched once, at a point within the ramp's 0.6 mV step of the search's result.
+
+Operating points fell back to gmin stepping
+   With the trim block beside the comparator, every operating point needed dynamic gmin stepping,
+   and a DC sweep of the input took about 230 iterations a point. The midpoints of the trim decoder's
+   gate stacks float at DC. The comparator decks give every node 10 GΩ to ground (``rshunt``), which
+   takes 0.03 % of Iu from a unit cell, and their sweeps then take about 20 iterations a point. At
+   slow the DAC deck still needs about 300 iterations for each of its 21 operating points, which
+   rshunt, node sets and other iteration limits did not change, so it takes 11 to 23 s there.
+
+Trim balance at every code too slow
+   A servo balance of the whole comparator at each of the 128 codes took 19 s. The deck now holds
+   both preamplifier outputs at the mid-code level and sweeps the code and the input, which takes
+   3.5 s and agrees with the direct balance within 11 µV at the ends of the range.
+
+Trim code wrong at code 127
+   The first code decoder in the comparator deck added 0.01 before each floor, which put bit 6 at
+   −1 at code 127, and the table held the shift of code 63 there. Each bit now takes
+   ``floor((code + 0.5) / 2^k)``, and both ends of the table agree with the direct balance.
+
+Model too slow in Icarus
+   A 4096-point tone took 3.7 s, most of it in the function calls of each firing, which summed every
+   capacitor and called a function for each bottom plate. The model now sums each top plate's
+   capacitance once after reading its parameters and skips the bits on VSS, and the tone takes
+   1.8 s with the same codes.
+
+Offset search decided before its inputs settled
+   The bridges hold the search code at 0 at the operating point, 32 mV below the first trial. Started
+   on the first clock edge, the search decided its first trial before the inputs had settled and
+   never crossed the switching point. It now starts on the third edge.
+
+Control vector named like the time scale
+   A ``let time = ...`` in the offset deck's control loop replaced the transient's own time scale,
+   and every ``meas ... at=`` then read a wrong point. The loop variable is now ``moment``.

@@ -7,7 +7,8 @@ netlist extracted by Magic from the drawn layout, and every other block was simu
 schematic with estimated wire loads. Note that `signoff` labels such a run "schematic" in its
 tables, because the other blocks are schematics, while each run's `cells.spice` holds the DAC
 "extracted by Magic". The review figures come from the single-bench runs named in each table. No
-figure comes from the model, which does not exist yet.
+figure of that run comes from the model, which it did not hold yet. The model's own runs are in
+Real-number model.
 
 ## Sign-off rows
 
@@ -279,6 +280,94 @@ calibration ended on the survey's trim code, so the mismatch draw is the same in
 The worst shift is 0.125 LSB against the limit of 1 LSB. Sample 16 at slow also calibrated to 60
 and was not run with ripple. With other work on the machine, each calibration run took 28 to 45 s
 of wall-clock time and each ripple run about 10 minutes.
+
+## Real-number model
+
+The `model` bench (`scripts/model_bench.tcl`) runs three block simulations at the corner and
+mismatch sample of the run, writes their results to `model.params` in the run folder, and then runs
+`model/gunsar_model.sv` around the real engine in Icarus Verilog. Every deck holds the extracted DAC
+or the schematic leaves as the top level connects them, with the top level's wire loads.
+
+| Deck | Blocks | Parameters |
+|---|---|---|
+| `benches/model_dac.spice` | drive, DAC, comparator, trim, bias | each bit and the dummy on each side, the top-plate parasitic, the tracking delay |
+| `benches/model_comparator.spice` | comparator, trim, bias | the shift of every trim code, the centring cell's shift, the noise |
+| `benches/model_offset.spice` | comparator, trim, bias, search logic | the offset before trim |
+
+The DAC deck holds each top plate with a source and runs single-frequency AC analyses at 1 MHz. A
+bit's capacitance is the current that VREF drives into the held plate with that bit up, less the
+current with no bit up. The dummy is what the input reaches in the tracking state beyond the bits,
+and the parasitic is the rest of the driven plate, the comparator's input and the 20 fF of wire
+included. The tracking delay is the phase over angular frequency of the held input (the bottom
+plates weighted by their units, less the top plate) against the source, at seven levels from 0 to
+1.2 V with the other side mirrored. The model takes the mean of both sides at each level.
+
+The comparator deck balances the preamplifier with a servo at mid-code, with the centring cell off
+and on. It then holds both preamplifier outputs at the balanced level and sweeps the trim code and the
+input, so that the balance of every code follows from the two sweeps. Against a direct servo
+balance at every code (run once at typical, sample 1) the shifts agree within 11 µV. The noise is
+the output noise of `.noise` from 244 Hz to 10 GHz over the low-frequency gain. ngspice has no
+periodic noise analysis, so it is an estimate. It leaves out the latch, whose noise the preamplifier
+gain divides. The offset deck runs a 10-bit search of 62.5 µV steps with the latch firing, about the
+preamplifier's balance, so the offset holds the preamplifier, the latch and the trim cells at mid-code.
+
+The model then converts a 1793/4096 tone of 1.17 V peak at 1 MS/s, seeded from the run's mismatch
+seed, and gives `enob` from a sine fit at the known frequency. A ramp from 4 LSB below to 4 LSB
+above full scale, with 16 conversions a code, gives `dnl_lsb` over codes 1 to 1022 and `inl_lsb`.
+Note that 16 hits a code resolve the DNL to 1/16 LSB. The run folder keeps `spectrum.txt` and
+`linearity.txt` for the datasheet.
+
+The runs below are `signoff sim signoff/gunsar.toml model --corner CORNER -j 2` at typical, slow
+and fast, five mismatch samples each, on the design that lands. Each cell gives the range over the
+five samples.
+
+| Parameter | Typical | Slow | Fast |
+|---|---|---|---|
+| C0, both sides | 10.16 to 10.22 fF | 12.15 to 12.22 fF | 8.44 to 8.49 fF |
+| C8 | 2.594 pF | 3.104 to 3.105 pF | 2.152 pF |
+| Dummy unit | 12.26 to 12.36 fF | 14.67 to 14.78 fF | 10.15 to 10.23 fF |
+| Top-plate parasitic | 305 to 307 fF | 310 to 312 fF | 306 to 308 fF |
+| Offset before trim | −9.54 to 2.15 mV | −7.38 to −0.05 mV | −15.29 to 8.22 mV |
+| Trim step at mid-code | 1.118 to 1.152 mV | 1.009 to 1.050 mV | 1.215 to 1.244 mV |
+| Shift of code 0 and of code 127 | 79.0 to 83.4 and −78.8 to −81.6 mV | 72.2 to 77.7 and −72.2 to −75.8 mV | 85.4 to 89.3 and −85.0 to −87.4 mV |
+| Centring cell shift | −0.54 to −0.56 mV | −0.48 to −0.51 mV | −0.59 to −0.61 mV |
+| Preamplifier gain | 5.10 to 5.18 | 5.90 to 6.04 | 4.31 to 4.35 |
+| Comparator noise, estimate | 126 to 128 µV | 95 to 96 µV | 164 to 166 µV |
+| Tracking delay over 0 to 1.2 V | 1.515 to 1.725 ns | 1.909 to 2.189 ns | 1.318 to 1.502 ns |
+
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| enob | at least 9.0 bit (stretch 9.5) | 9.912 to 9.921 | 9.921 to 9.932 | 9.881 to 9.899 |
+| dnl_lsb | stretch, at most 0.5 LSB | 0.19 to 0.31 | 0.19 | 0.25 |
+| inl_lsb | reported | 0.22 to 0.35 | 0.21 to 0.26 | 0.28 to 0.39 |
+| Calibrated trim code | | 55 to 65 | 56 to 64 | 51 to 70 |
+
+The extracted unit is 10.2 fF at typical against the plan's 9.25 fF for the bare capacitor. The
+tracking spread in the model's table is 0.200, 0.254 and 0.179 ns at typical, slow and fast, and
+both sides apart reach 0.28 ns at slow. That is a small-signal figure. The ramp of `make tracking`
+gives 0.306 ns at slow on the same DAC.
+
+One model run, the command alone on the run folder of sample 1, took 24.6, 29.2 and 22.7 CPU
+seconds at typical, slow and fast. The DAC deck is the largest part, 8 to 11 s, and at slow on the
+nominal part 23 s, because every operating point there falls back to gmin stepping.
+
+The `converter` bench now runs the transistor deck, measures it as before, and then runs the same
+block simulations and the model on its eight levels and four steps. It ran as
+`signoff sim signoff/gunsar.toml converter --corner slow` and, through `make run`, at typical, on
+the nominal part.
+
+| Corner | Transistor codes | Model codes | Transistor and model step codes | Trim code, both | agreement_lsb |
+|---|---|---|---|---|---|
+| slow | 60 190 320 450 580 710 840 964 | the same | 710 711 711 711 and 710 710 711 711 | 63 | 0 |
+| typical | 60 190 320 450 580 710 840 964 | the same | 710 710 711 711 and 710 710 710 711 | 63 | 0 |
+
+The transistor deck took 287 s at slow and 358 s at typical with other runs beside it, and the
+model part 32 s and 18 s. The fast corner of the converter was not run with the model.
+
+The planted fault `tests/faults/drive_slice_wrong_input.patch` wires the side P bit 2 slice of the
+DAC drive to UPP3. On a patched copy, `signoff sim signoff/gunsar.toml model --corner typical -j 2`
+measured C2 as 0 and C3 as 121.9 fF on side P, and the five samples gave `enob` of 6.731 to 6.736
+and `dnl_lsb` of 8.13 to 8.19, so the row fails. Slow and fast were not run with the fault.
 
 ## Run times
 
