@@ -71,7 +71,7 @@ module gunsar_model_tb;
     // Noise at the comparator input in one decision, comparator and kT/C on both plates
     function automatic real decision_sigma();
         real kelvin = dut.temp_c + 273.15;
-        real sampled = BOLTZMANN * kelvin / dut.total(0) + BOLTZMANN * kelvin / dut.total(1);
+        real sampled = BOLTZMANN * kelvin / dut.whole[0] + BOLTZMANN * kelvin / dut.whole[1];
         return $sqrt(dut.noise * dut.noise + sampled);
     endfunction
 
