@@ -6,28 +6,38 @@ namespace eval gunsar {
     variable full_scale_codes 1024
 }
 
+# Read the lines of a record that hold anything, each with its number and its fields
+proc gunsar::record_lines {path what} {
+    if {![file readable $path]} {
+        error "no $what at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] > 0} {
+            lappend lines $number $line $fields
+        }
+    }
+    return $lines
+}
+
 # Read the engine's event log
 proc gunsar::read_log {path} {
-    if {![file readable $path]} {
-        error "no engine log at $path"
-    }
     set log [dict create release {} cal_done {} samples {} codes {} fires {} decisions {}]
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [split [string trim $line]]
-        if {[llength $fields] == 0} continue
+    foreach {number line fields} [record_lines $path "engine log"] {
         set kind [lindex $fields 0]
         set shape [dict create release 2 reset 2 fire 2 sample 2 decision 3 code 3 cal_done 6]
         if {![dict exists $shape $kind] || [llength $fields] != [dict get $shape $kind]} {
-            close $handle
             error "unreadable line $number of $path: $line"
         }
         foreach value [lrange $fields 1 end] {
             if {$value ni {clocks trim} && ![string is double -strict $value]} {
-                close $handle
-                error "unreadable line $number of $path: $line"
+                    error "unreadable line $number of $path: $line"
             }
         }
         set time [lindex $fields 1]
@@ -40,34 +50,23 @@ proc gunsar::read_log {path} {
             code     { dict lappend log codes [list $time [lindex $fields 2]] }
             cal_done {
                 if {[lindex $fields 2] ne "clocks" || [lindex $fields 4] ne "trim"} {
-                    close $handle
-                    error "unreadable line $number of $path: $line"
+                            error "unreadable line $number of $path: $line"
                 }
                 dict set log cal_done [list $time [lindex $fields 3] [lindex $fields 5]]
             }
         }
     }
-    close $handle
     return $log
 }
 
 # Read the stimulus that the deck wrote
 proc gunsar::read_stimulus {path} {
-    if {![file readable $path]} {
-        error "no stimulus file at $path"
-    }
     set stimulus [dict create levels {} steps {} windows {}]
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
+    foreach {number line fields} [record_lines $path "stimulus file"] {
         set kind [lindex $fields 0]
         set values [lrange $fields 1 end]
         foreach value $values {
             if {$kind ne "window" && ![string is double -strict $value]} {
-                close $handle
                 error "unreadable line $number of $path: $line"
             }
         }
@@ -77,14 +76,12 @@ proc gunsar::read_stimulus {path} {
             step   { dict lappend stimulus steps [lindex $values 0] }
             sine   {
                 if {[llength $values] != 4} {
-                    close $handle
                     error "sine needs amplitude, frequency, delay and offset on line $number of $path"
                 }
                 dict set stimulus sine $values
             }
             search {
                 if {[llength $values] != 2 || [lindex $values 0] <= 0} {
-                    close $handle
                     error "search needs a positive step and a middle code on line $number of $path"
                 }
                 dict set stimulus search $values
@@ -92,18 +89,15 @@ proc gunsar::read_stimulus {path} {
             window {
                 if {[llength $values] != 3 || ![string is double -strict [lindex $values 1]]
                         || ![string is double -strict [lindex $values 2]]} {
-                    close $handle
                     error "a window needs a name, a start and an end on line $number of $path"
                 }
                 dict lappend stimulus windows $values
             }
             default {
-                close $handle
                 error "unknown stimulus line $number of $path: $line"
             }
         }
     }
-    close $handle
     if {![dict exists $stimulus lsb]} {
         error "the stimulus file $path gives no lsb"
     }
@@ -210,25 +204,15 @@ proc gunsar::sine_error {samples codes sine lsb} {
 
 # Read the trials of the bench's threshold search
 proc gunsar::read_trials {path} {
-    if {![file readable $path]} {
-        error "no search log at $path"
-    }
     set trials {}
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
+    foreach {number line fields} [record_lines $path "search log"] {
         lassign $fields kind time level decision
         if {$kind ne "trial" || [llength $fields] != 4 || ![string is double -strict $time]
                 || ![string is integer -strict $level] || $decision ni {0 1}} {
-            close $handle
             error "unreadable line $number of $path: $line"
         }
         lappend trials [list $time $level $decision]
     }
-    close $handle
     return $trials
 }
 

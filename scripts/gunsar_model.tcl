@@ -23,53 +23,38 @@ proc gunsar::numbers {values path number line} {
 
 # Read the DAC deck's currents and delays
 proc gunsar::read_dac {path} {
-    if {![file readable $path]} {
-        error "no DAC record at $path"
-    }
     set dac [dict create hold {} top {} track {} tracking {P {} N {}}]
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
+    foreach {number line fields} [record_lines $path "DAC record"] {
         lassign $fields kind name
         set shape [dict create frequency 2 hold 4 top 4 track 4 tracking 5]
         if {![dict exists $shape $kind] || [llength $fields] != [dict get $shape $kind]} {
-            close $handle
             error "unreadable line $number of $path: $line"
         }
-        if {[catch {
-            switch -- $kind {
-                frequency {
-                    dict set dac frequency [numbers [list $name] $path $number $line]
-                }
-                hold {
-                    if {$name ne "none" && ($name ni {0 1 2 3 4 5 6 7 8})} {
-                        error "unknown bit on line $number of $path: $line"
-                    }
-                    dict set dac hold $name [numbers [lrange $fields 2 3] $path $number $line]
-                }
-                top - track {
-                    if {$name ni {P N}} {
-                        error "unknown side on line $number of $path: $line"
-                    }
-                    dict set dac $kind $name [numbers [lrange $fields 2 3] $path $number $line]
-                }
-                tracking {
-                    if {$name ni {P N}} {
-                        error "unknown side on line $number of $path: $line"
-                    }
-                    set point [numbers [lrange $fields 2 4] $path $number $line]
-                    dict set dac tracking $name [concat [dict get $dac tracking $name] [list $point]]
-                }
+        switch -- $kind {
+            frequency {
+                dict set dac frequency [numbers [list $name] $path $number $line]
             }
-        } message]} {
-            close $handle
-            error $message
+            hold {
+                if {$name ne "none" && ($name ni {0 1 2 3 4 5 6 7 8})} {
+                    error "unknown bit on line $number of $path: $line"
+                }
+                dict set dac hold $name [numbers [lrange $fields 2 3] $path $number $line]
+            }
+            top - track {
+                if {$name ni {P N}} {
+                    error "unknown side on line $number of $path: $line"
+                }
+                dict set dac $kind $name [numbers [lrange $fields 2 3] $path $number $line]
+            }
+            tracking {
+                if {$name ni {P N}} {
+                    error "unknown side on line $number of $path: $line"
+                }
+                set point [numbers [lrange $fields 2 4] $path $number $line]
+                dict set dac tracking $name [concat [dict get $dac tracking $name] [list $point]]
+            }
         }
     }
-    close $handle
 
     # Every entry must be there
     if {![dict exists $dac frequency] || [dict get $dac frequency] <= 0} {
@@ -158,42 +143,28 @@ proc gunsar::tracking_spread {dac} {
 
 # Read the comparator deck's balances, noise and gain
 proc gunsar::read_comparator {path} {
-    if {![file readable $path]} {
-        error "no comparator record at $path"
-    }
     set record [dict create]
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
+    foreach {number line fields} [record_lines $path "comparator record"] {
         set kind [lindex $fields 0]
-        if {[catch {
-            switch -- $kind {
-                balance {
-                    lassign [numbers [lrange $fields 1 end] $path $number $line] code centre input level
-                    if {[llength $fields] != 5 || $code != 64 || $centre ni {0 1}} {
-                        error "unreadable line $number of $path: $line"
-                    }
-                    dict set record balance [expr {int($centre)}] [list $input $level]
-                }
-                output_noise - gain {
-                    if {[llength $fields] != 2} {
-                        error "unreadable line $number of $path: $line"
-                    }
-                    dict set record $kind [numbers [lindex $fields 1] $path $number $line]
-                }
-                default {
+        switch -- $kind {
+            balance {
+                lassign [numbers [lrange $fields 1 end] $path $number $line] code centre input level
+                if {[llength $fields] != 5 || $code != 64 || $centre ni {0 1}} {
                     error "unreadable line $number of $path: $line"
                 }
+                dict set record balance [expr {int($centre)}] [list $input $level]
             }
-        } message]} {
-            close $handle
-            error $message
+            output_noise - gain {
+                if {[llength $fields] != 2} {
+                    error "unreadable line $number of $path: $line"
+                }
+                dict set record $kind [numbers [lindex $fields 1] $path $number $line]
+            }
+            default {
+                error "unreadable line $number of $path: $line"
+            }
         }
     }
-    close $handle
     foreach key {{balance 0} {balance 1} output_noise gain} {
         if {![dict exists $record {*}$key]} {
             error "the comparator record $path has no [join $key " centre "]"
@@ -207,23 +178,13 @@ proc gunsar::read_comparator {path} {
 
 # Read columns of numbers, as ngspice's wrdata writes them
 proc gunsar::read_columns {path columns} {
-    if {![file readable $path]} {
-        error "no data file at $path"
-    }
     set rows {}
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
+    foreach {number line fields} [record_lines $path "data file"] {
         if {[llength $fields] != $columns || [catch {numbers $fields $path $number $line}]} {
-            close $handle
             error "unreadable line $number of $path: $line"
         }
         lappend rows $fields
     }
-    close $handle
     if {[llength $rows] < 2} {
         error "$path holds [llength $rows] rows"
     }
@@ -328,23 +289,14 @@ proc gunsar::write_parameters {path parameters} {
 # Read a record of output codes, one a line
 proc gunsar::read_codes {path {count ""}} {
     variable full_scale_codes
-    if {![file readable $path]} {
-        error "no code record at $path"
-    }
     set codes {}
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
+    foreach {number line fields} [record_lines $path "code record"] {
         set line [string trim $line]
-        if {$line eq ""} continue
         if {![string is integer -strict $line] || $line < 0 || $line >= $full_scale_codes} {
-            close $handle
             error "unreadable line $number of $path: $line"
         }
         lappend codes $line
     }
-    close $handle
     if {$count ne "" && [llength $codes] != $count} {
         error "$path holds [llength $codes] codes, not $count"
     }

@@ -2,6 +2,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] gunsar_measure.tcl]
+
 namespace eval plot {
     variable values_header row,where,value,unit,netlist
 }
@@ -104,28 +106,19 @@ proc plot::offset_pairs {values corners} {
 
 # Read lines of numbers, skipping blank lines and comments
 proc plot::read_columns {path columns what} {
-    if {![file readable $path]} {
-        error "no $what at $path"
-    }
     set rows {}
-    set handle [open $path r]
-    set number 0
-    while {[gets $handle line] >= 0} {
-        incr number
+    foreach {number line fields} [gunsar::record_lines $path $what] {
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
+        if {[string index $line 0] eq "#"} continue
         set good [expr {[llength $fields] == $columns}]
         foreach field $fields {
             if {![string is double -strict $field]} { set good 0 }
         }
         if {!$good} {
-            close $handle
             error "unreadable line $number of $path: $line"
         }
         lappend rows $fields
     }
-    close $handle
     if {[llength $rows] == 0} {
         error "the $what at $path is empty"
     }
