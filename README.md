@@ -78,8 +78,8 @@ self-biasing, so no stability or start-up row applies.
 
 You need the tools that the machine image provides: ngspice 45 with XSPICE `d_cosim` and the
 Icarus Verilog bridge (`ivlng`), Icarus Verilog 13, Tcl 8.6 with tcllib, GNU make, Magic, Netgen and
-KLayout with its Python module (`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, and the sign-off
-command `signoff`. Only a `signoff run` whose last line is
+KLayout with its Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and Yosys, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending`.
 
@@ -98,7 +98,12 @@ To run the measurement tests and the whole sign-off of every configuration, as C
 
     make check
 
-`make run CORNER=slow` picks another corner. The review runs are `make tracking`,
+`make run CORNER=slow` picks another corner. `make model` runs the model bench at `$(CORNER)`:
+block simulations of the extracted DAC and the comparator at that corner, then the real-number
+model on a near-Nyquist tone and a slow ramp, printing `enob` and `dnl_lsb`. `make logic` runs the
+engine's reset test and the self-checking testbench around the model, and `make flow` takes the
+engine through the stock OpenROAD flow on sky130hd and prints its violations and slacks. The review
+runs are `make tracking`,
 `make cdac_settle`, `make comparator_step`, `make trim_steps`, `make calibration` and
 `make bottom_float`.
 
@@ -132,7 +137,9 @@ first conversion starts on the next clock.
 | `spice/` | the five leaf subcircuits and the top level that connects them |
 | `layout/` | the Magic script that draws the capacitor DAC |
 | `rtl/` | the search engine, and its wrapper for ngspice co-simulation |
-| `benches/` | plain ngspice decks, one a bench |
+| `model/` | the real-number model of the analog part, around the engine |
+| `flow/` | the engine's design configuration and constraints for the stock OpenROAD flow |
+| `benches/` | plain ngspice decks, one a bench, and the Icarus testbenches under `logic/` and `model/` |
 | `scripts/` | the bench measurements and the check script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
