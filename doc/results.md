@@ -1,14 +1,14 @@
 # GUNSAR results
 
 The sign-off figures below are from the whole sign-off run that `.ci/run` made on a clean clone on
-25 December 2026 (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml`), which
-ended `42 passed, 0 failed`. In that run every bench that holds the capacitor DAC simulated its
-netlist extracted by Magic from the drawn layout, and every other block was simulated as its
-schematic with estimated wire loads. Note that `signoff` labels such a run "schematic" in its
-tables, because the other blocks are schematics, while each run's `cells.spice` holds the DAC
-"extracted by Magic". The review figures come from the single-bench runs named in each table. No
-figure of that run comes from the model, which it did not hold yet. The model's own runs are in
-Real-number model, and the logic testbench's and the flow's in Logic testbench and flow.
+25 December 2026 at 08:05 UTC, on commit 59ee2a2 (`signoff run` on `signoff/gunsar.toml` and
+`signoff/gunsar_cdac.toml`). It ended `162 passed, 0 failed` with `SIGNOFF PASS` for both
+configurations. In that run every bench that holds the capacitor DAC simulated its netlist
+extracted by Magic from the drawn layout, and every other block was simulated as its schematic with
+estimated wire loads. Note that `signoff` labels such a run "schematic" in its tables, because the
+other blocks are schematics, while each run's `cells.spice` holds the DAC "extracted by Magic". The
+model rows come from the real-number model, whose parameters the same run simulated at each corner
+and sample. The review figures come from the single-bench runs named in each table.
 
 ## Sign-off rows
 
@@ -19,26 +19,42 @@ Real-number model, and the logic testbench's and the flow's in Logic testbench a
 | calibration_clocks | converter | at most 64 clocks | 30 | 30 | 30 |
 | dc_levels, extracted DAC | converter | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB |
 | conversion_threshold, extracted DAC | converter | at most 0.5 LSB | 0 LSB | 0.25 LSB | 0.25 LSB |
-| supply_current | converter | at most 400 µA | 160.1 µA | | |
-| logic_reset | logic | at most 0 | 0 unknown output bits | | |
+| supply_current | converter | at most 400 µA | 161.5 µA | | |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB |
 | convert_typical, extracted DAC | sine | at most 2 LSB | 1 LSB | | |
 | convert, extracted DAC | sine | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB |
-| supply_ripple, extracted DAC | ripple | at most 1 LSB | | 0.125 LSB | 0.125 LSB |
-| supply_ripple_edges, extracted DAC | ripple_edges | at most 1 LSB | | 0.375 LSB | 0.125 LSB |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.17 to 0.26 LSB over the three corners | | |
+| supply_ripple, extracted DAC | ripple | at most 1 LSB | | 0.125 LSB | 0 LSB |
+| supply_ripple_edges, extracted DAC | ripple_edges | at most 1 LSB | | 0.25 LSB | 0.125 LSB |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.906 to 9.930 | 9.911 to 9.936 | 9.876 to 9.904 |
+| enob_stretch | model | at least 9.5 bit, stretch | met | met | met |
+| dnl_stretch | model | at most 0.5 LSB, stretch | 0.19 to 0.31 LSB | 0.19 LSB | 0.25 to 0.31 LSB |
+| logic_reset | logic | at most 0 | 0 unknown output bits | | |
+| logic_bench | logic | at most 0 | 0 failures | | |
+| flow_drc, flow_antenna | flow | at most 0 | 0 and 0 | | |
+| setup and hold slack, 5 % derate | flow | at least 0 ns | | 0.018 and 1.080 ns | 1.934 and 0.212 ns |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.18 to 0.27 LSB over the three corners, worst at fast | | |
 
 The drawn DAC passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in the same
-run, with an area of 45,544 µm². The planted faults were all caught: the swapped trim outputs by
-`dc_levels`, the engine's code register without reset by `logic_reset`, and the dummy unit's
-missing bottom-plate track by LVS.
+run, with an area of 46,761 µm². The four planted faults were all caught: the swapped trim outputs
+by `dc_levels` (36 to 41 LSB), the engine's code register without reset by `logic_reset` (10
+unknown bits), the side P bit 2 slice of the DAC drive wired to UPP3 by `enob` (6.73 to 6.74 bit
+in all 15 samples), and the dummy unit's missing bottom-plate track by LVS. The flow rows are judged
+at the typical corner only because the flow runs once and times its own slow and fast corners.
 
-Against the last whole run on the schematic DAC (24 December 2026), `dc_levels` at slow went from
-1 LSB to 0, `supply_ripple` at fast from 0 to 0.125 LSB, `supply_ripple_edges` from 0.25 to 0.375
-LSB at slow and from 0 to 0.125 LSB at fast, the worst offset after trim from 0.29, 0.37 and
-0.51 LSB to 0.33, 0.52 and 0.41 LSB at typical, slow and fast, and the supply current from 158.4 to
-160.1 µA. The other rows kept their figures. The two runs differ in the latch tail reset, the VCM decoupling, the
-fingered trim units and the solver settings as well as the DAC, so these changes are not the DAC's
-alone.
+At fast the model read the level of code 190 as 189, which is why `model_agreement` there is
+1 LSB, the limit. Its four steps put the transition into code 711 between +0.125 and +0.375 LSB
+from ideal, where the transistors put it between -0.375 and -0.125 LSB. A noiseless evaluation of
+the model's equations with the parameters of that run (`converter/fast/model.params`) places the
+eight levels, which sit at code centres, between 0.06 and 0.64 LSB above their lower transitions
+against the ideal 0.5 LSB, and the level of code 190 0.11 LSB above its own, which the model's noise
+of 0.07 LSB rms can reach. The model and the transistors agree on the trim code (63), so the
+difference of up to about 0.4 LSB lies in the DAC weights that the model measured or in an effect of
+the conversion that it leaves out. Its cause was not found.
+
+Against the CI run of 25 December 2026 on the first drawn DAC, `supply_ripple` at fast went from
+0.125 LSB to 0, `supply_ripple_edges` at slow from 0.375 to 0.25 LSB, the supply current from
+160.1 to 161.5 µA, `dac_levels` from at most 0.26 to 0.27 LSB and the DAC area from 45,544 to
+46,761 µm². The runs differ in the widened NMOS of the input switches.
 
 ## Review runs
 
@@ -336,78 +352,80 @@ above full scale, with 16 conversions a code, gives `dnl_lsb` over codes 1 to 10
 Note that 16 hits a code resolve the DNL to 1/16 LSB. The run folder keeps `spectrum.txt` and
 `linearity.txt` for the datasheet.
 
-The runs below are `signoff sim signoff/gunsar.toml model --corner CORNER -j 2` at typical, slow
-and fast, five mismatch samples each, on the design that lands. Each cell gives the range over the
-five samples.
+The tables below come from the model runs of the CI run of 25 December 2026 at 08:05 UTC, five
+mismatch samples at each corner, on the widened input switches. Each cell gives the range over the
+five samples. The same bench was first run alone as
+`signoff sim signoff/gunsar.toml model --corner CORNER -j 2` on the first drawn DAC, where ENOB was
+9.881 to 9.932 and the tracking delay 1.32 to 2.19 ns.
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
-| C0, both sides | 10.16 to 10.22 fF | 12.15 to 12.22 fF | 8.44 to 8.49 fF |
-| C8 | 2.594 pF | 3.104 to 3.105 pF | 2.152 pF |
-| Dummy unit | 12.26 to 12.36 fF | 14.67 to 14.78 fF | 10.15 to 10.23 fF |
-| Top-plate parasitic | 305 to 307 fF | 310 to 312 fF | 306 to 308 fF |
+| C0, both sides | 10.18 to 10.24 fF | 12.16 to 12.23 fF | 8.45 to 8.51 fF |
+| C8 | 2.593 to 2.595 pF | 3.103 to 3.105 pF | 2.151 to 2.152 pF |
+| Dummy unit | 12.26 to 12.36 fF | 14.65 to 14.76 fF | 10.14 to 10.25 fF |
+| Top-plate parasitic | 305 to 306 fF | 310 to 311 fF | 306 to 308 fF |
 | Offset before trim | −9.54 to 2.15 mV | −7.38 to −0.05 mV | −15.29 to 8.22 mV |
-| Trim step at mid-code | 1.118 to 1.152 mV | 1.009 to 1.050 mV | 1.215 to 1.244 mV |
+| Trim step at mid-code | 1.113 to 1.147 mV | 1.008 to 1.050 mV | 1.199 to 1.228 mV |
 | Shift of code 0 and of code 127 | 79.0 to 83.4 and −78.8 to −81.6 mV | 72.2 to 77.7 and −72.2 to −75.8 mV | 85.4 to 89.3 and −85.0 to −87.4 mV |
 | Centring cell shift | −0.54 to −0.56 mV | −0.48 to −0.51 mV | −0.59 to −0.61 mV |
-| Preamplifier gain | 5.10 to 5.18 | 5.90 to 6.04 | 4.31 to 4.35 |
 | Comparator noise, estimate | 126 to 128 µV | 95 to 96 µV | 164 to 166 µV |
-| Tracking delay over 0 to 1.2 V | 1.515 to 1.725 ns | 1.909 to 2.189 ns | 1.318 to 1.502 ns |
+| Tracking delay over 0 to 1.2 V | 1.593 to 1.790 ns | 1.986 to 2.253 ns | 1.399 to 1.571 ns |
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| enob | at least 9.0 bit (stretch 9.5) | 9.912 to 9.921 | 9.921 to 9.932 | 9.881 to 9.899 |
-| dnl_lsb | stretch, at most 0.5 LSB | 0.19 to 0.31 | 0.19 | 0.25 |
-| inl_lsb | reported | 0.22 to 0.35 | 0.21 to 0.26 | 0.28 to 0.39 |
+| enob | at least 9.0 bit (stretch 9.5) | 9.906 to 9.930 | 9.911 to 9.936 | 9.876 to 9.904 |
+| dnl_lsb | stretch, at most 0.5 LSB | 0.19 to 0.31 | 0.19 | 0.25 to 0.31 |
 | Calibrated trim code | | 55 to 65 | 56 to 64 | 51 to 70 |
 
 The extracted unit is 10.2 fF at typical against the plan's 9.25 fF for the bare capacitor. The
-tracking spread in the model's table is 0.200, 0.254 and 0.179 ns at typical, slow and fast, and
-both sides apart reach 0.28 ns at slow. That is a small-signal figure. The ramp of `make tracking`
-gives 0.306 ns at slow on the same DAC.
+tracking spread in the model's table, a small-signal figure, is 0.185, 0.233 and 0.165 ns at
+typical, slow and fast, and the ramp of `make tracking` gives 0.290 ns at slow on the same DAC.
 
-One model run, the command alone on the run folder of sample 1, took 24.6, 29.2 and 22.7 CPU
-seconds at typical, slow and fast. The DAC deck is the largest part, 8 to 11 s, and at slow on the
-nominal part 23 s, because every operating point there falls back to gmin stepping.
+One model run took 21 to 33 s in that CI run. The DAC deck is the largest part, 8 to 11 s, and at
+slow on the nominal part 15 to 23 s, because every operating point there falls back to gmin
+stepping.
 
-The `converter` bench now runs the transistor deck, measures it as before, and then runs the same
-block simulations and the model on its eight levels and four steps. It ran as
-`signoff sim signoff/gunsar.toml converter --corner slow` and, through `make run`, at typical, on
-the nominal part.
+The `converter` bench runs the transistor deck, measures it as before, and then runs the same
+block simulations and the model on its eight levels and four steps, on the nominal part. The table
+comes from the CI run of 25 December 2026 at 08:05 UTC.
 
 | Corner | Transistor codes | Model codes | Transistor and model step codes | Trim code, both | agreement_lsb |
 |---|---|---|---|---|---|
-| slow | 60 190 320 450 580 710 840 964 | the same | 710 711 711 711 and 710 710 711 711 | 63 | 0 |
 | typical | 60 190 320 450 580 710 840 964 | the same | 710 710 711 711 and 710 710 710 711 | 63 | 0 |
-
-The transistor deck took 287 s at slow and 358 s at typical with other runs beside it, and the
-model part 32 s and 18 s. The fast corner of the converter was not run with the model.
+| slow | 60 190 320 450 580 710 840 964 | the same | 710 711 711 711 and 710 710 711 711 | 63 | 0 |
+| fast | 60 190 320 450 580 710 840 964 | 60 189 320 450 580 710 840 964 | 710 711 711 711 and 710 710 710 711 | 63 | 1 |
 
 The planted fault `tests/faults/drive_slice_wrong_input.patch` wires the side P bit 2 slice of the
 DAC drive to UPP3. On a patched copy, `signoff sim signoff/gunsar.toml model --corner typical -j 2`
-measured C2 as 0 and C3 as 121.9 fF on side P, and the five samples gave `enob` of 6.731 to 6.736
-and `dnl_lsb` of 8.13 to 8.19, so the row fails. Slow and fast were not run with the fault.
+on the first drawn DAC measured C2 as 0 and C3 as 121.9 fF on side P, and the five samples gave
+`enob` of 6.731 to 6.736 and `dnl_lsb` of 8.13 to 8.19. In the CI run the fault gave 6.732 to
+6.741 bit in all 15 samples at the three corners.
 
 ## Run times
 
-The times below are the wall-clock time of each ngspice run in the sign-off run of 25 December 2026,
-from its deck to its log, with at most eight runs on eight cores and two single-bench runs of
-another check beside them for part of the time, so they are close to CPU time and somewhat above
-it. The whole `.ci/run` took 27 minutes of wall-clock time and 107 CPU minutes (user time of the
-whole command and its children), against the plan's 150. The spec check took 21 minutes and the
-planted faults 5 minutes.
+The times below are the wall-clock time of each run in the sign-off run of 25 December 2026 at
+08:05 UTC, from its first file to its last, with at most eight runs on eight cores, so they are
+close to CPU time. The whole `.ci/run` took 25 minutes of wall-clock time and 100 CPU minutes (98
+of user and 2 of system time of the whole command and its children), against the plan's 150. The
+spec check of `gunsar.toml` took 17 minutes, its planted faults 7 minutes, and `gunsar_cdac.toml`
+about 1 minute.
 
-| Bench | Simulated time | Typical | Slow | Fast | Plan's cap |
+| Bench | Runs | Typical | Slow | Fast | Plan's cap |
 |---|---|---|---|---|---|
-| comparator_trim, one seed | 4.05 µs | 28 s (mean of 20) | 16 s | 13 s | 20 s |
-| converter | 14.2 µs | 273 s | 301 s | 304 s | 6 min |
-| sine | 18.2 µs | 372 s | 383 s | 366 s | 6 min |
-| ripple | 26.1 µs | | 552 s | 544 s | 6 min |
-| ripple_edges | 42.1 µs | | 816 s | 821 s | 6 min |
+| comparator_trim, one seed | 60 | 10 to 18 s | 10 to 15 s | 10 to 13 s | 20 s |
+| converter, transistors and model | 3 | 243 s | 224 s | 252 s | 6 min |
+| sine | 3 | 303 s | 258 s | 294 s | 6 min |
+| ripple | 2 | | 421 s | 455 s | 6 min |
+| ripple_edges | 2 | | 599 s | 615 s | 6 min |
+| model, one sample | 15 | 22 to 28 s | 21 to 33 s | 22 to 27 s | 1 min |
+| flow | 1 | 107 s | | | |
+| logic | 1 | under 2 s | | | |
 
-The typical seeds of `comparator_trim` ran first, beside the start of every other run, which is why
-they took longer than the others. The sum of these runs is 98 minutes. `sine`, `ripple` and
-`ripple_edges` are still over the plan's cap for one run, so `cpu_budget` stays in `signoff/pending`.
+The converter's model part took 13 to 22 s of its time, the DAC deck most of it. The planted faults
+reran `dc_levels` (three converter runs), `enob` (15 model runs), `logic_reset` and the DAC's LVS.
+`ripple` and `ripple_edges` are still over the plan's cap for one run, so `cpu_budget` stays in
+`signoff/pending`. These runs were faster than those of the earlier CI run of the same day, which
+ran with two single-bench runs beside it for part of the time.
 
 ## Capacitor DAC layout
 
@@ -548,3 +566,6 @@ flow runs with SETUP_SLACK_MARGIN = 0.5 and with MATCH_CELL_FOOTPRINT = 0 gave t
 0.018 ns. The kit's KLayout deck (`sky130A_mr.drc` with FEOL, BEOL and off-grid checks, one
 thread) found nothing on the `6_final.gds` of that run in 8 s. It was run once outside the bench,
 which does not run it.
+
+In the CI run of 25 December 2026 at 08:05 UTC the `logic` bench gave the same two figures and the
+`flow` bench the same six, in 107 s of wall time.
