@@ -32,47 +32,51 @@ processor die, reading supply and sensor voltages next to switching logic.
 ## Results
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
-2026 (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml`, inside `.ci/run`).
+2026 at 08:05 UTC (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml`, inside
+`.ci/run`), which ended `162 passed, 0 failed` with `SIGNOFF PASS` for both.
 The netlist column says what was simulated. "extracted DAC" is the capacitor DAC extracted by Magic
 from the drawn layout with every other block as its schematic with estimated wire loads, and
 "schematic" has every block as its schematic. The limits are the specification's, and "own" marks
-the project's own rows. A row marked not built had no bench or figure in that run and stands in
-`signoff/pending`. The per-corner figures and run times are in GUNSAR results, Sign-off rows and
+the project's own rows, and "model" marks figures of the real-number model with its parameters
+simulated in the same run at each corner and sample. The per-corner figures and run times are in GUNSAR results, Sign-off rows and
 Run times, and the datasheet gives the same table with its plots. No block has feedback or
 self-biasing, so no stability or start-up row applies.
 
 ![Sine codes at typical](doc/img/sine_typical.png)
 ![Comparator offset before and after trim](doc/img/offset_trim.png)
+![DC levels at three corners](doc/img/dc_levels.png)
+![Model spectrum at fast](doc/img/model_spectrum.png)
+![Model DNL and INL at fast](doc/img/model_linearity.png)
 ![Capacitor DAC layout](doc/img/cdac_layout.png)
 
 | Row | Bench | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026 |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026 |
-| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026 |
-| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
-| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
-| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 160.1 µA | typical | extracted DAC | CI, 25 Dec 2026 |
-| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026 |
-| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
-| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
-| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.375 LSB | slow | extracted DAC | CI, 25 Dec 2026 |
-| model_agreement, eight DC levels | converter | at most 1 LSB | not built in that run | | model and extracted DAC | CI, 25 Dec 2026 |
-| enob, 5 samples a corner | model | at least 9.0 bit | not built in that run | | model | CI, 25 Dec 2026 |
-| enob_stretch (stretch) | model | at least 9.5 bit | not built in that run | | model | CI, 25 Dec 2026 |
-| dnl_stretch (stretch) | model | at most 0.5 LSB | not built in that run | | model | CI, 25 Dec 2026 |
-| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026 |
-| logic_bench, failures of the bench around the model | logic | none | not built in that run | | RTL and model | CI, 25 Dec 2026 |
-| flow_drc, routing violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
-| flow_antenna, antenna violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
-| setup_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| hold_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| setup_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| hold_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.26 LSB | fast | extracted DAC | CI, 25 Dec 2026 |
-| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026 |
-| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026 |
-| DAC area | signoff | reported | 45,544 µm² | | layout | CI, 25 Dec 2026 |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026, 08:05 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026, 08:05 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.5 µA | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 1 LSB | fast | model and extracted DAC | CI, 25 Dec 2026, 08:05 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
+| enob_stretch (stretch) | model | at least 9.5 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 08:05 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 08:05 |
+| logic_bench, failures of the bench around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 08:05 |
+| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
+| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.018 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | 1.080 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | 1.934 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.212 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026, 08:05 |
+| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026, 08:05 |
+| DAC area | signoff | reported | 46,761 µm² | | layout | CI, 25 Dec 2026, 08:05 |
 
 ## Using it
 

@@ -138,8 +138,8 @@ clock 15 and then holds for 16 clocks.
 Drive VINP and VINN around a common mode of VREF/2 (0.6 V), each within 0 to 1.2 V. A common-mode
 error narrows the usable range. Each side samples onto about 4.7 pF at typical (3.9 to 5.8 pF over
 the capacitor corners) through its input switches, and every testbench drives the inputs through
-100 Ω. The bottom plates follow the input with a delay of about 1.3 to 2.2 ns over the corners that
-were run, and the delay varies with the input level by up to 0.306 ns (see Open items). Only the
+100 Ω. The bottom plates follow the input with a delay of about 1.4 to 2.3 ns over the corners that
+were run, and the delay varies with the input level by up to 0.29 ns at slow. Only the
 input at the sampling instant counts, so the input may move while the DAC resolves the code.
 
 Every testbench supplies VREF from 1.2 V through 20 Ω and sources 10 µA into IREF. The VCM divider
@@ -149,8 +149,8 @@ near 0.6 V.
 ## Specification
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
-2026 (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml` inside `.ci/run`,
-ended `42 passed, 0 failed`). The limits are the specification's, and the rows marked as the
+2026 at 08:05 UTC (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml` inside
+`.ci/run`, which ended `162 passed, 0 failed` with `SIGNOFF PASS` for both). The limits are the specification's, and the rows marked as the
 project's own are checks that the project added. The figure is the worst over the corners that the
 row names and over its mismatch samples. The netlist column says what was simulated.
 
@@ -167,35 +167,36 @@ blocks are schematics.
 
 | Row | Bench | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026 |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026 |
-| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026 |
-| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
-| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
-| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 160.1 µA | typical | extracted DAC | CI, 25 Dec 2026 |
-| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026 |
-| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026 |
-| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026 |
-| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.375 LSB | slow | extracted DAC | CI, 25 Dec 2026 |
-| model_agreement, eight DC levels | converter | at most 1 LSB | not built in that run | | model and extracted DAC | CI, 25 Dec 2026 |
-| enob, 5 samples a corner | model | at least 9.0 bit | not built in that run | | model | CI, 25 Dec 2026 |
-| enob_stretch (stretch) | model | at least 9.5 bit | not built in that run | | model | CI, 25 Dec 2026 |
-| dnl_stretch (stretch) | model | at most 0.5 LSB | not built in that run | | model | CI, 25 Dec 2026 |
-| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026 |
-| logic_bench, failures of the bench around the model | logic | none | not built in that run | | RTL and model | CI, 25 Dec 2026 |
-| flow_drc, routing violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
-| flow_antenna, antenna violations | flow | none | not built in that run | | layout | CI, 25 Dec 2026 |
-| setup_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| hold_slack_slow, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| setup_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| hold_slack_fast, 5 % derate | flow | at least 0 ns | not built in that run | | layout | CI, 25 Dec 2026 |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.26 LSB | fast | extracted DAC | CI, 25 Dec 2026 |
-| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026 |
-| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026 |
-| DAC area | signoff | reported | 45,544 µm² | | layout | CI, 25 Dec 2026 |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026, 08:05 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026, 08:05 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.5 µA | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 1 LSB | fast | model and extracted DAC | CI, 25 Dec 2026, 08:05 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
+| enob_stretch (stretch) | model | at least 9.5 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 08:05 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 08:05 |
+| logic_bench, failures of the bench around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 08:05 |
+| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
+| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.018 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | 1.080 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | 1.934 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.212 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
+| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026, 08:05 |
+| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026, 08:05 |
+| DAC area | signoff | reported | 46,761 µm² | | layout | CI, 25 Dec 2026, 08:05 |
 
-A row marked not built had no bench or figure in that run and stands in `signoff/pending`. The
-per-corner figures are in GUNSAR results, Sign-off rows. The macro has no feedback amplifier and no
+The model rows take the model's parameters from block simulations that the same run made at each
+corner and mismatch sample. At fast the model read the level of code 190 as 189, so the agreement
+there is at the limit of 1 LSB. The per-corner figures are in GUNSAR results, Sign-off rows. The macro has no feedback amplifier and no
 self-biased block, so no stability or start-up row applies.
 
 ## Curves
@@ -208,17 +209,15 @@ names the run that made its data.
 ![Sine codes at typical](img/sine_typical.png)
 
 Sixteen conversions of a 437.5 kHz sine of 1.17 V peak at typical, against the ideal input. From
-the `sine` bench of the CI run of 25 December 2026, on the extracted DAC.
+the `sine` bench of the CI run of 25 December 2026 at 08:05 UTC, on the extracted DAC.
 
 ### DC levels
 
 ![Code error of the eight DC levels](img/dc_levels.png)
 
-Code error of the eight DC levels against the ideal code. This plot holds the typical corner alone
-and comes from the single converter run
-`signoff sim signoff/gunsar.toml converter --corner typical` on the design of the CI run, which gave
-the same figures as the CI run at typical (codes 60, 190, 320, 450, 580, 710, 840 and 964,
-160.11 µA, 30 clocks). A whole sign-off run gives the plot at typical, slow and fast.
+Code error of the eight DC levels against the ideal code at typical, slow and fast, every one
+0 LSB, so the markers overlap. From the `converter` bench of the CI run of 25 December 2026 at
+08:05 UTC, on the extracted DAC.
 
 ### Comparator offset before and after trim
 
@@ -226,19 +225,28 @@ the same figures as the CI run at typical (codes 60, 190, 320, 450, 580, 710, 84
 
 Offset of the comparator with the trim at mid-code, and the magnitude left after calibration, for
 20 mismatch seeds at each of typical, slow and fast. From the `comparator_trim` bench of the CI run
-of 25 December 2026, on the schematic.
+of 25 December 2026 at 08:05 UTC, on the schematic.
 
 ### Spectrum and linearity on the model
 
-`make plots` draws the model's spectrum (`img/model_spectrum.png`) at the corner and sample of the
-lowest ENOB, and its DNL and INL against code (`img/model_linearity.png`) from the same model run.
-The CI run of 25 December 2026 had no model bench, so these plots are not drawn yet.
+![Model spectrum at fast](img/model_spectrum.png)
+
+Spectrum of 4096 conversions of a 437.7 kHz tone (bin 1793) of 1.17 V peak on the model, at the
+corner and sample of the lowest ENOB (fast, sample 1, 9.88 bit). The model's parameters come from
+the block simulations of that run and sample, with the DAC extracted from its layout and the
+comparator noise estimated from `.noise`.
+
+![Model DNL and INL at fast](img/model_linearity.png)
+
+DNL and INL against code from a ramp of 16 conversions a code on the same model run, so the DNL is
+resolved to 1/16 LSB. Both plots come from the `model` bench of the CI run of 25 December 2026 at
+08:05 UTC.
 
 ### Layout of the capacitor DAC
 
 ![Capacitor DAC layout](img/cdac_layout.png)
 
-The drawn DAC, 45,544 µm², as written by `make layout` and drawn by `make picture`. Each side is a
+The drawn DAC, 46,761 µm², as written by `make layout` and drawn by `make picture`. Each side is a
 common-centroid grid of 32 by 16 units in a ring of dummy units, with the switches in one row under
 the arrays.
 
@@ -249,35 +257,32 @@ calibrated at 0.6 V and then held at 0.5 and 0.7 V of common mode at slow, where
 0.32 and 0.35 LSB. The trim is found once, at reset, and no run covers a change of temperature or
 supply after calibration. The inputs were always driven through 100 Ω and VREF through 20 Ω, so a
 higher source impedance is not covered. The transient runs have silent devices, so no figure above
-includes noise, and the noise that the model will carry is an estimate from `.noise`.
+includes noise. The model carries kT/C and a comparator noise that is an estimate from `.noise`
+of the preamplifier alone.
 
 Only the capacitor DAC is drawn. The comparator, the trim DAC, the bias and the DAC drivers are
-simulated as schematics with estimated wire loads, and the engine has not been through
-place-and-route. Gain calibration of the MSB capacitors is not part of this release.
+simulated as schematics with estimated wire loads. The engine has been placed and routed by the
+stock OpenROAD flow on sky130hd as a check of its timing, and its layout is not part of the macro.
+Its setup slack at the slow corner is 18 ps, on CONNECT, against a budget of 3 ns from the
+launching edge. Gain calibration of the MSB capacitors is not part of this release.
 
 At ff, 105 °C and AVDD of 1.62 V the preamplifier gain is 3.91, below the 4 to 8 of the design
 plan. The converter read every level exactly there, with a trim that calibrated in 30 clocks.
 
 ## Open items
 
-Each item below stands in `signoff/pending` and is not met or not built in this release.
+Each item below stands in `signoff/pending`. Neither is a limit of the specification.
 
 | Item | State |
 |---|---|
-| enob, model_agreement | the model bench and the converter's model run are not built, so neither row has a figure |
-| logic_bench | the self-checking bench around the model is not built, so the logic bench prints only the reset test |
-| flow_drc, flow_antenna and the four slack rows | the engine's stock OpenROAD flow script is not built |
-| model | the model exists, but the block simulations that feed it (DAC capacitances, offset, trim step, noise from `.noise`, tracking delay against VIN) and its bench do not |
-| fault_circuit_model | the planted circuit fault that must move a figure of the model is not built |
-| supply_ripple_mismatch | ripple with mismatch at the extreme calibrated trim codes of 20 seeds shifted the mean code by at most 0.125 LSB on the first design, and was not repeated on this one. No seed reached 25 trim steps off centre |
-| tracking_extracted | on the extracted DAC the tracking delay spread at slow is 0.306 ns over 0 to 1.2 V, over the plan's 0.3 ns (the schematic gave 0.288 ns). The sine rows hold at 1 LSB |
-| cpu_budget | one run of `sine` takes 366 to 383 s, of `ripple` 544 to 552 s and of `ripple_edges` 816 to 821 s, over the plan's 6 CPU minutes for a whole-circuit run. The whole CI took 107 CPU minutes against the plan's 150 |
+| supply_ripple_mismatch | the design review asks for ripple on a part calibrated about 25 trim steps off centre. The kit's mismatch gave at most 9 steps over 20 seeds, ripple at those extreme seeds moved the mean code by at most 0.125 LSB on the first design, and signoff overrides a scaled mismatch draw, so the case is covered only by block runs |
+| cpu_budget | one run of `ripple` takes 421 to 455 s and of `ripple_edges` 599 to 615 s, over the plan's 6 CPU minutes for a whole-circuit run. The whole CI took 100 CPU minutes against the plan's 150 |
 
 ## Blocks
 
 | Block | Contents |
 |---|---|
-| `gunsar_cdac` | 2 × 512 units of `cap_mim_m3_1`, 2 µm × 2 µm, with a ring of dummy units. LVT transmission gates of 1.2 µm per unit to the inputs, scaled TGs to VREF and VSS, and NMOS top-plate switches of 4 µm with half-width dummies and an 8 µm short between the plates. Drawn by `layout/gunsar_cdac.tcl`, 45,544 µm² |
+| `gunsar_cdac` | 2 × 512 units of `cap_mim_m3_1`, 2 µm × 2 µm, with a ring of dummy units. LVT transmission gates of 1.6 µm (NMOS) and 1.2 µm (PMOS) per unit to the inputs, scaled TGs to VREF and VSS, and NMOS top-plate switches of 4 µm with half-width dummies and an 8 µm short between the plates. Drawn by `layout/gunsar_cdac.tcl`, 46,761 µm² |
 | `gunsar_cdac_drive` | the sample, track and connect buffers, a gate that holds CONNECT back until the input switches are off, and a NAND3 and NOR3 non-overlap per bit for the reference and ground switches |
 | `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch whose tail is reset with its other nodes, a NOR set-reset latch and an output buffer |
 | `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair. Iu is about 0.38 µA and the step about 1.17 mV at typical |
