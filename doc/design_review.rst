@@ -29,7 +29,7 @@ has been made and what it gave.
        0.3 ns of spread over 0 to 1.2 V, and every bit's switch has the same Ron·C.
      - rows ``convert_typical`` and ``convert``; ``make tracking`` (the sampling network alone at the
        slow corner)
-     - Met. ``tracking`` at slow gave a delay of 1.81 to 2.09 ns over 0 to 1.2 V, a spread of 0.288 ns. ``sine`` gave 1 LSB with a fitted delay of 0.43 to 0.45 ns at the three corners.
+     - Met. ``tracking`` at slow gave a delay of 1.81 to 2.09 ns over 0 to 1.2 V, a spread of 0.288 ns, on the schematic DAC, and 0.290 ns on the extracted DAC once the NMOS of the input switches was widened to 1.6 µm a unit. ``sine`` gave 1 LSB at the three corners. The model carries the delay against VIN from its own block simulation.
    * - R2
      - A binary trim DAC changes every cell between codes 63 and 64, where most offsets land. With
        σ(Iu) = 2.3 % and a 1.9 mV step, that step exceeds 1 LSB at one sigma.
@@ -150,10 +150,10 @@ has been made and what it gave.
        from PULSE edges in place of a behavioural source. No row, corner, seed or conversion was
        dropped.
      - the CPU table of the last whole run (results, Run times)
-     - Partly met. The whole ``.ci/run`` of 25 December 2026 took 107 CPU minutes against 150, with
-       the extracted DAC, the layout checks and every planted fault. One run of ``sine``,
-       ``ripple`` and ``ripple_edges`` still takes 6.1 to 6.4, 9.1 to 9.2 and 13.6 to 13.7 minutes,
-       over the 6-minute cap, and is listed in ``signoff/pending``.
+     - Partly met. The whole ``.ci/run`` of 25 December 2026 at 08:05 UTC took 100 CPU minutes
+       against 150, with the extracted DAC, the layout checks, the model at 15 corner samples, the
+       flow and every planted fault. One run of ``ripple`` and ``ripple_edges`` still takes 7.0 to
+       7.6 and 10.0 to 10.3 minutes, over the 6-minute cap, and is listed in ``signoff/pending``.
    * - R11
      - The bottom plates float for half a clock between leaving the inputs and taking the D9 trial
        state, and swung to -0.38 V at typical.
