@@ -121,6 +121,20 @@ and the converter as `signoff sim CONFIG converter` at the same corners.
 | cdac_settle | array gain | 0.9780 | 0.9686 | 0.9691 |
 | cdac_settle | break before make, down and up | 0.158 and 0.182 ns | 0.158 and 0.182 ns | 0.156 and 0.178 ns |
 | cdac_settle | top-plate shift after sampling, common mode and difference | 0.62 mV, 0.104 LSB | 0.63 mV, 0.147 LSB | 0.57 mV, 0.129 LSB |
+
+After the NMOS of the input switches was widened, `tracking` and `cdac_settle` ran again at the
+three crossings in the same scratch configuration
+(`signoff sim CONFIG tracking cdac_settle --corner typical_passives_high,typical_passives_low,fast_low_supply -j 2`):
+
+| Bench | Figure | tt, passives high | tt, passives low | ff, 105 °C, 1.62 V |
+|---|---|---|---|---|
+| tracking | delay over 0 to 1.2 V | 1.826 to 2.025 ns | 1.399 to 1.584 ns | 1.734 to 1.916 ns |
+| tracking | delay spread | 0.199 ns | 0.185 ns | 0.181 ns |
+| cdac_settle | τ(DAC) | 0.872 ns | 0.678 ns | 0.575 ns |
+| cdac_settle | error 27 ns after a move | 0.0014 LSB | 0.0011 LSB | 0.0005 LSB |
+| cdac_settle | transfer error after one gain | 0.153 LSB | 0.220 LSB | 0.197 LSB |
+
+The other crossing runs were not repeated on the widened switches.
 | comparator_step | preamplifier gain | 5.27 | 4.56 | 3.91 |
 | comparator_step | τ(preamp) | 0.79 ns | 0.67 ns | 0.64 ns |
 | comparator_step | input seen after a 0.6 V opposite step | +0.600 and -0.600 mV | +0.600 and -0.600 mV | +0.600 and -0.600 mV |
