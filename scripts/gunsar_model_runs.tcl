@@ -80,32 +80,32 @@ proc gunsar::compile_logic {folder} {
     exec iverilog -g2012 -s threshold_search_cosim -o [file join $folder threshold_search.vvp] \
         [file join $root benches logic comparator_search.sv] \
         [file join $root benches model threshold_search.sv] 2>@1
-    exec iverilog -g2012 -s gunsar_model_tb -o [file join $folder model_tb.vvp] \
+    exec iverilog -g2012 -s gunsar_record_tb -o [file join $folder record_tb.vvp] \
         [file join $root rtl gunsar_engine.sv] [file join $root model gunsar_model.sv] \
-        [file join $root benches model gunsar_model_tb.sv] 2>@1
+        [file join $root benches model gunsar_record_tb.sv] 2>@1
+}
+
+# Run the latch's threshold search about a centre with one step size, and return its trials
+proc gunsar::offset_trials {folder centre step} {
+    set handle [open [file join $folder offset_inputs.spice] w]
+    puts $handle [format ".param balance=%.9g step=%.9g" $centre $step]
+    close $handle
+    run_deck $folder offset benches/model_offset.spice "model offset run done"
+    return [read_trials [file join $folder search.log]]
 }
 
 # Find the comparator's switching input with the latch, widening the search if it never crossed
 proc gunsar::offset_run {folder balance} {
     variable search_steps
-    set centre $balance
+    set fine [lindex $search_steps 0]
     foreach step $search_steps {
-        set handle [open [file join $folder offset_inputs.spice] w]
-        puts $handle [format ".param balance=%.9g step=%.9g" $centre $step]
-        close $handle
-        run_deck $folder offset benches/model_offset.spice "model offset run done"
-        set trials [read_trials [file join $folder search.log]]
-        if {![catch {search_offset $trials $step 512 $centre} offset]} {
-            if {$step == [lindex $search_steps 0]} {
+        set trials [offset_trials $folder $balance $step]
+        if {![catch {search_offset $trials $step 512 $balance} offset]} {
+            if {$step == $fine} {
                 return $offset
             }
             puts [format "coarse search found %.3f mV, searching again finely about it" [expr {$offset * 1e3}]]
-            set handle [open [file join $folder offset_inputs.spice] w]
-            puts $handle [format ".param balance=%.9g step=%.9g" $offset [lindex $search_steps 0]]
-            close $handle
-            run_deck $folder offset benches/model_offset.spice "model offset run done"
-            set trials [read_trials [file join $folder search.log]]
-            return [search_offset $trials [lindex $search_steps 0] 512 $offset]
+            return [search_offset [offset_trials $folder $offset $fine] $fine 512 $offset]
         }
         puts "the search with a step of $step V did not cross the switching input: $offset"
     }
@@ -164,7 +164,7 @@ proc gunsar::model_run {folder name count arguments} {
     set start [clock milliseconds]
     set codes_path [file join $folder $name.codes]
     set status [catch {
-        exec sh -c "cd '$folder' && vvp -n model_tb.vvp +parameters=model.params +seed=[model_seed] +codes=$name.codes [join $arguments " "] > $name.log 2>&1"
+        exec sh -c "cd '$folder' && vvp -n record_tb.vvp +parameters=model.params +seed=[model_seed] +codes=$name.codes [join $arguments " "] > $name.log 2>&1"
     } message]
     set handle [open [file join $folder $name.log] r]
     set text [read $handle]

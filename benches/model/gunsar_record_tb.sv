@@ -1,8 +1,8 @@
-// GUNSAR model testbench
+// GUNSAR model record testbench
 
 `timescale 1ns / 1ps
 
-module gunsar_model_tb;
+module gunsar_record_tb;
 
     localparam real PERIOD_NS = 62.5;
     localparam real COMMON = 0.6;
@@ -41,10 +41,10 @@ module gunsar_model_tb;
         integer file;
         real value;
         file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "gunsar_model_tb: cannot open levels file %s", path);
+        if (file == 0) $fatal(1, "gunsar_record_tb: cannot open levels file %s", path);
         while ($fscanf(file, "%g", value) == 1) levels.push_back(value);
         $fclose(file);
-        if (levels.size() == 0) $fatal(1, "gunsar_model_tb: no levels in %s", path);
+        if (levels.size() == 0) $fatal(1, "gunsar_record_tb: no levels in %s", path);
     endtask
 
     // Set both inputs from the differential value and its slope in V/s
@@ -90,30 +90,30 @@ module gunsar_model_tb;
     end
 
     initial begin
-        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "gunsar_model_tb: no +mode=");
-        if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "gunsar_model_tb: no +codes=");
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "gunsar_record_tb: no +mode=");
+        if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "gunsar_record_tb: no +codes=");
         // Icarus cannot switch on a string in a clocked block, so the mode becomes a number here.
         if (mode == "sine") begin
             shape = SINE;
             if (!$value$plusargs("count=%d", count) || !$value$plusargs("amplitude=%g", amplitude)
                     || !$value$plusargs("frequency=%g", frequency))
-                $fatal(1, "gunsar_model_tb: a sine needs +count=, +amplitude= and +frequency=");
+                $fatal(1, "gunsar_record_tb: a sine needs +count=, +amplitude= and +frequency=");
         end else if (mode == "ramp") begin
             shape = RAMP;
             if (!$value$plusargs("count=%d", count) || !$value$plusargs("start=%g", start)
                     || !$value$plusargs("stop=%g", stop))
-                $fatal(1, "gunsar_model_tb: a ramp needs +count=, +start= and +stop=");
+                $fatal(1, "gunsar_record_tb: a ramp needs +count=, +start= and +stop=");
         end else if (mode == "levels") begin
             shape = LEVELS;
             if (!$value$plusargs("levels=%s", levels_path))
-                $fatal(1, "gunsar_model_tb: levels need +levels=");
+                $fatal(1, "gunsar_record_tb: levels need +levels=");
             read_levels(levels_path);
             count = levels.size();
         end else begin
-            $fatal(1, "gunsar_model_tb: unknown mode %s", mode);
+            $fatal(1, "gunsar_record_tb: unknown mode %s", mode);
         end
         codes_file = $fopen(codes_path, "w");
-        if (codes_file == 0) $fatal(1, "gunsar_model_tb: cannot write %s", codes_path);
+        if (codes_file == 0) $fatal(1, "gunsar_record_tb: cannot write %s", codes_path);
         $display("converting %0d points, mode %s", count, mode);
 
         // Release reset after four clocks, as the transistor benches do
