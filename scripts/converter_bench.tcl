@@ -32,11 +32,12 @@ if {[catch {
     puts $handle [join $inputs "\n"]
     close $handle
     lassign [gunsar::model_run $folder levels [llength $inputs] [list +mode=levels +levels=levels.txt]] model trim
-    set count [llength $levels]
-    puts "model codes [lrange $model 0 [expr {$count - 1}]]"
-    puts "model step codes [lrange $model $count end]"
+    set last [expr {[llength $levels] - 1}]
+    set model_levels [lrange $model 0 $last]
+    puts "model codes $model_levels"
+    puts "model step codes [lrange $model $last+1 end]"
     puts "model trim code $trim"
-    puts "agreement_lsb = [gunsar::agreement [lrange $model 0 [expr {$count - 1}]] [lrange $transistor 0 [expr {$count - 1}]]]"
+    puts "agreement_lsb = [gunsar::agreement $model_levels [lrange $transistor 0 $last]]"
 } message]} {
     puts stderr "converter_bench.tcl: $message"
     exit 1

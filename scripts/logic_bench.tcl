@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # GUNSAR engine logic benches
 
-set root [file dirname [file normalize [info script]]]
-set root [file dirname $root]
+set root [file dirname [file dirname [file normalize [info script]]]]
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
 file mkdir $folder
 
