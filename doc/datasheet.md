@@ -136,15 +136,17 @@ clock 15 and then holds for 16 clocks.
 ### Input and reference
 
 Drive VINP and VINN around a common mode of VREF/2 (0.6 V), each within 0 to 1.2 V. A common-mode
-error narrows the usable range. Each side samples onto about 4.7 pF at typical (3.9 to 5.8 pF over
-the capacitor corners) through its input switches, and every testbench drives the inputs through
-100 Ω. The bottom plates follow the input with a delay of about 1.4 to 2.3 ns over the corners that
-were run, and the delay varies with the input level by up to 0.29 ns at slow. Only the
-input at the sampling instant counts, so the input may move while the DAC resolves the code.
+error narrows the usable range. Each side samples onto about 5.2 pF at typical (6.2 pF at slow and
+4.3 pF at fast) through its input switches, as the model's DAC runs measured on the extracted DAC in
+the CI run of 25 December 2026 at 08:05 UTC, and every testbench drives the inputs through 100 Ω.
+The bottom plates follow the input with a delay of 1.99 to 2.28 ns over 0 to 1.2 V at slow, a
+spread of 0.29 ns, in `make tracking` on the extracted DAC, and of 1.59 to 1.79 ns at typical and
+1.40 to 1.57 ns at fast in the model's small-signal runs of that CI run. Only the input at the
+sampling instant counts, so the input may move while the DAC resolves the code.
 
 Every testbench supplies VREF from 1.2 V through 20 Ω and sources 10 µA into IREF. The VCM divider
-draws about 14 µA from VREF (12.6 to 16.9 µA over the passives in `bias_op`), and the IREF pin sits
-near 0.6 V.
+draws about 14 µA from VREF (12.6 to 16.9 µA over the passives in the `bias_op` crossing runs of
+GUNSAR results, on the schematic), and the IREF pin sits near 0.6 V.
 
 ## Specification
 
@@ -254,7 +256,8 @@ the arrays.
 
 The converter was simulated only at an input common mode of 0.6 V. The comparator alone was
 calibrated at 0.6 V and then held at 0.5 and 0.7 V of common mode at slow, where its offsets were
-0.32 and 0.35 LSB. The trim is found once, at reset, and no run covers a change of temperature or
+0.32 and 0.35 LSB (`comparator_trim --at vcm_in=0.5,0.7`, on the schematic, recorded in GUNSAR
+results, Review runs). The trim is found once, at reset, and no run covers a change of temperature or
 supply after calibration. The inputs were always driven through 100 Ω and VREF through 20 Ω, so a
 higher source impedance is not covered. The transient runs have silent devices, so no figure above
 includes noise. The model carries kT/C and a comparator noise that is an estimate from `.noise`
@@ -267,7 +270,9 @@ Its setup slack at the slow corner is 18 ps, on CONNECT, against a budget of 3 n
 launching edge. Gain calibration of the MSB capacitors is not part of this release.
 
 At ff, 105 °C and AVDD of 1.62 V the preamplifier gain is 3.91, below the 4 to 8 of the design
-plan. The converter read every level exactly there, with a trim that calibrated in 30 clocks.
+plan. The converter read every level exactly there, with a trim that calibrated in 30 clocks. These
+are the crossing runs of GUNSAR results, Crossing runs, made with the extracted DAC before its input
+switches were widened.
 
 ## Open items
 
