@@ -441,6 +441,16 @@ reran `dc_levels` (three converter runs), `enob` (15 model runs), `logic_reset` 
 `signoff/pending`. These runs were faster than those of the earlier CI run of the same day, which
 ran with two single-bench runs beside it for part of the time.
 
+`.ci/run` ran once more at 08:56 UTC on a clean clone of commit 19921eb, after three refactors of the
+model's scripts and one rename of its record testbench. It ended `162 passed, 0 failed` with
+`SIGNOFF PASS` for both configurations, and every row gave the same figure as in the run at 08:05.
+It took 40 minutes of wall-clock time and 143 CPU minutes (140 of user and 2.4 of system time),
+with a `make run` beside it for its first 7 minutes. Every run was about 1.5 times slower than at
+08:05 for the same work: converter 379 to 380 s, sine 417 to 437 s, ripple 661 to 696 s,
+ripple_edges 902 to 1005 s, comparator_trim 10 to 19 s a seed, the model 22 to 37 s a sample, the
+flow 134 s and the planted faults 764 s. The CPU time of the whole CI therefore depends on the
+host's speed, and the second run came within 7 minutes of the plan's 150.
+
 ## Capacitor DAC layout
 
 `make layout` runs `layout/gunsar_cdac.tcl` in Magic and writes `build/gds/gunsar_cdac.gds` in about
