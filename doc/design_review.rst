@@ -151,7 +151,7 @@ has been made and what it gave.
        dropped.
      - the CPU table of the last whole run (results, Run times)
      - Partly met. The whole ``.ci/run`` of 25 December 2026 at 08:05 UTC took 100 CPU minutes
-       against 150, with the extracted DAC, the layout checks, the model at 15 corner samples, the
+       against 150 (143 in a second run at 08:56 UTC on a slower host), with the extracted DAC, the layout checks, the model at 15 corner samples, the
        flow and every planted fault. One run of ``ripple`` and ``ripple_edges`` still takes 7.0 to
        7.6 and 10.0 to 10.3 minutes, over the 6-minute cap, and is listed in ``signoff/pending``.
    * - R11

@@ -281,7 +281,7 @@ Each item below stands in `signoff/pending`. Neither is a limit of the specifica
 | Item | State |
 |---|---|
 | supply_ripple_mismatch | the design review asks for ripple on a part calibrated about 25 trim steps off centre. The kit's mismatch gave at most 9 steps over 20 seeds, ripple at those extreme seeds moved the mean code by at most 0.125 LSB on the first design, and signoff overrides a scaled mismatch draw, so the case is covered only by block runs |
-| cpu_budget | one run of `ripple` takes 421 to 455 s and of `ripple_edges` 599 to 615 s, over the plan's 6 CPU minutes for a whole-circuit run. The whole CI took 100 CPU minutes against the plan's 150 |
+| cpu_budget | one run of `ripple` takes 421 to 455 s and of `ripple_edges` 599 to 615 s, over the plan's 6 CPU minutes for a whole-circuit run, and about 1.5 times that on a slower host. The whole CI took 100 CPU minutes, and 143 on the slower host, against the plan's 150 |
 
 ## Blocks
 
