@@ -1,6 +1,7 @@
 * GUNSAR bottom plates while they float
 
 .include benches/gunsar_harness.spice
+.include benches/gunsar_continuous.spice
 
 .model gunsar_engine_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/engine/gunsar_engine.vvp"]
 

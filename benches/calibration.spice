@@ -1,6 +1,7 @@
 * GUNSAR calibration after reset release
 
 .include benches/gunsar_harness.spice
+.include benches/gunsar_continuous.spice
 
 .model gunsar_engine_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/engine/gunsar_engine.vvp"]
 

@@ -1,6 +1,7 @@
 * GUNSAR whole-circuit harness
 
-* The deck supplies AVDD_SRC, VINP_SRC and VINN_SRC.
+* The deck supplies AVDD_SRC, VINP_SRC and VINN_SRC, and drives the mode pins CONTINUOUS, START,
+* CAL_REQ and AVERAGE2 to AVERAGE0, most decks through gunsar_continuous.spice.
 .include spice/gunsar_top.spice
 .include benches/gunsar_logic.spice
 
@@ -31,8 +32,8 @@ Rrst RST_SRC RST_N 50
 Xadc VINP VINN VREF IREF CLK SAMPLE TRACK CONNECT
 + UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
 + UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
-+ EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE DOUT AVDD 0 gunsar_top
-Xlogic CLK RST_N DOUT SAMPLE TRACK CONNECT
++ EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY DOUT AVDD 0 gunsar_top
+Xlogic CLK RST_N DOUT CONTINUOUS START CAL_REQ AVERAGE2 AVERAGE1 AVERAGE0 SAMPLE TRACK CONNECT
 + UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
 + UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
-+ EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE gunsar_logic
++ EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY gunsar_logic

@@ -3,6 +3,7 @@
 * The deck sets off1 to off4, the delay of each rippled set's edges after the first
 * conversion starts. Set 0 is clean and set s covers conversions 8s to 8s+7.
 .include benches/gunsar_harness.spice
+.include benches/gunsar_continuous.spice
 
 .model gunsar_engine_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/engine/gunsar_engine.vvp"]
 

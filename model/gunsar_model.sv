@@ -5,6 +5,10 @@
 module gunsar_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       continuous,
+    input  logic       start,
+    input  logic [2:0] average,
+    input  logic       cal_req,
     input  real        vinp,
     input  real        vinn,
     input  real        slope_p,
@@ -12,7 +16,11 @@ module gunsar_model (
     output logic [9:0] code,
     output logic       valid,
     output logic       cal_done,
-    output logic [6:0] trim
+    output logic [6:0] trim,
+    output logic       busy,
+    output logic [13:0] mean,
+    output logic       mean_valid,
+    output logic       standby
 );
 
     localparam real BOLTZMANN = 1.380649e-23;

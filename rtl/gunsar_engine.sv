@@ -4,6 +4,10 @@ module gunsar_engine (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dout,
+    input  logic       continuous,
+    input  logic       start,
+    input  logic [2:0] average,
+    input  logic       cal_req,
     output logic       sample,
     output logic       track,
     output logic       connect,
@@ -14,7 +18,11 @@ module gunsar_engine (
     output logic       centre,
     output logic       cal_done,
     output logic [9:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       busy,
+    output logic [13:0] mean,
+    output logic       mean_valid,
+    output logic       standby
 );
 
     localparam logic [4:0] CAL_IDLE = 5'd31;
@@ -38,6 +46,12 @@ module gunsar_engine (
     assign cal_step   = cal_count[1:0];
     assign cal_bit    = 3'd6 - cal_count[4:2];
     assign conv_bit   = 4'd14 - phase;
+
+    // Modes not built yet: continuous conversion only
+    assign busy       = !cal_done;
+    assign mean       = {code, 4'd0};
+    assign mean_valid = valid;
+    assign standby    = 1'b0;
 
     // The DAC reaches its reference switches only between the two edges.
     assign connect = conn_rise & conn_hold;

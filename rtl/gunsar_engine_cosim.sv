@@ -3,19 +3,22 @@
 `timescale 1ns / 1ps
 
 module gunsar_engine_cosim (
-    input  logic [2:0]  pins_in,
-    output logic [29:0] pins_out
+    input  logic [8:0]  pins_in,
+    output logic [30:0] pins_out
 );
 
-    logic       clk, rst_n, dout;
+    logic       clk, rst_n, dout, continuous, start, cal_req;
+    logic [2:0] average;
     logic       sample, track, connect, en, centre, cal_done, valid;
+    logic       busy, mean_valid, standby;
+    logic [13:0] mean;
     logic [8:0] up_p, up_n;
     logic [6:0] trim;
     logic [9:0] code;
 
-    assign {clk, rst_n, dout} = pins_in;
+    assign {clk, rst_n, dout, continuous, start, cal_req, average} = pins_in;
     // Drive only the pins that reach the analog blocks, since ivlng passes at most 32 bits a vector.
-    assign pins_out = {sample, track, connect, up_p, up_n, en, trim, centre};
+    assign pins_out = {sample, track, connect, up_p, up_n, en, trim, centre, standby};
 
     gunsar_engine engine (.*);
 

@@ -3,7 +3,7 @@
 .subckt gunsar_top VINP VINN VREF IREF CLK SAMPLE TRACK CONNECT
 + UPP8 UPP7 UPP6 UPP5 UPP4 UPP3 UPP2 UPP1 UPP0
 + UPN8 UPN7 UPN6 UPN5 UPN4 UPN3 UPN2 UPN1 UPN0
-+ EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE DOUT AVDD VSS
++ EN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY DOUT AVDD VSS
 
 * Capacitor DAC switch drivers
 Xdrive SAMPLE TRACK CONNECT

@@ -55,17 +55,19 @@ module comparator_search_cosim (
 );
 
     logic        clk, rst_n, dout, search;
-    logic [29:0] engine_pins;
+    logic [30:0] engine_pins;
     logic [9:0]  level;
 
     assign {clk, rst_n, dout, search} = pins_in;
 
     // Pass on the comparator controls alone: EN, TRIM[6:0] and CENTRE
-    assign pins_out = {engine_pins[8:0], level};
+    assign pins_out = {engine_pins[9:1], level};
 
-    gunsar_engine_cosim engine (.pins_in({clk, rst_n, dout}), .pins_out(engine_pins));
+    // Run the engine in continuous mode, as after power-up
+    gunsar_engine_cosim engine (
+        .pins_in({clk, rst_n, dout, 1'b1, 1'b0, 1'b0, 3'd0}), .pins_out(engine_pins));
 
     comparator_search #(.BITS(10)) searcher (
-        .clk(clk), .search(search), .en(engine_pins[8]), .dout(dout), .level(level));
+        .clk(clk), .search(search), .en(engine_pins[9]), .dout(dout), .level(level));
 
 endmodule

@@ -11,6 +11,12 @@ module gunsar_engine_reset_tb;
     logic [8:0] up_p, up_n;
     logic [6:0] trim;
     logic [9:0] code;
+    logic       continuous = 1'b1;
+    logic       start = 1'b0;
+    logic [2:0] average = 3'd0;
+    logic       cal_req = 1'b0;
+    logic       busy, mean_valid, standby;
+    logic [13:0] mean;
 
     gunsar_engine engine (.*);
 

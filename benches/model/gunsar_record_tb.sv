@@ -17,6 +17,12 @@ module gunsar_record_tb;
     logic [9:0] code;
     logic       valid, cal_done;
     logic [6:0] trim;
+    logic       continuous = 1'b1;
+    logic       start = 1'b0;
+    logic [2:0] average = 3'd0;
+    logic       cal_req = 1'b0;
+    logic       busy, mean_valid, standby;
+    logic [13:0] mean;
 
     gunsar_model model (.*);
 
