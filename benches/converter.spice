@@ -39,12 +39,15 @@ Vinn VINN_SRC 0 pwl(0 {0.6-vd0/2} {t1} {0.6-vd0/2} {t1+tstep} {0.6-vd1/2} {t2} {
 
 .control
 set num_threads=1
-save i(Vavdd)
+save i(Vavdd) i(Vref)
 * Let the step grow to 10 ns between clock edges, since the print step would cap it at 2 ns.
 tran 2n 14.2u 0 10n
 meas tran i_avdd avg i(Vavdd) from=$&t_first to=$&t_last
 let i_avdd_ua = -i_avdd * 1e6
 echo "i_avdd_ua = $&i_avdd_ua"
+meas tran i_vref avg i(Vref) from=$&t_first to=$&t_last
+let i_vref_ua = -i_vref * 1e6
+echo "i_vref_ua = $&i_vref_ua"
 
 * Stimulus for the measurement script
 echo "lsb 2.34375e-3" > stimulus.txt
