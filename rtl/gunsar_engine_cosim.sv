@@ -107,11 +107,17 @@ module gunsar_engine_cosim (
     always @(negedge rst_n) requested = 1'b0;
 
     always @(standby) begin
-        $fdisplay(log_file, "standby %0.3f %0d", $realtime, standby); $fflush(log_file);
+        if (!$isunknown(standby)) begin
+            $fdisplay(log_file, "standby %0.3f %0d", $realtime, standby);
+            $fflush(log_file);
+        end
     end
 
     always @(busy) begin
-        $fdisplay(log_file, "busy %0.3f %0d", $realtime, busy); $fflush(log_file);
+        if (!$isunknown(busy)) begin
+            $fdisplay(log_file, "busy %0.3f %0d", $realtime, busy);
+            $fflush(log_file);
+        end
     end
 
     always @(posedge mean_valid) begin

@@ -322,6 +322,25 @@ module gunsar_modes_tb;
         cal_req = 1'b0;
     endtask
 
+    // Raise one request pin and then the other, the second taken inside the wake that the first starts.
+    // A one-clock wake has no edge inside it, so there both are taken at the same edge.
+    task automatic pulse_pair(input bit cal_first, output int taken);
+        after_fall();
+        if (cal_first) cal_req = 1'b1;
+        else start = 1'b1;
+        taken = now_half() + 1;
+        if (wake >= 2) begin
+            after_fall();
+            start = 1'b0;
+            cal_req = 1'b0;
+        end
+        if (cal_first) start = 1'b1;
+        else cal_req = 1'b1;
+        after_fall();
+        start = 1'b0;
+        cal_req = 1'b0;
+    endtask
+
     task automatic set_continuous(input logic level, output int taken);
         after_fall();
         continuous = level;
@@ -487,8 +506,7 @@ module gunsar_modes_tb;
         expect_none("START during a wake", "valid", 1, ended + 1, ended + 60);
 
         // Wake before a search: START is held and the reading follows the search
-        pulse_cal(taken);
-        pulse_start(second);
+        pulse_pair(1'b1, taken);
         searched = taken + 2 * wake;
         check_reading("START during a wake before a search", searched + 2 * SEARCH_CLOCKS, 1, ended);
         expect_at("START during a wake before a search", "cal_done", 1, searched + 2 * SEARCH_CLOCKS - 1);
@@ -497,8 +515,7 @@ module gunsar_modes_tb;
         expect_at("START during a wake before a search", "standby", 1, ended + 1);
 
         // Wake before a reading: CAL_REQ is held and its search goes first
-        pulse_start(taken);
-        pulse_cal(second);
+        pulse_pair(1'b0, taken);
         searched = taken + 2 * wake;
         check_reading("CAL_REQ during a wake before a reading", searched + 2 * SEARCH_CLOCKS, 1, ended);
         expect_at("CAL_REQ during a wake before a reading", "cal_done", 0, searched - 1);
