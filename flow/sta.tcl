@@ -38,10 +38,12 @@ foreach line [split $annotation \n] {
     set name [string trim $line]
     if {$name eq "" || [string match "Found *" $name]} continue
     set driver [get_pins -quiet $name]
-    if {$driver eq ""} {
-        set driver [get_ports -quiet $name]
+    if {$driver ne ""} {
+        set net [get_nets -quiet -of_objects $driver]
+    } else {
+        # An input port names its own net, and OpenSTA takes no port in get_nets -of_objects.
+        set net [get_nets -quiet [string map {[ \\[ ] \\]} $name]]
     }
-    set net [get_nets -quiet -of_objects $driver]
     if {$net eq "" || $net eq "NULL"} continue
     set pins [expr {[llength [get_pins -quiet -of_objects $net]] + [llength [get_ports -quiet -of_objects $net]]}]
     if {$pins > 1} {
