@@ -33,7 +33,8 @@ VTRIM_METER TRIM_LOAD ITRIM 0
 IKICK VCM 0 pulse(0 5u 100n 0.1n 0.1n 0.9n 10u)
 
 Xbias IREF VREF VCM ITAIL ITRIM AVDD 0 gunsar_bias
-Xtrim T6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE TRIM_LOAD OUTP OUTN AVDD 0 gunsar_trim
+Xtrim T6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY TRIM_LOAD OUTP OUTN AVDD 0 gunsar_trim
+RSTANDBY STANDBY 0 100
 
 .control
 set num_threads=1

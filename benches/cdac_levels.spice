@@ -215,7 +215,8 @@ xdut vinp vinn vref vcm topp topn
 * biased, as between the clocks of a conversion
 vclk clk 0 0
 itail itail 0 10u
-xcmp topn topp clk avdd trimp trimn itail dout avdd 0 gunsar_comparator
+xcmp topn topp clk avdd standby trimp trimn itail dout avdd 0 gunsar_comparator
+rstandby standby 0 100
 
 .control
 set num_threads=1

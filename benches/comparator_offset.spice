@@ -34,7 +34,8 @@ RCLK CLKS CLK 200
 VEN ENS 0 pulse(0 {vdd} 312n 1n 1n 624n 1000n)
 REN ENS EN 200
 
-XCOMP INP INN CLK EN TRIMP TRIMN ITAIL DOUT AVDDC 0 gunsar_comparator
+XCOMP INP INN CLK EN STANDBY TRIMP TRIMN ITAIL DOUT AVDDC 0 gunsar_comparator
+RSTANDBY STANDBY 0 200
 CLOAD DOUT 0 25f
 
 .control

@@ -39,7 +39,8 @@ CINP INP 0 4p
 RINN INNS INN 100
 CINN INN 0 4p
 
-XCOMP INP INN CLK EN TRIMP TRIMN ITAIL DOUT AVDD 0 gunsar_comparator
+XCOMP INP INN CLK EN STANDBY TRIMP TRIMN ITAIL DOUT AVDD 0 gunsar_comparator
+RSTANDBY STANDBY 0 200
 
 * logic input plus wire
 CLOAD DOUT 0 25f

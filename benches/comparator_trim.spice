@@ -51,8 +51,9 @@ Ctp INP 0 4.75p
 Ctn INN 0 4.75p
 
 * Blocks under test
-Xcmp INP INN CLK EN TRIMP TRIMN ITAIL DOUT AVDD 0 gunsar_comparator
-Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM TRIMP TRIMN AVDD 0 gunsar_trim
+Xcmp INP INN CLK EN STANDBY TRIMP TRIMN ITAIL DOUT AVDD 0 gunsar_comparator
+Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY ITRIM TRIMP TRIMN AVDD 0 gunsar_trim
+Rstandby STANDBY 0 50
 Xbias IREF VREF VCM ITAIL ITRIM AVDD 0 gunsar_bias
 Cw_trimp TRIMP 0 10f
 Cw_trimn TRIMN 0 10f

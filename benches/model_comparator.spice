@@ -51,9 +51,10 @@ Rtrim0 trim0_source trim0 100
 Rcentre centre_source centre 100
 
 * Blocks, connected as at the top level
-xcmp inp inn clk en trimp trimn itail dout avdd 0 gunsar_comparator
-xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 centre itrim trimp trimn avdd 0 gunsar_trim
+xcmp inp inn clk en standby trimp trimn itail dout avdd 0 gunsar_comparator
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 centre standby itrim trimp trimn avdd 0 gunsar_trim
 xbias iref vref vcm itail itrim avdd 0 gunsar_bias
+rstandby standby 0 100
 Cw_trimp trimp 0 10f
 Cw_trimn trimn 0 10f
 Cw_clk clk 0 15f

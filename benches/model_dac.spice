@@ -124,9 +124,10 @@ xdac vinp vinn vref vcm topp topn
 + n0_ref_gate_n n0_ref_gate_p n0_vss_gate_n n0_vss_gate_p
 + avdd 0 gunsar_cdac
 
-xcmp topn topp clk en trimp trimn itail dout avdd 0 gunsar_comparator
-xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 centre itrim trimp trimn avdd 0 gunsar_trim
+xcmp topn topp clk en standby trimp trimn itail dout avdd 0 gunsar_comparator
+xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 centre standby itrim trimp trimn avdd 0 gunsar_trim
 xbias iref vref vcm itail itrim avdd 0 gunsar_bias
+rstandby standby 0 100
 
 * Estimated wire loads between the blocks, as at the top level
 Cw_topp topp 0 20f

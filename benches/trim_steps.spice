@@ -41,7 +41,8 @@ RT0 T0 TRIM0 100
 RCENTRE C CENTRE 100
 
 Xbias IREF VREF VCM ITAIL ITRIM AVDD 0 gunsar_bias
-Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM OUTP OUTN AVDD 0 gunsar_trim
+Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY ITRIM OUTP OUTN AVDD 0 gunsar_trim
+RSTANDBY STANDBY 0 100
 
 .control
 set num_threads=1

@@ -1,18 +1,27 @@
 * gunsar comparator
-.subckt gunsar_comparator INP INN CLK EN TRIMP TRIMN ITAIL DOUT AVDD VSS
+.subckt gunsar_comparator INP INN CLK EN STANDBY TRIMP TRIMN ITAIL DOUT AVDD VSS
 
 * tail reference and mirror
 * Eight units of the diode's own size give 8 x ITAIL. W = 40, L = 2 holds the mirror within
 * about 5 % over the corners although the tail sees only 0.3 V at the slow corner.
 XDIODE ITAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL1 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL2 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL3 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL4 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL5 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL6 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL7 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XTAIL8 TAIL ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL1 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL2 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL3 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL4 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL5 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL6 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL7 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XTAIL8 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+
+* tail switch, open in standby
+* It sits on the drain side, so the mirror's gate line keeps its level and only the drains
+* move at a wake. The mirror units hold more channel charge at zero drain voltage than in
+* saturation, but the line is small and its diode carries 10 uA, so the 5 mV kick at a wake
+* is gone within 100 ns and needs no charge balance like the one in the trim block.
+* Sixteen 5 um fingers drop 8 mV at 80 uA at the slow corner, which leaves the tail
+* current 0.15 % below its value with no switch.
+XSLEEP TAIL SLEEP TAILSW AVDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * preamplifier input pair
 * Four 45 um devices a side give gm = 0.65 mS at 40 uA. L = 0.5 rather than 0.35 because
@@ -37,6 +46,14 @@ XLOADN TRIMN VSS VSS sky130_fd_pr__res_high_po_0p69 l=22
 * estimated wire load to the trim block and latch
 CWIREP TRIMP VSS 10f
 CWIREN TRIMN VSS 10f
+
+* standby buffer
+* STANDBY comes from the logic at DVDD levels. Minimum gates, since SLEEP drives only the
+* tail switch gate (0.1 pF), which needs no sharp edge.
+XAWAKEP AWAKE STANDBY AVDD AVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAWAKEN AWAKE STANDBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSLEEPP SLEEP AWAKE AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSLEEPN SLEEP AWAKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch clock
 * FIRE is CLK AND EN. Minimum gates suffice, since FIREB drives only about 10 fF.

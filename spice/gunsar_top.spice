@@ -54,10 +54,10 @@ Xdac VINP VINN VREF VCM TOPP TOPN
 + AVDD VSS gunsar_cdac
 
 * Comparator, positive input on the N top plate
-Xcmp TOPN TOPP CLK EN TRIMP TRIMN ITAIL DOUT AVDD VSS gunsar_comparator
+Xcmp TOPN TOPP CLK EN STANDBY TRIMP TRIMN ITAIL DOUT AVDD VSS gunsar_comparator
 
 * Offset trim into the preamplifier outputs
-Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM TRIMP TRIMN AVDD VSS gunsar_trim
+Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY ITRIM TRIMP TRIMN AVDD VSS gunsar_trim
 
 * Bias and common mode
 Xbias IREF VREF VCM ITAIL ITRIM AVDD VSS gunsar_bias

@@ -1,7 +1,7 @@
 * Trim current DAC
 * Typed out by gunsar_trim.tcl beside this file, so edit the script and rerun it.
 
-.subckt gunsar_trim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM OUTP OUTN AVDD VSS
+.subckt gunsar_trim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY ITRIM OUTP OUTN AVDD VSS
 
 * Reference diode, 13 units
 * The bias block sinks 5 uA here, so Iu = 5 uA / 13 = 0.38 uA. Units are W = 2.5, L = 20
@@ -12,6 +12,16 @@
 * to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu.
 Xdiode ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32.5 l=20 nf=13 ad=5.075 as=5.075 pd=39.06 ps=39.06
 C_itrim_wire ITRIM VSS 50f $ estimated wire load across the array
+
+* Gate line charge balance, 39 units as one MOS capacitor
+* In standby the cells' units sit at zero drain voltage and hold more channel charge than
+* in saturation. At a wake that charge, about 4 pC, would leave through the gate line
+* and drop it by 85 mV, which the 5 uA diode restores with a time constant near 1 us.
+* These units take the same charge at the same moment, because their shorted drain and
+* source rise from VSS to AVDD and invert their channel. With 39 units the wake bench
+* finds the comparator threshold within 0.07 mV of its steady value at every corner, and
+* each unit more or less moves it by about 0.1 mV.
+Xbalance balance_plates ITRIM balance_plates AVDD sky130_fd_pr__pfet_01v8 w=97.5 l=20 nf=39 ad=14.5 as=14.5 pd=111.6 ps=111.6
 
 * Input buffers
 * Gates are minimum size, because the code stays static while converting.
@@ -31,6 +41,17 @@ Xinput_trim0p trim0_n TRIM0 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 Xinput_trim0n trim0_n TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinput_centrep centre_n CENTRE AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xinput_centren centre_n CENTRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Standby buffers
+* STANDBY comes from the logic at DVDD levels. At a wake the balance plates take their
+* charge within about 50 ns at the slow corner, close to the 60 ns in which the cells'
+* units give theirs up, so the gate line moves by no more than 11 mV on the way.
+Xinput_standbyp awake STANDBY AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinput_standbyn awake STANDBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xasleep_p asleep awake AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xasleep_n asleep awake VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbalance_drive_p balance_plates asleep AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbalance_drive_n balance_plates asleep VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * True MSBs
 Xtrue_trim6p trim6 trim6_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -79,12 +100,16 @@ Xselect7p2 select7_n trim4 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 Xselect7n2 select7_n trim4 select7_n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Cell 4 is selected by TRIM6 alone and takes trim6_n.
 
-* Steering switches are LVT, W = 1, L = 0.35, and every cell keeps 0.43 V (Vdsat 0.24 V)
-* at the slow corner. At typical and 0.74 V each output sees 25 fF with no cell on it,
+* Steering switches are LVT, W = 1, L = 0.35. Each cell's units reach them through a
+* regular switch that opens in standby, because the LVT pair leaks about 0.3 uA a switch
+* at the fast corner with both gates at AVDD. The switch takes about 25 mV at the slow
+* corner, where every cell keeps 0.41 V (Vdsat 0.24 V).
+* At typical and 0.74 V each output sees 25 fF with no cell on it,
 * 40 fF at mid-code and 55 fF with every cell on it (69 fF at the fast corner).
 
 * Unary cell 1, 16 Iu
-Xunary1 unary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary1 unary1_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary1_sleep unary1_tail asleep unary1_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunary1_drive_np unary1_gate_n select1_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary1_drive_nn unary1_gate_n select1_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary1_drive_pp unary1_gate_p unary1_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -93,7 +118,8 @@ Xunary1_to_p OUTP unary1_gate_p unary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary1_to_n OUTN unary1_gate_n unary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 2, 16 Iu
-Xunary2 unary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary2 unary2_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary2_sleep unary2_tail asleep unary2_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunary2_drive_np unary2_gate_n select2_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary2_drive_nn unary2_gate_n select2_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary2_drive_pp unary2_gate_p unary2_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -102,7 +128,8 @@ Xunary2_to_p OUTP unary2_gate_p unary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary2_to_n OUTN unary2_gate_n unary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 3, 16 Iu
-Xunary3 unary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary3 unary3_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary3_sleep unary3_tail asleep unary3_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunary3_drive_np unary3_gate_n select3_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary3_drive_nn unary3_gate_n select3_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary3_drive_pp unary3_gate_p unary3_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -111,7 +138,8 @@ Xunary3_to_p OUTP unary3_gate_p unary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary3_to_n OUTN unary3_gate_n unary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 4, 16 Iu
-Xunary4 unary4_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary4 unary4_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary4_sleep unary4_tail asleep unary4_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunary4_drive_np unary4_gate_n trim6_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary4_drive_nn unary4_gate_n trim6_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary4_drive_pp unary4_gate_p unary4_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -120,7 +148,8 @@ Xunary4_to_p OUTP unary4_gate_p unary4_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary4_to_n OUTN unary4_gate_n unary4_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 5, 16 Iu
-Xunary5 unary5_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary5 unary5_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary5_sleep unary5_tail asleep unary5_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunary5_drive_np unary5_gate_n select5_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary5_drive_nn unary5_gate_n select5_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary5_drive_pp unary5_gate_p unary5_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -129,7 +158,8 @@ Xunary5_to_p OUTP unary5_gate_p unary5_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary5_to_n OUTN unary5_gate_n unary5_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 6, 16 Iu
-Xunary6 unary6_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary6 unary6_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary6_sleep unary6_tail asleep unary6_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunary6_drive_np unary6_gate_n select6_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary6_drive_nn unary6_gate_n select6_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary6_drive_pp unary6_gate_p unary6_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -138,7 +168,8 @@ Xunary6_to_p OUTP unary6_gate_p unary6_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary6_to_n OUTN unary6_gate_n unary6_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Unary cell 7, 16 Iu
-Xunary7 unary7_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary7 unary7_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=40.0 l=20 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+Xunary7_sleep unary7_tail asleep unary7_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xunary7_drive_np unary7_gate_n select7_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xunary7_drive_nn unary7_gate_n select7_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xunary7_drive_pp unary7_gate_p unary7_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -147,7 +178,8 @@ Xunary7_to_p OUTP unary7_gate_p unary7_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1
 Xunary7_to_n OUTN unary7_gate_n unary7_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 3, 8 Iu
-Xbinary3 binary3_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.0 l=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+Xbinary3 binary3_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=20.0 l=20 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9
+Xbinary3_sleep binary3_tail asleep binary3_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbinary3_drive_np binary3_gate_n trim3_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary3_drive_nn binary3_gate_n trim3_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary3_drive_pp binary3_gate_p binary3_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -156,7 +188,8 @@ Xbinary3_to_p OUTP binary3_gate_p binary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary3_to_n OUTN binary3_gate_n binary3_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 2, 4 Iu
-Xbinary2 binary2_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.0 l=20 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+Xbinary2 binary2_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=10.0 l=20 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+Xbinary2_sleep binary2_tail asleep binary2_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbinary2_drive_np binary2_gate_n trim2_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary2_drive_nn binary2_gate_n trim2_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary2_drive_pp binary2_gate_p binary2_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -165,7 +198,8 @@ Xbinary2_to_p OUTP binary2_gate_p binary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary2_to_n OUTN binary2_gate_n binary2_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 1, 2 Iu
-Xbinary1 binary1_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.0 l=20 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+Xbinary1 binary1_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=5.0 l=20 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+Xbinary1_sleep binary1_tail asleep binary1_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbinary1_drive_np binary1_gate_n trim1_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary1_drive_nn binary1_gate_n trim1_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary1_drive_pp binary1_gate_p binary1_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -174,7 +208,8 @@ Xbinary1_to_p OUTP binary1_gate_p binary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 Xbinary1_to_n OUTN binary1_gate_n binary1_tail AVDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Binary cell 0, 1 Iu
-Xbinary0 binary0_tail ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xbinary0 binary0_units ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xbinary0_sleep binary0_tail asleep binary0_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbinary0_drive_np binary0_gate_n trim0_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbinary0_drive_nn binary0_gate_n trim0_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbinary0_drive_pp binary0_gate_p binary0_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -185,7 +220,8 @@ Xbinary0_to_n OUTN binary0_gate_n binary0_tail AVDD sky130_fd_pr__pfet_01v8_lvt 
 * Centring cell, Iu/2
 * Two units in series give Iu/2, a little less from the body effect of the lower one.
 Xcentre_1 centre_mid ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xcentre_2 centre_tail ITRIM centre_mid AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xcentre_2 centre_units ITRIM centre_mid AVDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xcentre_sleep centre_tail asleep centre_units AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcentre_drive_np centre_gate_n centre_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcentre_drive_nn centre_gate_n centre_n switch_low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcentre_drive_pp centre_gate_p centre_gate_n AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

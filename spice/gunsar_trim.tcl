@@ -95,6 +95,11 @@ proc steering {cell node select} {
     return $lines
 }
 
+# Cell switch, open in standby, between the units and the steering pair
+proc sleep_switch {cell} {
+    return [list [pfet X${cell}_sleep ${cell}_tail asleep ${cell}_units 4 0.15]]
+}
+
 proc block {comments lines} {
     set head [list ""]
     foreach comment $comments {
@@ -107,7 +112,7 @@ set netlist [list \
     "* Trim current DAC" \
     "* Typed out by gunsar_trim.tcl beside this file, so edit the script and rerun it." \
     "" \
-    ".subckt gunsar_trim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE ITRIM OUTP OUTN AVDD VSS"]
+    ".subckt gunsar_trim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY ITRIM OUTP OUTN AVDD VSS"]
 
 # Reference diode
 lappend netlist "" \
@@ -121,6 +126,20 @@ lappend netlist "" \
 lappend netlist {*}[units diode 13 ITRIM]
 lappend netlist "C_itrim_wire ITRIM VSS 50f \$ estimated wire load across the array"
 
+# Charge balance of the gate line in standby
+set balance_fingers 39
+set balance_width [expr {$unit_w * $balance_fingers}]
+lappend netlist "" \
+    "* Gate line charge balance, $balance_fingers units as one MOS capacitor" \
+    "* In standby the cells' units sit at zero drain voltage and hold more channel charge than" \
+    "* in saturation. At a wake that charge, about 4 pC, would leave through the gate line" \
+    "* and drop it by 85 mV, which the 5 uA diode restores with a time constant near 1 us." \
+    "* These units take the same charge at the same moment, because their shorted drain and" \
+    "* source rise from VSS to AVDD and invert their channel. With 39 units the wake bench" \
+    "* finds the comparator threshold within 0.07 mV of its steady value at every corner, and" \
+    "* each unit more or less moves it by about 0.1 mV." \
+    "Xbalance balance_plates ITRIM balance_plates AVDD sky130_fd_pr__pfet_01v8 w=$balance_width l=$unit_l nf=$balance_fingers [finger_junctions $unit_w $balance_fingers]"
+
 # Input buffers
 set pins {TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE}
 set lines {}
@@ -129,6 +148,18 @@ foreach pin $pins {
     lappend lines {*}[inverter input_$bit $pin ${bit}_n]
 }
 lappend netlist {*}[block {"Input buffers" "Gates are minimum size, because the code stays static while converting."} $lines]
+
+# Standby buffers
+set lines [inverter input_standby STANDBY awake]
+lappend lines [pfet Xasleep_p asleep awake AVDD 2 0.15]
+lappend lines [nfet Xasleep_n asleep awake VSS 1 0.15]
+lappend lines [pfet Xbalance_drive_p balance_plates asleep AVDD 4 0.15]
+lappend lines [nfet Xbalance_drive_n balance_plates asleep VSS 2 0.15]
+lappend netlist {*}[block {
+    "Standby buffers"
+    "STANDBY comes from the logic at DVDD levels. At a wake the balance plates take their"
+    "charge within about 50 ns at the slow corner, close to the 60 ns in which the cells'"
+    "units give theirs up, so the gate line moves by no more than 11 mV on the way."} $lines]
 
 set lines {}
 foreach bit {trim6 trim5 trim4} {
@@ -151,19 +182,24 @@ lappend netlist "* Cell 4 is selected by TRIM6 alone and takes trim6_n."
 
 # Unary cells
 lappend netlist "" \
-    "* Steering switches are LVT, W = 1, L = 0.35, and every cell keeps 0.43 V (Vdsat 0.24 V)" \
-    "* at the slow corner. At typical and 0.74 V each output sees 25 fF with no cell on it," \
+    "* Steering switches are LVT, W = 1, L = 0.35. Each cell's units reach them through a" \
+    "* regular switch that opens in standby, because the LVT pair leaks about 0.3 uA a switch" \
+    "* at the fast corner with both gates at AVDD. The switch takes about 25 mV at the slow" \
+    "* corner, where every cell keeps 0.41 V (Vdsat 0.24 V)." \
+    "* At typical and 0.74 V each output sees 25 fF with no cell on it," \
     "* 40 fF at mid-code and 55 fF with every cell on it (69 fF at the fast corner)."
 set selects {select1_n select2_n select3_n trim6_n select5_n select6_n select7_n}
 for {set cell 1} {$cell <= 7} {incr cell} {
-    set lines [units unary$cell 16 unary${cell}_tail]
+    set lines [units unary$cell 16 unary${cell}_units]
+    lappend lines {*}[sleep_switch unary$cell]
     lappend lines {*}[steering unary$cell unary${cell}_tail [lindex $selects [expr {$cell - 1}]]]
     lappend netlist {*}[block [list "Unary cell $cell, 16 Iu"] $lines]
 }
 
 # Binary cells
 foreach {bit weight} {3 8 2 4 1 2 0 1} {
-    set lines [units binary$bit $weight binary${bit}_tail]
+    set lines [units binary$bit $weight binary${bit}_units]
+    lappend lines {*}[sleep_switch binary$bit]
     lappend lines {*}[steering binary$bit binary${bit}_tail trim${bit}_n]
     lappend netlist {*}[block [list "Binary cell $bit, $weight Iu"] $lines]
 }
@@ -172,7 +208,8 @@ foreach {bit weight} {3 8 2 4 1 2 0 1} {
 set lines [list \
     "* Two units in series give Iu/2, a little less from the body effect of the lower one." \
     [pfet Xcentre_1 centre_mid ITRIM AVDD $unit_w $unit_l] \
-    [pfet Xcentre_2 centre_tail ITRIM centre_mid $unit_w $unit_l]]
+    [pfet Xcentre_2 centre_units ITRIM centre_mid $unit_w $unit_l]]
+lappend lines {*}[sleep_switch centre]
 lappend lines {*}[steering centre centre_tail centre_n]
 lappend netlist {*}[block [list "Centring cell, Iu/2"] $lines]
 
