@@ -27,11 +27,14 @@ proc gunsar::record_lines {path what} {
 }
 
 # Read the engine's event log
+# The first search's end is kept as cal_done, since a requested search ends later in the log.
 proc gunsar::read_log {path} {
-    set log [dict create release {} cal_done {} samples {} codes {} fires {} decisions {}]
+    set log [dict create release {} cal_done {} searches {} samples {} codes {} fires {} decisions {} \
+        standby {} busy {} means {}]
+    set shape [dict create release 2 reset 2 fire 2 sample 2 search 2 decision 3 code 3 \
+        standby 3 busy 3 mean 3 cal_done 6]
     foreach {number line fields} [record_lines $path "engine log"] {
         set kind [lindex $fields 0]
-        set shape [dict create release 2 reset 2 fire 2 sample 2 decision 3 code 3 cal_done 6]
         if {![dict exists $shape $kind] || [llength $fields] != [dict get $shape $kind]} {
             error "unreadable line $number of $path: $line"
         }
@@ -41,18 +44,30 @@ proc gunsar::read_log {path} {
             }
         }
         set time [lindex $fields 1]
+        set value [lindex $fields 2]
+        if {$kind in {standby busy} && $value ni {0 1}} {
+            error "unreadable line $number of $path: $line"
+        }
         switch -- $kind {
             release  { dict set log release $time }
             reset    { }
+            search   { }
             fire     { dict lappend log fires $time }
             sample   { dict lappend log samples $time }
-            decision { dict lappend log decisions [list $time [lindex $fields 2]] }
-            code     { dict lappend log codes [list $time [lindex $fields 2]] }
+            decision { dict lappend log decisions [list $time $value] }
+            code     { dict lappend log codes [list $time $value] }
+            standby  { dict lappend log standby [list $time $value] }
+            busy     { dict lappend log busy [list $time $value] }
+            mean     { dict lappend log means [list $time $value] }
             cal_done {
                 if {[lindex $fields 2] ne "clocks" || [lindex $fields 4] ne "trim"} {
                             error "unreadable line $number of $path: $line"
                 }
-                dict set log cal_done [list $time [lindex $fields 3] [lindex $fields 5]]
+                set search [list $time [lindex $fields 3] [lindex $fields 5]]
+                if {[dict get $log cal_done] eq ""} {
+                    dict set log cal_done $search
+                }
+                dict lappend log searches $search
             }
         }
     }
