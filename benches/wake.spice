@@ -57,6 +57,11 @@ Cw_trimp TRIMP 0 10f
 Cw_trimn TRIMN 0 10f
 Cw_dout DOUT 0 10f
 
+* Output latch resolved
+* The latch never fires here, and the operating point left its set-reset stage halfway,
+* drawing about 50 uA through the output buffer at typical. A nodeset did not hold it.
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
+
 * Gear integration, because the trapezoidal rule rang in the probed drain currents for
 * microseconds after the wake while every node voltage had settled.
 .option klu method=gear
@@ -91,7 +96,7 @@ alter vdiff dc = 0
 alter vasleep dc = $&dvdd
 
 * Wake from the standby operating point
-save v(trimp) v(trimn) @m.xcmp.xsleep.msky130_fd_pr__pfet_01v8[id]
+save i(vavdd) v(trimp) v(trimn) @m.xcmp.xsleep.msky130_fd_pr__pfet_01v8[id]
 + @m.xtrim.xunary1.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xunary2.msky130_fd_pr__pfet_01v8[id]
 + @m.xtrim.xunary3.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xunary4.msky130_fd_pr__pfet_01v8[id]
 + @m.xtrim.xunary5.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xunary6.msky130_fd_pr__pfet_01v8[id]
@@ -99,6 +104,12 @@ save v(trimp) v(trimn) @m.xcmp.xsleep.msky130_fd_pr__pfet_01v8[id]
 + @m.xtrim.xbinary2.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xbinary1.msky130_fd_pr__pfet_01v8[id]
 + @m.xtrim.xbinary0.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xcentre_2.msky130_fd_pr__pfet_01v8[id]
 tran 0.2n $&t_stop 0 1n
+* AVDD current of the three blocks in standby, ahead of the release
+let t_quiet = t_wake - 500n
+meas tran i_avdd_standby avg i(vavdd) from=$&t_quiet to=$&t_wake
+let i_avdd_standby_ua = -i_avdd_standby * 1e6
+echo "i_avdd_standby_ua = $&i_avdd_standby_ua"
+
 let tail = @m.xcmp.xsleep.msky130_fd_pr__pfet_01v8[id]
 let trim = @m.xtrim.xunary1.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary2.msky130_fd_pr__pfet_01v8[id]
 + + @m.xtrim.xunary3.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary4.msky130_fd_pr__pfet_01v8[id]
@@ -112,14 +123,30 @@ let out = v(trimp) - v(trimn)
 wrdata wake_currents.txt tail trim out
 
 * Time after the release to come within 2 % for good
+* A current still outside 2 % at the end of the run counts as never settled, since the last
+* crossing would then be the one on its way up.
 meas tran tail_within when tail_error=0.02 cross=last from=$&t_wake
 meas tran trim_within when trim_error=0.02 cross=last from=$&t_wake
+let t_end = t_stop - 1n
+meas tran tail_error_end find tail_error at=$&t_end
+meas tran trim_error_end find trim_error at=$&t_end
+if tail_error_end > 0.02
+  let tail_within = t_stop
+end
+if trim_error_end > 0.02
+  let trim_within = t_stop
+end
 let tail_settle_ns = (tail_within - t_wake) * 1e9
 let trim_settle_ns = (trim_within - t_wake) * 1e9
 echo "tail_settle_ns = $&tail_settle_ns"
 echo "trim_settle_ns = $&trim_settle_ns"
+let t_first = t_wake + (wake_clocks + 3) * period - 1n
+meas tran tail_error_first find tail_error at=$&t_first
+meas tran trim_error_first find trim_error at=$&t_first
+let tail_error_pct = tail_error_first * 100
+let trim_error_pct = trim_error_first * 100
 let decision_ns = (wake_clocks + 3) * period * 1e9
-echo "first decision $&decision_ns ns after the release"
+echo "at the first decision, $&decision_ns ns after the release: tail $&tail_error_pct %, trim $&trim_error_pct % from steady"
 
 * Input-referred threshold shift just before each candidate first decision
 * The latch decides on the preamplifier outputs, so the change in their difference from the
