@@ -16,11 +16,10 @@ XTAIL8 TAILSW ITAIL AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11
 
 * tail switch, open in standby
 * It sits on the drain side, so the mirror's gate line keeps its level and only the drains
-* move at a wake. The mirror units hold more channel charge at zero drain voltage than in
-* saturation, but the line is small and its diode carries 10 uA, so the 5 mV kick at a wake
-* is gone within 100 ns and needs no charge balance like the one in the trim block.
-* Sixteen 5 um fingers drop 8 mV at 80 uA at the slow corner, which leaves the tail
-* current 0.15 % below its value with no switch.
+* move at a wake. The units' channel charge kicks the line by 16 mV at slow and 25 mV at
+* typical for a moment, and it is within 0.3 mV 100 ns after the release, so it needs no
+* charge balance like the one in the trim block. Sixteen 5 um fingers drop 8 mV at 80 uA
+* at the slow corner (wake bench with the gate lines saved, 25 December 2026).
 XSLEEP TAIL SLEEP TAILSW AVDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * preamplifier input pair

@@ -15,12 +15,12 @@ C_itrim_wire ITRIM VSS 50f $ estimated wire load across the array
 
 * Gate line charge balance, 39 units as one MOS capacitor
 * In standby the cells' units sit at zero drain voltage and hold more channel charge than
-* in saturation. At a wake that charge, about 4 pC, would leave through the gate line
-* and drop it by 85 mV, which the 5 uA diode restores with a time constant near 1 us.
-* These units take the same charge at the same moment, because their shorted drain and
-* source rise from VSS to AVDD and invert their channel. With 39 units the wake bench
-* finds the comparator threshold within 0.07 mV of its steady value at every corner, and
-* each unit more or less moves it by about 0.1 mV.
+* in saturation. At a wake that charge leaves through the gate line, which fell by 88 mV
+* and was still 28 mV low 2 us later with a single unit here. These units take the same
+* charge at the same moment, because their shorted drain and source rise from VSS to
+* AVDD and invert their channel. With 39 units the comparator threshold is within
+* 0.07 mV of its steady value after a wake at every corner, and each unit more or less
+* moves it by 0.1 mV (wake bench, and 1, 35 and 43 units at slow, 25 December 2026).
 Xbalance balance_plates ITRIM balance_plates AVDD sky130_fd_pr__pfet_01v8 w=97.5 l=20 nf=39 ad=14.5 as=14.5 pd=111.6 ps=111.6
 
 * Input buffers
@@ -43,9 +43,11 @@ Xinput_centrep centre_n CENTRE AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 a
 Xinput_centren centre_n CENTRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Standby buffers
-* STANDBY comes from the logic at DVDD levels. At a wake the balance plates take their
-* charge within about 50 ns at the slow corner, close to the 60 ns in which the cells'
-* units give theirs up, so the gate line moves by no more than 11 mV on the way.
+* STANDBY comes from the logic at DVDD levels. The balance plates rise through a small
+* inverter, so they take their charge over about the time in which the cells' units give
+* theirs up. The gate line then dips by 11 mV at slow and 18 mV at typical for a moment,
+* and is within 1.3 mV of its level 250 ns after the release (wake bench with the gate
+* lines saved, 25 December 2026).
 Xinput_standbyp awake STANDBY AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xinput_standbyn awake STANDBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xasleep_p asleep awake AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -101,9 +103,10 @@ Xselect7n2 select7_n trim4 select7_n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * Cell 4 is selected by TRIM6 alone and takes trim6_n.
 
 * Steering switches are LVT, W = 1, L = 0.35. Each cell's units reach them through a
-* regular switch that opens in standby, because the LVT pair leaks about 0.3 uA a switch
-* at the fast corner with both gates at AVDD. The switch takes about 25 mV at the slow
-* corner, where every cell keeps 0.41 V (Vdsat 0.24 V).
+* regular switch that opens in standby, because an LVT switch with its gate at AVDD leaks
+* 0.46 uA at the fast corner and 105 C, the regular one 0.07 uA. The switch takes 24 mV at
+* the slow corner, where every cell keeps 0.41 V (Vdsat 0.24 V). Both from operating points
+* at those corners, 25 December 2026.
 * At typical and 0.74 V each output sees 25 fF with no cell on it,
 * 40 fF at mid-code and 55 fF with every cell on it (69 fF at the fast corner).
 

@@ -132,12 +132,12 @@ set balance_width [expr {$unit_w * $balance_fingers}]
 lappend netlist "" \
     "* Gate line charge balance, $balance_fingers units as one MOS capacitor" \
     "* In standby the cells' units sit at zero drain voltage and hold more channel charge than" \
-    "* in saturation. At a wake that charge, about 4 pC, would leave through the gate line" \
-    "* and drop it by 85 mV, which the 5 uA diode restores with a time constant near 1 us." \
-    "* These units take the same charge at the same moment, because their shorted drain and" \
-    "* source rise from VSS to AVDD and invert their channel. With 39 units the wake bench" \
-    "* finds the comparator threshold within 0.07 mV of its steady value at every corner, and" \
-    "* each unit more or less moves it by about 0.1 mV." \
+    "* in saturation. At a wake that charge leaves through the gate line, which fell by 88 mV" \
+    "* and was still 28 mV low 2 us later with a single unit here. These units take the same" \
+    "* charge at the same moment, because their shorted drain and source rise from VSS to" \
+    "* AVDD and invert their channel. With 39 units the comparator threshold is within" \
+    "* 0.07 mV of its steady value after a wake at every corner, and each unit more or less" \
+    "* moves it by 0.1 mV (wake bench, and 1, 35 and 43 units at slow, 25 December 2026)." \
     "Xbalance balance_plates ITRIM balance_plates AVDD sky130_fd_pr__pfet_01v8 w=$balance_width l=$unit_l nf=$balance_fingers [finger_junctions $unit_w $balance_fingers]"
 
 # Input buffers
@@ -157,9 +157,11 @@ lappend lines [pfet Xbalance_drive_p balance_plates asleep AVDD 4 0.15]
 lappend lines [nfet Xbalance_drive_n balance_plates asleep VSS 2 0.15]
 lappend netlist {*}[block {
     "Standby buffers"
-    "STANDBY comes from the logic at DVDD levels. At a wake the balance plates take their"
-    "charge within about 50 ns at the slow corner, close to the 60 ns in which the cells'"
-    "units give theirs up, so the gate line moves by no more than 11 mV on the way."} $lines]
+    "STANDBY comes from the logic at DVDD levels. The balance plates rise through a small"
+    "inverter, so they take their charge over about the time in which the cells' units give"
+    "theirs up. The gate line then dips by 11 mV at slow and 18 mV at typical for a moment,"
+    "and is within 1.3 mV of its level 250 ns after the release (wake bench with the gate"
+    "lines saved, 25 December 2026)."} $lines]
 
 set lines {}
 foreach bit {trim6 trim5 trim4} {
@@ -183,9 +185,10 @@ lappend netlist "* Cell 4 is selected by TRIM6 alone and takes trim6_n."
 # Unary cells
 lappend netlist "" \
     "* Steering switches are LVT, W = 1, L = 0.35. Each cell's units reach them through a" \
-    "* regular switch that opens in standby, because the LVT pair leaks about 0.3 uA a switch" \
-    "* at the fast corner with both gates at AVDD. The switch takes about 25 mV at the slow" \
-    "* corner, where every cell keeps 0.41 V (Vdsat 0.24 V)." \
+    "* regular switch that opens in standby, because an LVT switch with its gate at AVDD leaks" \
+    "* 0.46 uA at the fast corner and 105 C, the regular one 0.07 uA. The switch takes 24 mV at" \
+    "* the slow corner, where every cell keeps 0.41 V (Vdsat 0.24 V). Both from operating points" \
+    "* at those corners, 25 December 2026." \
     "* At typical and 0.74 V each output sees 25 fF with no cell on it," \
     "* 40 fF at mid-code and 55 fF with every cell on it (69 fF at the fast corner)."
 set selects {select1_n select2_n select3_n trim6_n select5_n select6_n select7_n}
