@@ -76,7 +76,7 @@ proc gunsar::read_log {path} {
 
 # Read the stimulus that the deck wrote
 proc gunsar::read_stimulus {path} {
-    set stimulus [dict create levels {} steps {} windows {}]
+    set stimulus [dict create levels {} steps {} windows {} readings {} cal_requests {}]
     foreach {number line fields} [record_lines $path "stimulus file"] {
         set kind [lindex $fields 0]
         set values [lrange $fields 1 end]
@@ -100,6 +100,19 @@ proc gunsar::read_stimulus {path} {
                     error "search needs a positive step and a middle code on line $number of $path"
                 }
                 dict set stimulus search $values
+            }
+            reading {
+                if {[llength $values] != 3 || ![string is integer -strict [lindex $values 2]]
+                        || [lindex $values 2] < 0} {
+                    error "a reading needs a start, a level and an average on line $number of $path"
+                }
+                dict lappend stimulus readings $values
+            }
+            cal_req {
+                if {[llength $values] != 1} {
+                    error "a calibration request needs one time on line $number of $path"
+                }
+                dict lappend stimulus cal_requests [lindex $values 0]
             }
             window {
                 if {[llength $values] != 3 || ![string is double -strict [lindex $values 1]]
@@ -332,4 +345,194 @@ proc gunsar::code_values {log} {
         lappend codes [lindex $entry 1]
     }
     return $codes
+}
+
+# Read the supply currents that a deck wrote, one row of time and currents a line
+# The file holds each vector beside its own time column, as ngspice's wrdata writes them.
+proc gunsar::read_currents {path count} {
+    set rows {}
+    set last -Inf
+    foreach {number line fields} [record_lines $path "current file"] {
+        if {[llength $fields] != 2 * $count} {
+            error "unreadable line $number of $path: $line"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value]} {
+                error "unreadable line $number of $path: $line"
+            }
+        }
+        set time [lindex $fields 0]
+        foreach {column_time value} $fields {
+            if {$column_time != $time} {
+                error "unreadable line $number of $path: $line"
+            }
+        }
+        if {$time < $last} {
+            error "time runs backwards on line $number of $path"
+        }
+        set last $time
+        lappend rows [concat $time [lmap {column_time value} $fields {set value}]]
+    }
+    if {[llength $rows] < 2} {
+        error "the current file $path holds fewer than two rows"
+    }
+    return $rows
+}
+
+# Charge of one current column between two times, by the trapezoidal rule
+proc gunsar::charge {rows column start end} {
+    if {$end <= $start} {
+        error "the window from $start to $end s is empty"
+    }
+    if {$start < [lindex $rows 0 0] || $end > [lindex $rows end 0]} {
+        error "the window from $start to $end s lies outside the currents"
+    }
+    set total 0.0
+    set previous_time ""
+    foreach row $rows {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {$previous_time ne "" && $time > $previous_time} {
+            set low [expr {max($previous_time, $start)}]
+            set high [expr {min($time, $end)}]
+            if {$high > $low} {
+                set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+                set at_low [expr {$previous_value + $slope * ($low - $previous_time)}]
+                set at_high [expr {$previous_value + $slope * ($high - $previous_time)}]
+                set total [expr {$total + 0.5 * ($at_low + $at_high) * ($high - $low)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $total
+}
+
+# Mean of one current column between two times
+proc gunsar::average_current {rows column start end} {
+    return [expr {[charge $rows $column $start $end] / ($end - $start)}]
+}
+
+# Standby windows in seconds, each from settle after STANDBY rises to its fall
+proc gunsar::standby_windows {log settle} {
+    set windows {}
+    set rise ""
+    foreach entry [dict get $log standby] {
+        lassign $entry time level
+        set time [expr {$time * 1e-9}]
+        if {$level && $rise eq ""} {
+            set rise $time
+        } elseif {!$level && $rise ne ""} {
+            if {$time > $rise + $settle} {
+                lappend windows [list [expr {$rise + $settle}] $time]
+            }
+            set rise ""
+        }
+    }
+    return $windows
+}
+
+# Highest mean current of one column over the standby windows
+proc gunsar::idle_current {rows windows column} {
+    if {[llength $windows] == 0} {
+        error "no standby window"
+    }
+    set worst -Inf
+    foreach window $windows {
+        set worst [expr {max($worst, [average_current $rows $column {*}$window])}]
+    }
+    return $worst
+}
+
+# Codes and mean of each requested reading
+# A reading owns the codes after its START up to its MEAN_VALID, and its mean is the first
+# after its START and before the next reading's.
+proc gunsar::request_readings {log stimulus} {
+    set requests [dict get $stimulus readings]
+    if {[llength $requests] == 0} {
+        error "the stimulus requests no reading"
+    }
+    set readings {}
+    set previous -Inf
+    foreach request $requests {
+        if {[lindex $request 0] <= $previous} {
+            error "the readings are not requested in time order"
+        }
+        set previous [lindex $request 0]
+    }
+    foreach request $requests next [lrange $requests 1 end] {
+        lassign $request start level average
+        set limit [expr {$next eq "" ? Inf : [lindex $next 0]}]
+        set mean ""
+        set mean_time $limit
+        foreach entry [dict get $log means] {
+            set time [expr {[lindex $entry 0] * 1e-9}]
+            if {$time > $start && $time < $limit} {
+                set mean [lindex $entry 1]
+                set mean_time $time
+                break
+            }
+        }
+        set codes {}
+        foreach entry [dict get $log codes] {
+            set time [expr {[lindex $entry 0] * 1e-9}]
+            if {$time > $start && $time <= $mean_time && $time < $limit} {
+                lappend codes [lindex $entry 1]
+            }
+        }
+        lappend readings [dict create start $start level $level average $average \
+            codes $codes mean $mean mean_time [expr {$mean eq "" ? "" : $mean_time}]]
+    }
+    return $readings
+}
+
+# Worst error of the first conversion of each reading against its ideal code
+proc gunsar::first_error {readings lsb} {
+    set worst 0
+    foreach reading $readings {
+        set codes [dict get $reading codes]
+        if {[llength $codes] == 0} {
+            error [format "the reading requested at %.4g s gave no code" [dict get $reading start]]
+        }
+        set error [expr {abs([lindex $codes 0] - [ideal_code [dict get $reading level] $lsb])}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+# Count of readings whose mean is missing, short of codes, or not their sum shifted left
+proc gunsar::mean_errors {readings} {
+    set count 0
+    foreach reading $readings {
+        set average [expr {min([dict get $reading average], 4)}]
+        set codes [dict get $reading codes]
+        set mean [dict get $reading mean]
+        if {$mean eq "" || [llength $codes] != (1 << $average)
+                || $mean != ([tcl::mathop::+ 0 {*}$codes] << (4 - $average))} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# AVDD charge of the first one-conversion reading, in all and above the idle current
+# The idle current is that of the standby window that ends last before the reading's mean.
+proc gunsar::reading_charge {readings windows rows} {
+    foreach reading $readings {
+        if {[dict get $reading average] == 0 && [dict get $reading mean_time] ne ""} {
+            set start [dict get $reading start]
+            set end [dict get $reading mean_time]
+            set idle ""
+            foreach window $windows {
+                if {[lindex $window 1] <= $end} { set idle $window }
+            }
+            if {$idle eq ""} {
+                error "no standby window precedes the reading at $start s"
+            }
+            set total [charge $rows 1 $start $end]
+            set level [average_current $rows 1 {*}$idle]
+            return [list $total [expr {$total - $level * ($end - $start)}]]
+        }
+    }
+    error "no one-conversion reading gave a mean"
 }

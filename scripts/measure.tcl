@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] gunsar_measure.tcl]
 
 proc usage {} {
-    puts stderr "usage: measure.tcl comparator_trim|converter|sine|ripple ?RUN_FOLDER?"
+    puts stderr "usage: measure.tcl comparator_trim|converter|sine|ripple|request ?RUN_FOLDER?"
     exit 2
 }
 
@@ -81,6 +81,45 @@ if {[catch {
             }
             puts "worst window $name"
             puts [format "shift_lsb = %.4f" $shift]
+        }
+        request {
+            set currents [gunsar::read_currents [file join $folder currents.txt] 3]
+            set readings [gunsar::request_readings $log $stimulus]
+            foreach reading $readings {
+                puts [format "reading at %.4f us, AVERAGE %d: codes %s, mean %s" \
+                    [expr {[dict get $reading start] * 1e6}] [dict get $reading average] \
+                    [dict get $reading codes] [dict get $reading mean]]
+            }
+            if {[catch {gunsar::first_error $readings $lsb} error]} {
+                puts "no first conversion error: $error"
+            } else {
+                puts "first_error_lsb = $error"
+            }
+            puts "mean_error = [gunsar::mean_errors $readings]"
+
+            # Idle currents, skipping the first 250 ns of each window where the cells turn off
+            set windows [gunsar::standby_windows $log 250e-9]
+            if {[llength $windows] == 0} {
+                puts "no idle currents: the run has no standby window"
+            } else {
+                set shortest [tcl::mathfunc::min {*}[lmap window $windows {
+                    expr {[lindex $window 1] - [lindex $window 0]}}]]
+                puts [format "%d standby windows, the shortest %.3f us after its first 250 ns" \
+                    [llength $windows] [expr {$shortest * 1e6}]]
+                foreach name {i_avdd_idle_ua i_vref_idle_ua i_iref_idle_ua} column {1 2 3} {
+                    set worst [gunsar::idle_current $currents $windows $column]
+                    puts [format "%s = %.3f" $name [expr {$worst * 1e6}]]
+                }
+            }
+
+            # AVDD charge of the first one-conversion reading above the idle before it
+            if {[catch {gunsar::reading_charge $readings $windows $currents} result]} {
+                puts "no reading charge: $result"
+            } else {
+                lassign $result total above
+                puts [format "AVDD charge from START to MEAN_VALID %.3f pC in all" [expr {$total * 1e12}]]
+                puts [format "q_reading_pc = %.3f" [expr {$above * 1e12}]]
+            }
         }
         default usage
     }

@@ -171,6 +171,97 @@ test ripple-no-clean {no clean window fails} -body {
     gunsar::ripple_shift $log $stimulus
 } -returnCodes error -match glob -result {*no clean window*}
 
+# Charge and idle current from a current file
+proc current_rows {values} {
+    set rows {}
+    set time 0.0
+    foreach value $values {
+        lappend rows [list $time $value]
+        set time [expr {$time + 1e-6}]
+    }
+    return $rows
+}
+test charge-ramp {a ramp from 0 to 2 uA over 1 us carries 1 pC} -body {
+    format %.4f [expr {[gunsar::charge [current_rows {0 2e-6}] 1 0 1e-6] * 1e12}]
+} -result 1.0000
+test charge-part {a window inside a step is interpolated} -body {
+    format %.4f [expr {[gunsar::charge [current_rows {0 2e-6}] 1 0.5e-6 1e-6] * 1e12}]
+} -result 0.7500
+test charge-sign {a current drawn the other way keeps its sign} -body {
+    format %.4f [expr {[gunsar::charge [current_rows {-4e-6 -4e-6}] 1 0 1e-6] * 1e12}]
+} -result -4.0000
+test charge-outside {a window past the currents fails} -body {
+    gunsar::charge [current_rows {0 2e-6}] 1 0 2e-6
+} -returnCodes error -match glob -result {*outside the currents*}
+test idle-worst-first {the higher idle current first} -body {
+    set rows [current_rows {20e-6 20e-6 15e-6 15e-6}]
+    format %.2f [expr {[gunsar::idle_current $rows {{0 1e-6} {2e-6 3e-6}} 1] * 1e6}]
+} -result 20.00
+test idle-worst-last {the higher idle current last} -body {
+    set rows [current_rows {15e-6 15e-6 20e-6 20e-6}]
+    format %.2f [expr {[gunsar::idle_current $rows {{0 1e-6} {2e-6 3e-6}} 1] * 1e6}]
+} -result 20.00
+test idle-none {no standby window fails} -body {
+    gunsar::idle_current [current_rows {15e-6 15e-6}] {} 1
+} -returnCodes error -match glob -result {*no standby window*}
+test standby-windows {windows start after the settling time, and an open one is left out} -body {
+    set log [dict create standby {{0 0} {1000 1} {3000 0} {4000 1}}]
+    gunsar::standby_windows $log 250e-9
+} -result {{1.25e-6 3e-6}}
+test current-file-garbled {a garbled current line fails} -setup {
+    set path [makeFile " 0 1e-6 0 2e-6\n 1e-6 1e-6 2e-6 2e-6\n" currents.txt]
+} -body {
+    gunsar::read_currents $path 2
+} -returnCodes error -match glob -result {unreadable line 2*}
+
+# Readings in request mode
+proc reading_case {first_codes} {
+    set log [dict create codes {} means {}]
+    set requests {}
+    set start 1.0
+    foreach code $first_codes {
+        lappend requests [list [expr {$start * 1e-6}] [expr {($code - 512 + 0.5) * $::lsb}] 0]
+        dict lappend log codes [list [expr {($start + 1.2) * 1e3}] $code]
+        dict lappend log means [list [expr {($start + 1.2) * 1e3}] [expr {$code << 4}]]
+        set start [expr {$start + 2.5}]
+    }
+    return [list $log [dict create readings $requests]]
+}
+test first-error-exact {first codes on their levels} -body {
+    lassign [reading_case {80 380}] log stimulus
+    gunsar::first_error [gunsar::request_readings $log $stimulus] $lsb
+} -result 0
+test first-error-worst-first {the larger error first} -body {
+    lassign [reading_case {80 380}] log stimulus
+    dict set log codes [list {2200 83} {4700 381}]
+    gunsar::first_error [gunsar::request_readings $log $stimulus] $lsb
+} -result 3
+test first-error-worst-last {the larger error last, below its level} -body {
+    lassign [reading_case {80 380}] log stimulus
+    dict set log codes [list {2200 81} {4700 377}]
+    gunsar::first_error [gunsar::request_readings $log $stimulus] $lsb
+} -result 3
+test first-error-no-code {a reading with no code fails} -body {
+    lassign [reading_case {80 380}] log stimulus
+    dict set log codes [list {2200 80}]
+    gunsar::first_error [gunsar::request_readings $log $stimulus] $lsb
+} -returnCodes error -match glob -result {*gave no code*}
+test readings-order {readings out of time order fail} -body {
+    gunsar::request_readings [dict create codes {} means {}] \
+        [dict create readings {{2e-6 0 0} {1e-6 0 0}}]
+} -returnCodes error -match glob -result {*time order*}
+test mean-good {a mean of four codes shifted left by two} -body {
+    gunsar::mean_errors [list [dict create average 2 codes {700 700 701 700} mean 11204]]
+} -result 0
+test mean-shift {a mean shifted by four for AVERAGE 2 counts} -body {
+    gunsar::mean_errors [list [dict create average 2 codes {700 700 701 700} mean 44816] \
+        [dict create average 0 codes {80} mean 1280]]
+} -result 1
+test mean-missing {a reading with no mean or too few codes counts} -body {
+    gunsar::mean_errors [list [dict create average 0 codes {80} mean {}] \
+        [dict create average 2 codes {700 700 700} mean 8400]]
+} -result 2
+
 # Files
 test log-missing {a missing log fails} -body {
     gunsar::read_log /nonexistent/engine.log
@@ -210,6 +301,15 @@ test command-comparator-garbled {a garbled search log fails} -body {
 test command-comparator-missing {a comparator run with no search log fails} -body {
     exec tclsh $command comparator_trim [file join $here cases comparator_trim_no_search]
 } -returnCodes error -match glob -result {*no search log*}
+test command-request {a request run gives its figures} -body {
+    exec tclsh $command request [file join $here cases request_ok]
+} -match glob -result {*first_error_lsb = 1*mean_error = 0*i_avdd_idle_ua = 18.000*i_vref_idle_ua = 14.500*i_iref_idle_ua = 10.000*q_reading_pc = 162.072}
+test command-request-garbled {a garbled current file fails} -body {
+    exec tclsh $command request [file join $here cases request_garbled]
+} -returnCodes error -match glob -result {*unreadable line 5*}
+test command-request-missing {a request run with no current file fails} -body {
+    exec tclsh $command request [file join $here cases request_no_currents]
+} -returnCodes error -match glob -result {*no current file*}
 test command-missing {a run with no log fails} -body {
     exec tclsh $command converter [file join $here cases]
 } -returnCodes error -match glob -result {*no engine log*}
