@@ -158,12 +158,24 @@ test modes-trim-kept {a requested search that keeps the old trim code fails} -bo
 test modes-centre-kept {a requested search with the centring cell left on fails} -body {
     modes_miss [mutant centre_kept "centre   <= 1'b0;" ""] {centre 1}
 } -result {1 1}
-test modes-search-no-wake {a CAL_REQ that searches after one clock of wake fails} -body {
+# Listed miss: this copy ends every requested wake after one clock, which is the engine itself
+# now that WAKE_CLOCKS is 1, so the bench finds nothing. The case stays to show the miss.
+test modes-search-no-wake {listed miss: a CAL_REQ that searches after one clock of wake passes at one wake clock} -body {
     modes_miss [mutant search_no_wake "(state == WAKE) && (wake_count == WAKE_CLOCKS - 3'd1)" \
                     "(state == WAKE) && (cal_held || wake_count == WAKE_CLOCKS - 3'd1)"] \
         {search started \d+ half clocks after standby fell}
+} -result {0 0}
+test modes-search-from-standby {a CAL_REQ that searches straight from standby, with no wake, fails} -body {
+    modes_miss [mutant search_from_standby \
+                    "if (start_take || cal_take || start_held || cal_held || continuous) state_next = WAKE;" \
+                    "if (cal_take) state_next = SEARCH; else if (start_take || cal_take || start_held || cal_held || continuous) state_next = WAKE;"] \
+        {CAL_REQ from standby}
 } -result {1 1}
-test modes-wake-short {a wake one clock short of the engine's own count fails} -body {
+test modes-wake-long {a wake one clock longer than the engine's own count fails} -body {
+    modes_miss [mutant wake_long "(wake_count == WAKE_CLOCKS - 3'd1)" "(wake_count == WAKE_CLOCKS)"] \
+        {after standby fell}
+} -result {1 1}
+test modes-wake-short {a wake count two below the engine's own, which wraps to eight clocks at one wake clock, fails} -body {
     modes_miss [mutant wake_short "(wake_count == WAKE_CLOCKS - 3'd1)" "(wake_count == WAKE_CLOCKS - 3'd2)"] \
         {after standby fell}
 } -result {1 1}
