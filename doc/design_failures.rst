@@ -287,3 +287,67 @@ Offset search decided before its inputs settled
 Control vector named like the time scale
    A ``let time = ...`` in the offset deck's control loop replaced the transient's own time scale,
    and every ``meas ... at=`` then read a wrong point. The loop variable is now ``moment``.
+
+Request mode engine and flow
+----------------------------
+
+Request mode bench took the second request after a short wake
+   The wake cases of the request mode bench raised the second request pin two clocks after the
+   first. With four wake clocks both landed in the wake, but with one or two the second was sampled
+   at the edge that ends the wake, and the engine rightly took it as a request during the following
+   reading or search. The bench expected the wrong order and reported 4 misses. The second pin now
+   rises one clock after the first, or at the same edge for a wake of one clock, and the bench
+   passes with 1 to 4 wake clocks.
+
+Setup slack at slow with the modes
+   The first flow run of the engine with the modes gave 0.392 ns of setup slack at slow on CONNECT,
+   of which 1.0 ns was clock tree, 0.84 ns the register, 0.2 ns the NOR that forms CONNECT and
+   0.31 ns the port buffer. Set flip-flops are 0.5 to 0.6 ns slower from clock to output than reset
+   flip-flops at slow, so registers that reset high are now reset flip-flops with inverters. Leaving
+   the ports unbuffered gave 0.447 ns, larger clock tree clusters and a fanout limit before clock
+   tree synthesis changed nothing, and moving the control registers onto the root clock net gave
+   0.487 ns (0.513 ns for the seven single-bit ones), because the root's slew then slowed every
+   register. The 32 control registers now get their own clock buffer from the clock pin after
+   clock tree synthesis, and the slack is 0.579 ns.
+
+A planted wake fault that one wake clock hides
+   The test of a CAL_REQ that searches after one clock of wake caught the fault while the engine
+   waited four clocks. Once the wake bench allowed one clock, that copy of the engine is the engine
+   itself, and the bench finds nothing. The case stays as a listed miss, and a search straight from
+   standby and a wake one clock too long are planted beside it.
+
+Standby in the comparator and trim
+----------------------------------
+
+Trim gate line kicked at a wake
+   With each trim cell opened on its drain side in standby, its units sit at zero drain voltage and
+   hold more channel charge than in saturation. At a wake that charge left through the trim gate
+   line. With one balance unit, the wake bench at slow saw the line fall by 88 mV and stay 28 mV low
+   2 µs later, and the threshold moved by 4.1 mV at the release and 3.2 mV four clocks later, up to
+   1.75 LSB. A PMOS capacitor of 39 units on the gate line, whose shorted drain and source rise from
+   VSS to AVDD at the wake, now takes the same charge at the same moment. The shift after one wake
+   clock is 0.06 mV at slow and fast and 0.002 mV at typical, and moves by about 0.1 mV a unit
+   (35 and 43 units were tried at slow).
+
+LVT steering switches leak in standby
+   A trim cell turned off with both LVT steering gates at AVDD still leaks. One LVT switch of
+   W = 1, L = 0.35 with its gate at its source passes 0.46 µA at fast and 105 °C, against 0.07 µA
+   for a regular device of W = 4, L = 0.15. A regular-threshold switch in series with each cell now
+   opens in standby. It drops 24 mV at slow and leaves the cell 0.41 V.
+
+Output latch halfway in the wake bench
+   The wake bench never fires the latch, and its operating point left the set-reset stage at
+   mid-supply, drawing about 50 µA at typical and 190 µA at fast through the output buffer. A
+   ``.nodeset`` did not hold it. An ``.ic`` on the latch outputs now starts the transient from a
+   resolved state. The request bench fires the latch during its power-up search and needs none.
+
+Wake settling read from the last crossing
+   ``cross=last`` of the 2 % error gave 10 ns of settling in the one-unit case above, where the trim
+   current never came within 2 %, because the last crossing was the one on its way up. A current
+   still outside 2 % at the end of the run now counts as never settled, and the deck prints each
+   current's error at the first decision.
+
+Engine log lines refused by the measurement script
+   Once the engine logged ``standby``, ``busy``, ``mean`` and ``search`` lines, the reader of the
+   engine log refused them as unreadable, so ``comparator_trim`` gave no figure. The reader now
+   takes them.

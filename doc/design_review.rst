@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed. Each finding below was worked through by hand
 from the plan's own numbers, and the plan was fixed before the blocks were drawn up. A second reading
 of the plan later added the two supply-ripple cases S1 and S2, and a review of the first whole
-converter added R9 to R12. The column "Covered by" names the
+converter added R9 to R12. A review of the signed-off converter added R13 to R15, and the review
+of the request mode, standby and averaging added M1 to M7 before they were built. The column
+"Covered by" names the
 sign-off row, bench or make target that exercises each case, and the last column says whether that run
 has been made and what it gave.
 
@@ -174,3 +176,90 @@ has been made and what it gave.
      - ``make run`` on a clean clone
      - Met. ``make run`` on a clean clone of the landing with an empty HOME printed the eight codes
        (60 190 320 450 580 710 840 964 at typical) and exited 0.
+   * - R13
+     - ``model_agreement`` is 1 LSB at fast, exactly at the limit, and its cause is unknown. The
+       model reads the level of code 190 as 189, and its transition into code 711 sits about 0.4 LSB
+       above the transistors'.
+     - serious
+     - R13_FIX
+     - rows ``model_agreement``, ``model_agreement_exact`` and ``transition_agreement`` (own,
+       ``converter`` at three corners)
+     - R13_STATUS
+   * - R14
+     - Setup slack at slow is 18 ps, on CONNECT, the AND of a rising-edge and a falling-edge
+       register. Any logic that the modes add moves this figure across zero.
+     - minor
+     - Every control leaves a register or one gate after it. The 32 registers behind the controls
+       get their own clock buffer from the clock pin after clock tree synthesis, so their clock
+       arrives about 0.25 ns earlier at slow, the ports are buffered with ``buf_4`` and registers
+       that reset high are built from reset flip-flops with inverters. The constraint file's budgets
+       are unchanged.
+     - rows ``setup_slack_slow`` and ``setup_slack_margin`` (own, at least 0.5 ns)
+     - R14_STATUS
+   * - R15
+     - AVDD draws a 14 mA spike at the DAC release and 7 mA at CONNECT (fast), each under 1 ns, from
+       a bench supply of 0.2 Ω with no inductance, and the macro holds no AVDD decoupling. With a bond
+       wire near 1 nH the spikes would ring on AVDD inside the macro.
+     - minor
+     - The macro gets its own AVDD decoupling, sized from the spike charge, and the converter runs
+       once with a supply of 1 nH and 0.5 Ω.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``avdd_decoupling`` stands in ``signoff/pending``.
+   * - M1
+     - Turning the bias fully off in standby makes the wake last about 14 µs at slow, because the
+       trim gate line carries about 39 pF and only the 5 µA sink moves it.
+     - serious
+     - Standby opens only the output branches, the 80 µA tail by a PMOS switch on the mirror's
+       drain side and each trim cell by a switch between its units and its steering pair. The
+       reference diodes keep 10 µA and 5 µA, so the gate lines hold their level. A 39-unit MOS
+       capacitor on the trim gate line takes back the channel charge that the cells' units give up
+       at a wake.
+     - row ``wake_offset_shift`` (own, ``wake`` at three corners)
+     - M1_STATUS
+   * - M2
+     - Only START waited for the wake. A CAL_REQ from idle would search with no trim current, and
+       CONTINUOUS set from idle would convert before the wake. TRIM_MID and CENTRE were reloaded only
+       in reset.
+     - serious
+     - Every frame or search after standby waits the same W clocks, every search starts from TRIM_MID
+       with CENTRE cleared, and RST_N low holds STANDBY low.
+     - row ``logic_bench`` (the request mode bench around the model), the planted fault of a search
+       that keeps the old trim, and ``test_logic.tcl``
+     - M2_STATUS
+   * - M3
+     - A START during the power-up search was ignored while BUSY, so a host would wait forever.
+     - serious
+     - One table gives the effect of START and CAL_REQ in each state. A START during a wake or search
+       is held, and BUSY stays high until its MEAN_VALID.
+     - row ``logic_bench``
+     - M3_STATUS
+   * - M4
+     - A bench of a 14 µs wake would need about 2,050 clocks a corner, far over the 6 CPU-minute cap,
+       and a floating gate line's droop makes any simulated idle too short to be honest.
+     - serious
+     - With the diodes kept on nothing droops. W and the offset shift come from a block bench that
+       starts in the standby operating point, and one whole-circuit request run per corner stays
+       under the cap.
+     - ``wake`` and ``request`` at three corners, and the CPU table of the results
+     - M4_STATUS
+   * - M5
+     - The idle budget counted only AVDD, while the VCM divider draws 14 µA from VREF and the bench
+       keeps 10 µA in IREF.
+     - minor
+     - The request bench reports the idle AVDD, VREF and IREF currents at three corners.
+     - row ``standby_current`` (own, at typical), and the figures printed at every corner
+     - M5_STATUS
+   * - M6
+     - START acted on its level, so a host that clears it late gets a second reading.
+     - minor
+     - A reading starts on a rising edge of START.
+     - row ``logic_bench``, and the planted case of START taken on its level in ``test_logic.tcl``
+     - M6_STATUS
+   * - M7
+     - A CAL_REQ in the middle of an averaged reading would split it between two trim codes.
+     - minor
+     - In request mode a CAL_REQ waits for MEAN_VALID, and in continuous mode the averaging group
+       restarts after the search.
+     - row ``logic_bench``, and the planted cases of a split reading and of a group that waits in
+       ``test_logic.tcl``
+     - M7_STATUS

@@ -181,3 +181,31 @@ proc plot::level_errors {log stimulus} {
     }
     return $errors
 }
+
+# Read the idle AVDD current and the charge of a one-conversion reading from the request bench
+proc plot::reading_figures {path} {
+    if {![file readable $path]} {
+        error "no request measurement at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures {}
+    foreach name {i_avdd_idle_ua q_reading_pc} {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value] || $value <= 0} {
+            error "$path gives no $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# AVDD power in microwatts at a reading rate, from the idle current and the charge of a reading
+proc plot::reading_power_uw {supply_v idle_ua charge_pc rate_hz} {
+    foreach value [list $supply_v $idle_ua $charge_pc $rate_hz] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "reading power needs non-negative numbers, not $value"
+        }
+    }
+    return [expr {$supply_v * ($idle_ua + $charge_pc * 1e-6 * $rate_hz)}]
+}

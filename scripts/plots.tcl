@@ -8,7 +8,7 @@ source [file join $scripts plot_data.tcl]
 set root [file dirname $scripts]
 set work [file join $root build plots]
 set images [file join $root doc img]
-set names {sine offsets levels spectrum linearity}
+set names {sine offsets levels spectrum linearity power}
 
 # Print the usage and stop
 proc usage {} {
@@ -203,6 +203,31 @@ set ylabel 'INL (LSB)'
 set xlabel 'code'
 plot '$data' using 1:3 with lines lc rgb '#c03020'
 unset multiplot
+"
+}
+
+# Draw the AVDD power against the reading rate in request mode at typical
+# A reading of one conversion takes 17 clocks from the edge that takes START to standby again, so
+# the rate stops at 16 MHz / 17.
+proc draw_power {spec} {
+    set folder [plot::run_folder $spec request typical]
+    set figures [plot::reading_figures [file join $folder post.log]]
+    set idle [dict get $figures i_avdd_idle_ua]
+    set charge [dict get $figures q_reading_pc]
+    puts "power: idle $idle uA and $charge pC a reading at typical, from [show $folder]"
+    set lines {}
+    foreach exponent {0 0.5 1 1.5 2 2.5 3 3.5 4 4.5 5 5.5} {
+        set rate [expr {10 ** $exponent}]
+        lappend lines "$rate [plot::reading_power_uw 1.8 $idle $charge $rate]"
+    }
+    set top [expr {16e6 / 17}]
+    lappend lines "$top [plot::reading_power_uw 1.8 $idle $charge $top]"
+    set data [file join $::work power.dat]
+    write_lines $data $lines
+    plot_png power_rate.png {reading rate (readings/s)} {AVDD power (uW)} {top left} "
+set logscale xy
+set xrange \[1:2e6\]
+plot '$data' using 1:2 with linespoints pt 7 ps 0.6 lc rgb '#3060c0' title 'one conversion a reading, typical'
 "
 }
 

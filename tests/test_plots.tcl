@@ -185,6 +185,34 @@ test levels-run {a recorded converter run gives its codes against the ideal} -bo
     lmap entry $errors {lindex $entry 3}
 } -result {0 1}
 
+# Power against reading rate
+puts "testing the power against reading rate"
+test reading-figures {the idle current and the charge of a reading are read} -body {
+    set path [makeFile "i_avdd_idle_ua = 16.843\ni_vref_idle_ua = 14.399\nq_reading_pc = 145.005\n" request_post.log]
+    set figures [plot::reading_figures $path]
+    list [dict get $figures i_avdd_idle_ua] [dict get $figures q_reading_pc]
+} -result {16.843 145.005}
+test reading-figures-missing {a missing measurement fails} -body {
+    plot::reading_figures /nonexistent/post.log
+} -returnCodes error -match glob -result {no request measurement*}
+test reading-figures-garbled {a charge that is not a number fails} -body {
+    set path [makeFile "i_avdd_idle_ua = 16.843\nq_reading_pc = 14x\n" request_garbled.log]
+    plot::reading_figures $path
+} -returnCodes error -match glob -result {*gives no q_reading_pc}
+test reading-figures-absent {a log without the idle current fails} -body {
+    set path [makeFile "q_reading_pc = 145.005\n" request_short.log]
+    plot::reading_figures $path
+} -returnCodes error -match glob -result {*gives no i_avdd_idle_ua}
+test reading-power-idle {at no reading the power is the idle current times the supply} -body {
+    format %.3f [plot::reading_power_uw 1.8 16.0 145.0 0]
+} -result 28.800
+test reading-power-rate {at 10 kHz 145 pC adds 1.45 uA} -body {
+    format %.3f [plot::reading_power_uw 1.8 16.0 145.0 1e4]
+} -result 31.410
+test reading-power-negative {a negative rate fails} -body {
+    plot::reading_power_uw 1.8 16.0 145.0 -1
+} -returnCodes error -match glob -result {*non-negative*}
+
 # Whole script, on inputs that must stop it before anything is drawn
 puts "running the plot script on bad inputs"
 set command [file join $here .. scripts plots.tcl]
