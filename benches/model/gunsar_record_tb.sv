@@ -35,7 +35,7 @@ module gunsar_record_tb;
     string mode, codes_path, levels_path;
     int    shape;
     int    count;
-    real   amplitude, frequency, start, stop;
+    real   amplitude, frequency, ramp_start, ramp_stop;
     real   levels [$];
     real   calibrated_ns;
     int    taken = 0;
@@ -69,8 +69,8 @@ module gunsar_record_tb;
             case (shape)
                 SINE: apply(amplitude * $sin(2.0 * PI * frequency * seconds),
                               amplitude * 2.0 * PI * frequency * $cos(2.0 * PI * frequency * seconds));
-                RAMP: apply(start + (stop - start) * ($realtime - calibrated_ns) / (count * 1000.0),
-                              (stop - start) / (count * 1e-6));
+                RAMP: apply(ramp_start + (ramp_stop - ramp_start) * ($realtime - calibrated_ns) / (count * 1000.0),
+                              (ramp_stop - ramp_start) / (count * 1e-6));
                 LEVELS: apply(levels[taken < levels.size() ? taken : levels.size() - 1], 0.0);
             endcase
         end
@@ -106,8 +106,8 @@ module gunsar_record_tb;
                 $fatal(1, "gunsar_record_tb: a sine needs +count=, +amplitude= and +frequency=");
         end else if (mode == "ramp") begin
             shape = RAMP;
-            if (!$value$plusargs("count=%d", count) || !$value$plusargs("start=%g", start)
-                    || !$value$plusargs("stop=%g", stop))
+            if (!$value$plusargs("count=%d", count) || !$value$plusargs("start=%g", ramp_start)
+                    || !$value$plusargs("stop=%g", ramp_stop))
                 $fatal(1, "gunsar_record_tb: a ramp needs +count=, +start= and +stop=");
         end else if (mode == "levels") begin
             shape = LEVELS;
