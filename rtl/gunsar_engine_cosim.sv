@@ -61,8 +61,61 @@ module gunsar_engine_cosim (
         end
     end
 
+    // Count a requested search's clocks from the edge that took its CAL_REQ
+    integer edges;
+    integer request_edge;
+    logic   requested;
+    logic   searching;
+
+    initial begin
+        edges = 0;
+        request_edge = 0;
+        requested = 1'b0;
+        searching = 1'b0;
+    end
+
+    always @(posedge clk) begin
+        edges = edges + 1;
+        if (searching) begin
+            $fdisplay(log_file, "search %0.3f", $realtime); $fflush(log_file);
+            searching = 1'b0;
+        end
+    end
+
+    // Read the held request between edges, where the engine's registers are settled
+    always @(negedge clk) begin
+        if (engine.cal_held && !requested) begin
+            requested = 1'b1;
+            request_edge = edges;
+        end
+    end
+
+    always @(negedge cal_done) begin
+        if (rst_n && requested) searching = 1'b1;
+    end
+
     always @(posedge cal_done) begin
-        $fdisplay(log_file, "cal_done %0.3f clocks %0d trim %0d", $realtime, clocks, trim); $fflush(log_file);
+        if (requested) begin
+            $fdisplay(log_file, "cal_done %0.3f clocks %0d trim %0d", $realtime, edges - request_edge + 1, trim);
+            requested = 1'b0;
+        end else begin
+            $fdisplay(log_file, "cal_done %0.3f clocks %0d trim %0d", $realtime, clocks, trim);
+        end
+        $fflush(log_file);
+    end
+
+    always @(negedge rst_n) requested = 1'b0;
+
+    always @(standby) begin
+        $fdisplay(log_file, "standby %0.3f %0d", $realtime, standby); $fflush(log_file);
+    end
+
+    always @(busy) begin
+        $fdisplay(log_file, "busy %0.3f %0d", $realtime, busy); $fflush(log_file);
+    end
+
+    always @(posedge mean_valid) begin
+        $fdisplay(log_file, "mean %0.3f %0d", $realtime, mean); $fflush(log_file);
     end
 
     always @(posedge valid) begin

@@ -34,12 +34,20 @@ proc run_bench {name figure sources arguments} {
     return $value
 }
 
-# Run the reset test and the model bench, then print both figures
+# Run the reset test, the equivalence run and the two model benches, then print both figures
 set unknown [run_bench reset unknown_outputs \
     [list $engine [file join $root benches logic gunsar_engine_reset_tb.sv]] {}]
+set mismatches [run_bench equivalence mismatches \
+    [list $engine [file join $root benches logic gunsar_engine_reference.sv] \
+         [file join $root benches logic gunsar_engine_equivalence_tb.sv]] {}]
 set failures [run_bench model failures \
     [list $engine $model [file join $root benches logic gunsar_model_tb.sv]] \
     [list +parameters=$parameters +seed=1]]
+set mode_failures [run_bench modes failures \
+    [list $engine $model [file join $root benches logic gunsar_modes_tb.sv]] \
+    [list +parameters=$parameters +seed=1]]
 
+puts "continuous mode against the engine before the modes: $mismatches mismatches"
+puts "model bench: $failures failures, request mode bench: $mode_failures failures"
 puts "unknown_outputs = $unknown"
-puts "failures = $failures"
+puts "failures = [expr {$failures + $mode_failures + $mismatches}]"

@@ -85,12 +85,12 @@ test fault-search {a trim search that keeps the wrong bits fails the calibration
     list [regexp {trim 0 } $output] [expr {[failures $output] >= 2}]
 } -result {1 1}
 test fault-valid {VALID held for two clocks fails the VALID check} -body {
-    set output [model_bench [mutant valid_long "valid     <= (phase == 4'd15);" \
-                                "valid     <= (phase == 4'd15) || (phase == 4'd0);"] $nominal]
+    set output [model_bench [mutant valid_long "valid      <= frame_end;" \
+                                "valid      <= frame_end || (phase == 4'd0);"] $nominal]
     regexp {VALID: \d+ pulses, one clock high and 16 clocks apart, [1-9]\d* misses} $output
 } -result 1
 test fault-reset {CAL_DONE without its reset fails} -body {
-    expr {[failures [model_bench [mutant cal_done_free "cal_done  <= 1'b0;" ""] $nominal]] > 0}
+    expr {[failures [model_bench [mutant cal_done_free "cal_done   <= 1'b0;" ""] $nominal]] > 0}
 } -result 1
 
 # Bad parameter files

@@ -24,9 +24,10 @@ module gunsar_engine_reset_tb;
 
     // Count unknown output bits
     function automatic int unknown_bits();
-        logic [47:0] outputs;
+        logic [64:0] outputs;
         int count;
-        outputs = {sample, track, connect, up_p, up_n, en, trim, centre, cal_done, code, valid};
+        outputs = {sample, track, connect, up_p, up_n, en, trim, centre, cal_done, code, valid,
+                   busy, mean, mean_valid, standby};
         count = 0;
         foreach (outputs[bit_index]) begin
             if ($isunknown(outputs[bit_index])) count++;
