@@ -38,6 +38,23 @@ if {[catch {
     puts "model step codes [lrange $model $last+1 end]"
     puts "model trim code $trim"
     puts "agreement_lsb = [gunsar::agreement $model_levels [lrange $transistor 0 $last]]"
+
+    # Place the transition across the steps on both, and withhold the gap if either lies beyond them
+    set steps [dict get $stimulus steps]
+    set shifts [dict create]
+    foreach {name codes} [list transistor [lrange $transistor $last+1 end] model [lrange $model $last+1 end]] {
+        lassign [gunsar::transition_shift $codes $steps [dict get $stimulus lsb]] shift code beyond
+        if {$beyond} {
+            puts [format "no transition_%s_lsb: the transition into code %d lies at least %.3f LSB %s ideal" \
+                $name $code [expr {abs($shift)}] [expr {$shift < 0 ? "below" : "above"}]]
+        } else {
+            dict set shifts $name $shift
+            puts [format "transition_%s_lsb = %.3f" $name $shift]
+        }
+    }
+    if {[dict size $shifts] == 2} {
+        puts [format "transition_gap_lsb = %.3f" [gunsar::transition_gap [dict get $shifts transistor] [dict get $shifts model]]]
+    }
 } message]} {
     puts stderr "converter_bench.tcl: $message"
     exit 1

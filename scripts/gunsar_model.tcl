@@ -440,3 +440,13 @@ proc gunsar::agreement {model transistor} {
     }
     return $worst
 }
+
+# Distance between two transition shifts in LSB
+proc gunsar::transition_gap {first second} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value]} {
+            error "unreadable transition shift $value"
+        }
+    }
+    return [expr {abs($first - $second)}]
+}

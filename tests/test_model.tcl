@@ -271,4 +271,16 @@ test agreement-count {unequal lists fail} -body {
     gunsar::agreement {60 190} {60 190 320}
 } -returnCodes error -match glob -result {*2 model codes for 3 transistor codes*}
 
+
+# Transition gap
+test gap-above {a model transition above the transistors' gives their distance} -body {
+    gunsar::transition_gap -0.25 0.5
+} -result 0.75
+test gap-below {a model transition below the transistors' gives the same distance} -body {
+    gunsar::transition_gap 0.5 -0.25
+} -result 0.75
+test gap-garbled {an unreadable shift fails} -body {
+    gunsar::transition_gap 0.25 none
+} -returnCodes error -match glob -result {*unreadable transition shift none*}
+
 cleanupTests
