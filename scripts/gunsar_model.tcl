@@ -450,3 +450,43 @@ proc gunsar::transition_gap {first second} {
     }
     return [expr {abs($first - $second)}]
 }
+
+# Read a record of MEAN values, one a line, in codes
+# MEAN carries four fraction bits, so a record of single codes reads back as those codes.
+proc gunsar::read_means {path count} {
+    set means {}
+    foreach {number line fields} [record_lines $path "mean record"] {
+        set line [string trim $line]
+        if {![string is integer -strict $line] || $line < 0 || $line >= 16384} {
+            error "unreadable line $number of $path: $line"
+        }
+        lappend means [expr {$line / 16.0}]
+    }
+    if {[llength $means] != $count} {
+        error "$path holds [llength $means] means, not $count"
+    }
+    return $means
+}
+
+# Sample standard deviation
+proc gunsar::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a standard deviation needs at least two values, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ($count - 1))}]
+}
+
+# Spread of averaged readings against that of single codes
+proc gunsar::mean_sigma_ratio {means codes} {
+    set single [sigma $codes]
+    if {$single == 0} {
+        error "the single codes do not vary, so the averaging gain cannot be read"
+    }
+    return [expr {[sigma $means] / $single}]
+}

@@ -158,8 +158,8 @@ proc gunsar::model_seed {} {
     return 1
 }
 
-# Run the model testbench and return its codes
-proc gunsar::model_run {folder name count arguments} {
+# Run the model testbench and return its codes, or what the reader makes of its record
+proc gunsar::model_run {folder name count arguments {reader read_codes}} {
     puts "running the model: $name"
     set start [clock milliseconds]
     set codes_path [file join $folder $name.codes]
@@ -175,5 +175,5 @@ proc gunsar::model_run {folder name count arguments} {
     regexp {trim code (\d+)} $text -> trim
     puts [format "model run %s took %.1f s, trim code %s" $name \
         [expr {([clock milliseconds] - $start) / 1000.0}] $trim]
-    return [list [read_codes $codes_path $count] $trim]
+    return [list [$reader $codes_path $count] $trim]
 }

@@ -8,6 +8,9 @@ set cycles 1793
 set sample_rate 1e6
 set amplitude 1.17
 set hits 16
+set singles 4096
+set groups 1024
+set noisy_level [expr {68.5 * $gunsar::lsb}]
 
 if {[catch {
     set folder [gunsar::setting SIGNOFF_DIR]
@@ -28,6 +31,13 @@ if {[catch {
     set ramp_end [expr {$gunsar::full_scale_codes / 2 * $gunsar::lsb + $overrange}]
     lassign [gunsar::model_run $folder ramp $ramp_count \
         [list +mode=ramp +count=$ramp_count +start=-$ramp_end +stop=$ramp_end]] ramp_codes
+
+    # Noisy level at the centre of code 580, single codes and then means of 16
+    set noisy [list +mode=noisy +level=$noisy_level +sigma=$gunsar::lsb]
+    lassign [gunsar::model_run $folder single $singles \
+        [concat $noisy +count=$singles +average=0] gunsar::read_means] single_codes
+    lassign [gunsar::model_run $folder means $groups \
+        [concat $noisy +count=$groups +average=4] gunsar::read_means] means
 } message]} {
     puts stderr "model_bench.tcl: $message"
     exit 1
@@ -78,6 +88,13 @@ if {[catch {gunsar::sine_fit $sine_codes $cycles} fit]} {
 } else {
     puts [format "sinad_db = %.3f" [dict get $fit sinad_db]]
     puts [format "enob = %.4f" [dict get $fit enob]]
+}
+if {[catch {gunsar::mean_sigma_ratio $means $single_codes} ratio]} {
+    puts "no mean_sigma_ratio: $ratio"
+} else {
+    puts [format "single code sigma %.4f LSB over %d codes, mean sigma %.4f LSB over %d means of 16" \
+        [gunsar::sigma $single_codes] $singles [gunsar::sigma $means] $groups]
+    puts [format "mean_sigma_ratio = %.4f" $ratio]
 }
 if {$density ne ""} {
     puts [format "dnl_lsb = %.4f" [dict get $density worst_dnl]]

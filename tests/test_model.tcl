@@ -283,4 +283,33 @@ test gap-garbled {an unreadable shift fails} -body {
     gunsar::transition_gap 0.25 none
 } -returnCodes error -match glob -result {*unreadable transition shift none*}
 
+# Averaged readings
+test means-read {MEAN values are read in codes} -body {
+    gunsar::read_means [file join $here cases model_means_ok means.txt] 4
+} -result {581.0 580.5 580.0625 1023.9375}
+test means-garbled {a garbled MEAN fails} -body {
+    gunsar::read_means [file join $here cases model_means_garbled means.txt] 4
+} -returnCodes error -match glob -result {*unreadable line 3*}
+test means-short {a short record fails} -body {
+    gunsar::read_means [file join $here cases model_means_ok means.txt] 5
+} -returnCodes error -match glob -result {*holds 4 means, not 5*}
+test means-absent {no record fails} -body {
+    gunsar::read_means [file join $here cases no_such_file.txt] 4
+} -returnCodes error -match glob -result {no mean record*}
+test sigma-known {the sample standard deviation divides by one less than the count} -body {
+    format %.5f [gunsar::sigma {1 2 3 4}]
+} -result 1.29099
+test sigma-short {a single value fails} -body {
+    gunsar::sigma {580}
+} -returnCodes error -match glob -result {*at least two values*}
+test ratio-quarter {means of a quarter of the spread give 0.25} -body {
+    format %.4f [gunsar::mean_sigma_ratio {580.25 580.75 580.25 580.75} {579 581 579 581}]
+} -result 0.2500
+test ratio-order {the means come first} -body {
+    format %.4f [gunsar::mean_sigma_ratio {579 581 579 581} {580.25 580.75 580.25 580.75}]
+} -result 4.0000
+test ratio-flat {single codes that never vary fail} -body {
+    gunsar::mean_sigma_ratio {580 580.5} {580 580 580}
+} -returnCodes error -match glob -result {*do not vary*}
+
 cleanupTests

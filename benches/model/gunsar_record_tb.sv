@@ -32,10 +32,13 @@ module gunsar_record_tb;
     localparam int SINE = 0;
     localparam int RAMP = 1;
     localparam int LEVELS = 2;
+    localparam int NOISY = 3;
     string mode, codes_path, levels_path;
     int    shape;
     int    count;
     real   amplitude, frequency, ramp_start, ramp_stop;
+    real   level, sigma, drawn = 0.0;
+    int    noise_seed;
     real   levels [$];
     real   calibrated_ns;
     int    taken = 0;
@@ -72,10 +75,13 @@ module gunsar_record_tb;
                 RAMP: apply(ramp_start + (ramp_stop - ramp_start) * ($realtime - calibrated_ns) / (count * 1000.0),
                               (ramp_stop - ramp_start) / (count * 1e-6));
                 LEVELS: apply(levels[taken < levels.size() ? taken : levels.size() - 1], 0.0);
+                NOISY: apply(level + drawn, 0.0);
             endcase
         end
-        if (valid) begin
-            $fdisplay(codes_file, "%0d", code);
+
+        // A noisy level records MEAN, which equals the code shifted by four without averaging
+        if (shape == NOISY ? mean_valid : valid) begin
+            $fdisplay(codes_file, "%0d", shape == NOISY ? mean : code);
             recorded++;
             if (recorded == count) begin
                 $fclose(codes_file);
@@ -88,6 +94,11 @@ module gunsar_record_tb;
     // Count the samples taken, so that each level is held for one conversion
     always @(negedge model.sample) begin
         if (cal_done) taken++;
+    end
+
+    // Draw the input noise as tracking starts, so that it holds through each sample
+    always @(posedge model.sample) begin
+        if (shape == NOISY) drawn = sigma * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
     end
 
     always @(posedge cal_done) begin
@@ -115,6 +126,15 @@ module gunsar_record_tb;
                 $fatal(1, "gunsar_record_tb: levels need +levels=");
             read_levels(levels_path);
             count = levels.size();
+        end else if (mode == "noisy") begin
+            shape = NOISY;
+            if (!$value$plusargs("count=%d", count) || !$value$plusargs("level=%g", level)
+                    || !$value$plusargs("sigma=%g", sigma) || !$value$plusargs("average=%d", average))
+                $fatal(1, "gunsar_record_tb: a noisy level needs +count=, +level=, +sigma= and +average=");
+
+            // Keep the input noise apart from the model's own, which starts from the same seed
+            if (!$value$plusargs("seed=%d", noise_seed)) noise_seed = 1;
+            noise_seed = noise_seed ^ 32'h5a5a_0001;
         end else begin
             $fatal(1, "gunsar_record_tb: unknown mode %s", mode);
         end
