@@ -34,7 +34,7 @@ module gunsar_model (
     real vref, temp_c;
     real cap [0:1][0:9];
     real parasitic [0:1];
-    real offset, centre_offset, noise;
+    real offset, centre_offset, noise, wake_offset;
     real trim_offset [0:127];
     int  tracking_count;
     real tracking_vin [0:TRACKING_POINTS-1];
@@ -50,10 +50,10 @@ module gunsar_model (
 
     // Read the parameter file, and stop on an unknown, short or missing entry
     task automatic read_parameters(input string path);
-        string names [0:10] = '{"vref", "temp_c", "cap_p", "cap_n", "parasitic_p", "parasitic_n",
-                                "offset", "centre_offset", "noise", "trim_offset", "tracking"};
-        int expected [0:10] = '{1, 1, 10, 10, 1, 1, 1, 1, 1, 128, 0};
-        bit seen [0:10];
+        string names [0:11] = '{"vref", "temp_c", "cap_p", "cap_n", "parasitic_p", "parasitic_n",
+                                "offset", "centre_offset", "noise", "trim_offset", "tracking", "wake_offset"};
+        int expected [0:11] = '{1, 1, 10, 10, 1, 1, 1, 1, 1, 128, 0, 1};
+        bit seen [0:11];
         integer file, count, index, entry;
         real value;
         real values [0:MAX_VALUES-1];
@@ -109,6 +109,7 @@ module gunsar_model (
                     tracking_vin[index] = values[2 * index + 1];
                     tracking_delay[index] = values[2 * index + 2];
                 end
+                11: wake_offset = values[0];
             endcase
             seen[entry] = 1'b1;
         end
@@ -174,9 +175,15 @@ module gunsar_model (
         return sum / whole[side];
     endfunction
 
-    // Comparator threshold: offset before trim, the trim code's shift and the centring cell
+    // Mark the first frame or search after standby, which decides before the wake shift has gone
+    logic woken = 1'b0;
+
+    always @(negedge standby) woken <= 1'b1;
+    always @(posedge valid or posedge cal_done) woken <= 1'b0;
+
+    // Comparator threshold: offset before trim, the trim code's shift, the centring cell and the wake
     function automatic real threshold();
-        return offset + trim_offset[trim] + (centre ? centre_offset : 0.0);
+        return offset + trim_offset[trim] + (centre ? centre_offset : 0.0) + (woken ? wake_offset : 0.0);
     endfunction
 
     initial begin

@@ -266,9 +266,22 @@ proc gunsar::search_offset {trials step middle centre} {
     return [switching_input $pairs [expr {1.5 * $step}]]
 }
 
+# Comparator offset shift after a wake, in volts, from the wake deck's log
+proc gunsar::wake_shift {text} {
+    set found [regexp -all -inline -line {^offset_shift_mv = (.*)$} $text]
+    if {[llength $found] != 2} {
+        error "the wake log gives [expr {[llength $found] / 2}] offset shifts, not one"
+    }
+    set value [string trim [lindex $found 1]]
+    if {![string is double -strict $value]} {
+        error "unreadable offset shift in the wake log: $value"
+    }
+    return [expr {$value * 1e-3}]
+}
+
 # Write the model's parameter file, each name followed by its numbers
 proc gunsar::write_parameters {path parameters} {
-    set order {vref temp_c cap_p cap_n parasitic_p parasitic_n offset centre_offset noise trim_offset tracking}
+    set order {vref temp_c cap_p cap_n parasitic_p parasitic_n offset centre_offset noise trim_offset tracking wake_offset}
     set handle [open $path w]
     foreach name $order {
         if {![dict exists $parameters $name]} {

@@ -114,6 +114,7 @@ proc gunsar::offset_run {folder balance} {
 
 # Run the block simulations and return the model's parameters with a few figures beside them
 proc gunsar::block_parameters {folder} {
+    variable root
     spice_settings $folder
 
     # Capacitor DAC and sampling network
@@ -139,6 +140,13 @@ proc gunsar::block_parameters {folder} {
     # Comparator with its latch
     compile_logic $folder
     dict set parameters offset [offset_run $folder $balance]
+
+    # Comparator waking from standby
+    # A missing deck stops the run, since a shift of zero would pass for a measured one.
+    if {![file exists [file join $root benches wake.spice]]} {
+        error "benches/wake.spice is missing, so the model has no offset shift after a wake"
+    }
+    dict set parameters wake_offset [wake_shift [run_deck $folder wake benches/wake.spice "offset_shift_mv = "]]
 
     dict set parameters vref 1.2
     dict set parameters temp_c [setting SIGNOFF_TEMP]

@@ -81,6 +81,7 @@ puts [format "offset_mv = %.4f" [expr {[dict get $parameters offset] * 1e3}]]
 puts [format "centre_offset_mv = %.4f" [expr {[dict get $parameters centre_offset] * 1e3}]]
 puts [format "noise_uv = %.2f" [expr {[dict get $parameters noise] * 1e6}]]
 puts [format "tracking_spread_ns = %.4f" [expr {[dict get $figures spread] * 1e9}]]
+puts [format "wake_offset_mv = %.4f" [expr {[dict get $parameters wake_offset] * 1e3}]]
 
 # Figures of the rows
 if {[catch {gunsar::sine_fit $sine_codes $cycles} fit]} {

@@ -136,7 +136,7 @@ test offset-none {a search that never crossed fails} -body {
 proc write_case {} {
     set parameters [dict create vref 1.2 temp_c 27 cap_p [lrepeat 10 1e-14] cap_n [lrepeat 10 1e-14] \
         parasitic_p 3e-13 parasitic_n 3e-13 offset -0.0095 centre_offset -0.00055 noise 1.3e-4 \
-        trim_offset [lrepeat 128 0.0] tracking {{0 1.5e-9} {1.2 1.7e-9}}]
+        trim_offset [lrepeat 128 0.0] tracking {{0 1.5e-9} {1.2 1.7e-9}} wake_offset 3.5e-4]
     return $parameters
 }
 test parameters-format {each name is followed by its numbers, tracking by its count} -body {
@@ -146,7 +146,7 @@ test parameters-format {each name is followed by its numbers, tracking by its co
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
     list [llength $lines] [lindex $lines 0] [lindex $lines end] [llength [lindex $lines 9]]
-} -result {11 {vref 1.2} {tracking 2 0 1.5e-09 1.2 1.7e-09} 129}
+} -result {12 {vref 1.2} {wake_offset 0.00035} 129}
 test parameters-missing {a missing parameter fails} -body {
     set parameters [write_case]
     dict unset parameters noise
@@ -282,6 +282,20 @@ test gap-below {a model transition below the transistors' gives the same distanc
 test gap-garbled {an unreadable shift fails} -body {
     gunsar::transition_gap 0.25 none
 } -returnCodes error -match glob -result {*unreadable transition shift none*}
+
+# Offset shift after a wake
+test wake-read {the shift is read in millivolts and kept in volts} -body {
+    format %.3e [gunsar::wake_shift "offset shift with a wait of 2 clocks: 0.4 mV\noffset_shift_mv = -0.35\noffset_shift_lsb = 0.149\n"]
+} -result -3.500e-04
+test wake-missing {a log without the shift fails} -body {
+    gunsar::wake_shift "tail_settle_ns = 120\n"
+} -returnCodes error -match glob -result {*gives 0 offset shifts*}
+test wake-garbled {an unreadable shift fails} -body {
+    gunsar::wake_shift "offset_shift_mv = nan0x\n"
+} -returnCodes error -match glob -result {*unreadable offset shift*}
+test wake-twice {a log with two shifts fails} -body {
+    gunsar::wake_shift "offset_shift_mv = 0.1\noffset_shift_mv = 0.2\n"
+} -returnCodes error -match glob -result {*gives 2 offset shifts*}
 
 # Averaged readings
 test means-read {MEAN values are read in codes} -body {

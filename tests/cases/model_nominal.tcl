@@ -53,5 +53,8 @@ for {set first 0} {$first < 128} {incr first 8} {
 puts $handle ""
 puts $handle "# Tracking delay against one side's input, three points (V, s)"
 puts $handle "tracking 3 0.0 1.9e-9 0.6 2.0e-9 1.2 2.1e-9"
+puts $handle ""
+puts $handle "# Comparator offset shift through the first frame or search after standby, none here (V)"
+puts $handle "wake_offset 0.0"
 close $handle
 puts "wrote $path"
