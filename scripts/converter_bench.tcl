@@ -49,7 +49,7 @@ if {[catch {
                 $name $code [expr {abs($shift)}] [expr {$shift < 0 ? "below" : "above"}]]
         } else {
             dict set shifts $name $shift
-            puts [format "transition_%s_lsb = %.3f" $name $shift]
+            puts [format "transition_%s_lsb = %.3f" $name [expr {abs($shift) < 5e-4 ? 0.0 : $shift}]]
         }
     }
     if {[dict size $shifts] == 2} {
