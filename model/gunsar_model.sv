@@ -26,6 +26,7 @@ module gunsar_model (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam int  DUMMY = 9;
     localparam int  TRACKING_POINTS = 32;
+    localparam int  INJECTION_POINTS = 16;
     localparam int  MAX_VALUES = 128;
     localparam int  SIDE_P = 0;
     localparam int  SIDE_N = 1;
@@ -39,6 +40,10 @@ module gunsar_model (
     int  tracking_count;
     real tracking_vin [0:TRACKING_POINTS-1];
     real tracking_delay [0:TRACKING_POINTS-1];
+    int  injection_count;
+    real injection_vin [0:INJECTION_POINTS-1];
+    real injection_step [0:INJECTION_POINTS-1];
+    real injection_search;
     int  seed;
 
     // Engine, the product's own logic
@@ -50,10 +55,11 @@ module gunsar_model (
 
     // Read the parameter file, and stop on an unknown, short or missing entry
     task automatic read_parameters(input string path);
-        string names [0:11] = '{"vref", "temp_c", "cap_p", "cap_n", "parasitic_p", "parasitic_n",
-                                "offset", "centre_offset", "noise", "trim_offset", "tracking", "wake_offset"};
-        int expected [0:11] = '{1, 1, 10, 10, 1, 1, 1, 1, 1, 128, 0, 1};
-        bit seen [0:11];
+        string names [0:13] = '{"vref", "temp_c", "cap_p", "cap_n", "parasitic_p", "parasitic_n",
+                                "offset", "centre_offset", "noise", "trim_offset", "tracking", "wake_offset",
+                                "injection", "injection_search"};
+        int expected [0:13] = '{1, 1, 10, 10, 1, 1, 1, 1, 1, 128, 0, 1, 0, 1};
+        bit seen [0:13];
         integer file, count, index, entry;
         real value;
         real values [0:MAX_VALUES-1];
@@ -91,6 +97,13 @@ module gunsar_model (
                 if (tracking_count < 2 || tracking_count > TRACKING_POINTS)
                     $fatal(1, "gunsar_model: tracking needs 2 to %0d points in %s", TRACKING_POINTS, path);
             end
+            if (key == "injection") begin
+                injection_count = $rtoi(values[0]);
+                count--;
+                expected[entry] = 2 * injection_count;
+                if (injection_count < 2 || injection_count > INJECTION_POINTS)
+                    $fatal(1, "gunsar_model: injection needs 2 to %0d points in %s", INJECTION_POINTS, path);
+            end
             if (count != expected[entry])
                 $fatal(1, "gunsar_model: parameter %s in %s has %0d values, not %0d", key, path, count, expected[entry]);
 
@@ -110,6 +123,11 @@ module gunsar_model (
                     tracking_delay[index] = values[2 * index + 2];
                 end
                 11: wake_offset = values[0];
+                12: for (index = 0; index < injection_count; index++) begin
+                    injection_vin[index] = values[2 * index + 1];
+                    injection_step[index] = values[2 * index + 2];
+                end
+                13: injection_search = values[0];
             endcase
             seen[entry] = 1'b1;
         end
@@ -134,6 +152,18 @@ module gunsar_model (
                        * (vin - tracking_vin[index - 1]) / (tracking_vin[index] - tracking_vin[index - 1]);
         end
         return tracking_delay[tracking_count - 1];
+    endfunction
+
+    // Injection of the top-plate switches at a differential input, interpolated in the simulated table
+    function automatic real injection_at(real vin);
+        int index;
+        if (vin <= injection_vin[0]) return injection_step[0];
+        for (index = 1; index < injection_count; index++) begin
+            if (vin <= injection_vin[index])
+                return injection_step[index - 1] + (injection_step[index] - injection_step[index - 1])
+                       * (vin - injection_vin[index - 1]) / (injection_vin[index] - injection_vin[index - 1]);
+        end
+        return injection_step[injection_count - 1];
     endfunction
 
     // Whole capacitance on each top plate, the units and the parasitic, summed once read
@@ -195,15 +225,19 @@ module gunsar_model (
         dout = 1'b0;
     end
 
+    // Top-plate difference that the opening switches leave, held until the next sample
+    real injected = 0.0;
+
     always @(negedge sample) begin
         take_sample(SIDE_P, vinp, slope_p);
         take_sample(SIDE_N, vinn, slope_n);
+        injected = track ? injection_at(vinp - vinn) : injection_search;
     end
 
     // Fire the latch: the comparator's positive input is the N top plate
     always @(posedge clk) begin
         if (rst_n && en) begin
-            dout <= (top(SIDE_N) - top(SIDE_P) + noise * gauss()) > threshold();
+            dout <= (top(SIDE_N) - top(SIDE_P) + injected + noise * gauss()) > threshold();
         end
     end
 

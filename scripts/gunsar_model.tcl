@@ -266,6 +266,38 @@ proc gunsar::search_offset {trials step middle centre} {
     return [switching_input $pairs [expr {1.5 * $step}]]
 }
 
+# Read the injection deck's top-plate steps, the search's and one for each differential input
+proc gunsar::read_injection {path} {
+    set search ""
+    set table {}
+    foreach {number line fields} [record_lines $path "injection record"] {
+        set kind [lindex $fields 0]
+        set shape [dict create search 2 sample 3]
+        if {![dict exists $shape $kind] || [llength $fields] != [dict get $shape $kind]} {
+            error "unreadable line $number of $path: $line"
+        }
+        set values [numbers [lrange $fields 1 end] $path $number $line]
+        if {$kind eq "search"} {
+            set search [lindex $values 0]
+        } else {
+            lappend table $values
+        }
+    }
+    if {$search eq ""} {
+        error "the injection record $path has no search run"
+    }
+    set table [lsort -real -index 0 $table]
+    if {[llength $table] < 2 || [llength $table] > 16} {
+        error "the injection record $path has [llength $table] inputs, not 2 to 16"
+    }
+    for {set index 1} {$index < [llength $table]} {incr index} {
+        if {[lindex $table $index 0] == [lindex $table [expr {$index - 1}] 0]} {
+            error "the injection record $path gives the input [lindex $table $index 0] V twice"
+        }
+    }
+    return [dict create injection $table injection_search $search]
+}
+
 # Comparator offset shift after a wake, in volts, from the wake deck's log
 proc gunsar::wake_shift {text} {
     set found [regexp -all -inline -line {^offset_shift_mv = (.*)$} $text]
@@ -281,7 +313,8 @@ proc gunsar::wake_shift {text} {
 
 # Write the model's parameter file, each name followed by its numbers
 proc gunsar::write_parameters {path parameters} {
-    set order {vref temp_c cap_p cap_n parasitic_p parasitic_n offset centre_offset noise trim_offset tracking wake_offset}
+    set order {vref temp_c cap_p cap_n parasitic_p parasitic_n offset centre_offset noise trim_offset tracking
+        wake_offset injection injection_search}
     set handle [open $path w]
     foreach name $order {
         if {![dict exists $parameters $name]} {
@@ -289,7 +322,7 @@ proc gunsar::write_parameters {path parameters} {
             error "no model parameter $name"
         }
         set values [dict get $parameters $name]
-        if {$name eq "tracking"} {
+        if {$name in {tracking injection}} {
             set flat [list [llength $values]]
             foreach point $values { lappend flat {*}$point }
             set values $flat

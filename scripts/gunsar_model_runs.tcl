@@ -123,6 +123,10 @@ proc gunsar::block_parameters {folder} {
     set parameters [dac_capacitances $dac]
     dict set parameters tracking [tracking_table $dac]
 
+    # Top-plate switches opening in the search and at each input
+    run_deck $folder injection benches/model_injection.spice "model injection runs done"
+    set parameters [dict merge $parameters [read_injection [file join $folder injection.txt]]]
+
     # Preamplifier balance, noise and trim
     run_deck $folder comparator benches/model_comparator.spice "model comparator runs done"
     set record [read_comparator [file join $folder comparator.txt]]

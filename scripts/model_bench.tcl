@@ -82,6 +82,8 @@ puts [format "centre_offset_mv = %.4f" [expr {[dict get $parameters centre_offse
 puts [format "noise_uv = %.2f" [expr {[dict get $parameters noise] * 1e6}]]
 puts [format "tracking_spread_ns = %.4f" [expr {[dict get $figures spread] * 1e9}]]
 puts [format "wake_offset_mv = %.4f" [expr {[dict get $parameters wake_offset] * 1e3}]]
+puts [format "injection_search_mv = %.4f" [expr {[dict get $parameters injection_search] * 1e3}]]
+puts [format "injection_mv = %.4f" [expr {[gunsar::interpolate [dict get $parameters injection] 0.0] * 1e3}]]
 
 # Figures of the rows
 if {[catch {gunsar::sine_fit $sine_codes $cycles} fit]} {

@@ -136,7 +136,8 @@ test offset-none {a search that never crossed fails} -body {
 proc write_case {} {
     set parameters [dict create vref 1.2 temp_c 27 cap_p [lrepeat 10 1e-14] cap_n [lrepeat 10 1e-14] \
         parasitic_p 3e-13 parasitic_n 3e-13 offset -0.0095 centre_offset -0.00055 noise 1.3e-4 \
-        trim_offset [lrepeat 128 0.0] tracking {{0 1.5e-9} {1.2 1.7e-9}} wake_offset 3.5e-4]
+        trim_offset [lrepeat 128 0.0] tracking {{0 1.5e-9} {1.2 1.7e-9}} wake_offset 3.5e-4 \
+        injection {{-1.0 3.2e-4} {1.0 3.6e-4}} injection_search 3.4e-4]
     return $parameters
 }
 test parameters-format {each name is followed by its numbers, tracking by its count} -body {
@@ -146,7 +147,15 @@ test parameters-format {each name is followed by its numbers, tracking by its co
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
     list [llength $lines] [lindex $lines 0] [lindex $lines end] [llength [lindex $lines 9]]
-} -result {12 {vref 1.2} {wake_offset 0.00035} 129}
+} -result {14 {vref 1.2} {injection_search 0.00034} 129}
+test parameters-table {the injection table is written with its count, as the tracking table} -body {
+    set path [makeFile "" model.params]
+    gunsar::write_parameters $path [write_case]
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    lindex $lines 12
+} -result {injection 2 -1 0.00032 1 0.00036}
 test parameters-missing {a missing parameter fails} -body {
     set parameters [write_case]
     dict unset parameters noise
@@ -283,6 +292,32 @@ test gap-garbled {an unreadable shift fails} -body {
     gunsar::transition_gap 0.25 none
 } -returnCodes error -match glob -result {*unreadable transition shift none*}
 
+# Top-plate switch injection
+test injection-read {the search step and the table sorted by input are read} -body {
+    set record [gunsar::read_injection [file join $here cases model_injection_ok injection.txt]]
+    list [format %.4f [expr {[dict get $record injection_search] * 1e3}]] \
+        [lmap point [dict get $record injection] {format "%.1f %.4f" [lindex $point 0] [expr {[lindex $point 1] * 1e3}]}]
+} -result {0.3397 {{-1.0 0.3235} {-0.5 0.3259} {0.0 0.3425} {0.5 0.3588} {1.0 0.3610}}}
+test injection-order {inputs out of order are sorted} -body {
+    set record [gunsar::read_injection [makeFile "search 1e-4\nsample 0.5 3e-4\nsample -0.5 1e-4\n" shuffled.txt]]
+    dict get $record injection
+} -result {{-0.5 1e-4} {0.5 3e-4}}
+test injection-garbled {a garbled step fails} -body {
+    gunsar::read_injection [file join $here cases model_injection_garbled injection.txt]
+} -returnCodes error -match glob -result {*unreadable line 3*}
+test injection-no-search {a record without the search run fails} -body {
+    gunsar::read_injection [file join $here cases model_injection_no_search injection.txt]
+} -returnCodes error -match glob -result {*no search run*}
+test injection-one-input {a single input fails} -body {
+    gunsar::read_injection [makeFile "search 1e-4\nsample 0 3e-4\n" single.txt]
+} -returnCodes error -match glob -result {*1 inputs, not 2 to 16*}
+test injection-twice {an input given twice fails} -body {
+    gunsar::read_injection [makeFile "search 1e-4\nsample 0 3e-4\nsample 0 2e-4\n" twice.txt]
+} -returnCodes error -match glob -result {*gives the input 0 V twice*}
+test injection-absent {no record fails} -body {
+    gunsar::read_injection [file join $here cases no_such_file.txt]
+} -returnCodes error -match glob -result {no injection record*}
+
 # Offset shift after a wake
 test wake-read {the shift is read in millivolts and kept in volts} -body {
     format %.3e [gunsar::wake_shift "offset shift with a wait of 2 clocks: 0.4 mV\noffset_shift_mv = -0.35\noffset_shift_lsb = 0.149\n"]
@@ -325,5 +360,34 @@ test ratio-order {the means come first} -body {
 test ratio-flat {single codes that never vary fail} -body {
     gunsar::mean_sigma_ratio {580 580.5} {580 580 580}
 } -returnCodes error -match glob -result {*do not vary*}
+
+
+# Model parameter reader, on copies of the nominal file
+set scratch [makeDirectory model_reader]
+set binary [file join $scratch record_tb.vvp]
+exec iverilog -g2012 -s gunsar_record_tb -o $binary [file join $here .. rtl gunsar_engine.sv] \
+    [file join $here .. model gunsar_model.sv] [file join $here .. benches model gunsar_record_tb.sv]
+set handle [open [file join $here cases model_nominal.params] r]
+set nominal [read $handle]
+close $handle
+
+proc read_copy {name text} {
+    set path [makeFile $text $name.params $::scratch]
+    catch {exec vvp -n $::binary +parameters=$path +codes=[file join $::scratch $name.codes] \
+        +mode=levels +levels=[makeFile "0.0\n" levels.txt $::scratch] 2>@1} output
+    return $output
+}
+test reader-nominal {the nominal file is read and converts} -body {
+    read_copy nominal $nominal
+} -match glob -result {*recorded 1 codes*}
+test reader-missing {a file without injection_search stops the model} -body {
+    read_copy missing [regsub -line {^injection_search .*$} $nominal ""]
+} -match glob -result {*parameter injection_search is missing*}
+test reader-garbled {an injection table with a point too few stops the model} -body {
+    read_copy garbled [string map {"injection 2 -1.2 0.0 1.2 0.0" "injection 2 -1.2 0.0 1.2"} $nominal]
+} -match glob -result {*injection * has 3 values, not 4*}
+test reader-wake {a garbled wake shift stops the model} -body {
+    read_copy wake [string map {"wake_offset 0.0" "wake_offset zero"} $nominal]
+} -match glob -result {*parameter wake_offset * has 0 values, not 1*}
 
 cleanupTests
