@@ -266,9 +266,55 @@ proc gunsar::search_offset {trials step middle centre} {
     return [switching_input $pairs [expr {1.5 * $step}]]
 }
 
+# Read the injection deck's top-plate steps, the search's and one for each differential input
+proc gunsar::read_injection {path} {
+    set search ""
+    set table {}
+    foreach {number line fields} [record_lines $path "injection record"] {
+        set kind [lindex $fields 0]
+        set shape [dict create search 2 sample 3]
+        if {![dict exists $shape $kind] || [llength $fields] != [dict get $shape $kind]} {
+            error "unreadable line $number of $path: $line"
+        }
+        set values [numbers [lrange $fields 1 end] $path $number $line]
+        if {$kind eq "search"} {
+            set search [lindex $values 0]
+        } else {
+            lappend table $values
+        }
+    }
+    if {$search eq ""} {
+        error "the injection record $path has no search run"
+    }
+    set table [lsort -real -index 0 $table]
+    if {[llength $table] < 2 || [llength $table] > 16} {
+        error "the injection record $path has [llength $table] inputs, not 2 to 16"
+    }
+    for {set index 1} {$index < [llength $table]} {incr index} {
+        if {[lindex $table $index 0] == [lindex $table [expr {$index - 1}] 0]} {
+            error "the injection record $path gives the input [lindex $table $index 0] V twice"
+        }
+    }
+    return [dict create injection $table injection_search $search]
+}
+
+# Comparator offset shift after a wake, in volts, from the wake deck's log
+proc gunsar::wake_shift {text} {
+    set found [regexp -all -inline -line {^offset_shift_mv = (.*)$} $text]
+    if {[llength $found] != 2} {
+        error "the wake log gives [expr {[llength $found] / 2}] offset shifts, not one"
+    }
+    set value [string trim [lindex $found 1]]
+    if {![string is double -strict $value]} {
+        error "unreadable offset shift in the wake log: $value"
+    }
+    return [expr {$value * 1e-3}]
+}
+
 # Write the model's parameter file, each name followed by its numbers
 proc gunsar::write_parameters {path parameters} {
-    set order {vref temp_c cap_p cap_n parasitic_p parasitic_n offset centre_offset noise trim_offset tracking}
+    set order {vref temp_c cap_p cap_n parasitic_p parasitic_n offset centre_offset noise trim_offset tracking
+        wake_offset injection injection_search}
     set handle [open $path w]
     foreach name $order {
         if {![dict exists $parameters $name]} {
@@ -276,7 +322,7 @@ proc gunsar::write_parameters {path parameters} {
             error "no model parameter $name"
         }
         set values [dict get $parameters $name]
-        if {$name eq "tracking"} {
+        if {$name in {tracking injection}} {
             set flat [list [llength $values]]
             foreach point $values { lappend flat {*}$point }
             set values $flat
@@ -439,4 +485,54 @@ proc gunsar::agreement {model transistor} {
         set worst [expr {max($worst, abs($first - $second))}]
     }
     return $worst
+}
+
+# Distance between two transition shifts in LSB
+proc gunsar::transition_gap {first second} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value]} {
+            error "unreadable transition shift $value"
+        }
+    }
+    return [expr {abs($first - $second)}]
+}
+
+# Read a record of MEAN values, one a line, in codes
+# MEAN carries four fraction bits, so a record of single codes reads back as those codes.
+proc gunsar::read_means {path count} {
+    set means {}
+    foreach {number line fields} [record_lines $path "mean record"] {
+        set line [string trim $line]
+        if {![string is integer -strict $line] || $line < 0 || $line >= 16384} {
+            error "unreadable line $number of $path: $line"
+        }
+        lappend means [expr {$line / 16.0}]
+    }
+    if {[llength $means] != $count} {
+        error "$path holds [llength $means] means, not $count"
+    }
+    return $means
+}
+
+# Sample standard deviation
+proc gunsar::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a standard deviation needs at least two values, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ($count - 1))}]
+}
+
+# Spread of averaged readings against that of single codes
+proc gunsar::mean_sigma_ratio {means codes} {
+    set single [sigma $codes]
+    if {$single == 0} {
+        error "the single codes do not vary, so the averaging gain cannot be read"
+    }
+    return [expr {[sigma $means] / $single}]
 }

@@ -114,6 +114,7 @@ proc gunsar::offset_run {folder balance} {
 
 # Run the block simulations and return the model's parameters with a few figures beside them
 proc gunsar::block_parameters {folder} {
+    variable root
     spice_settings $folder
 
     # Capacitor DAC and sampling network
@@ -121,6 +122,10 @@ proc gunsar::block_parameters {folder} {
     set dac [read_dac [file join $folder dac.txt]]
     set parameters [dac_capacitances $dac]
     dict set parameters tracking [tracking_table $dac]
+
+    # Top-plate switches opening in the search and at each input
+    run_deck $folder injection benches/model_injection.spice "model injection runs done"
+    set parameters [dict merge $parameters [read_injection [file join $folder injection.txt]]]
 
     # Preamplifier balance, noise and trim
     run_deck $folder comparator benches/model_comparator.spice "model comparator runs done"
@@ -140,6 +145,13 @@ proc gunsar::block_parameters {folder} {
     compile_logic $folder
     dict set parameters offset [offset_run $folder $balance]
 
+    # Comparator waking from standby
+    # A missing deck stops the run, since a shift of zero would pass for a measured one.
+    if {![file exists [file join $root benches wake.spice]]} {
+        error "benches/wake.spice is missing, so the model has no offset shift after a wake"
+    }
+    dict set parameters wake_offset [wake_shift [run_deck $folder wake benches/wake.spice "offset_shift_mv = "]]
+
     dict set parameters vref 1.2
     dict set parameters temp_c [setting SIGNOFF_TEMP]
     write_parameters [file join $folder model.params] $parameters
@@ -158,8 +170,8 @@ proc gunsar::model_seed {} {
     return 1
 }
 
-# Run the model testbench and return its codes
-proc gunsar::model_run {folder name count arguments} {
+# Run the model testbench and return its codes, or what the reader makes of its record
+proc gunsar::model_run {folder name count arguments {reader read_codes}} {
     puts "running the model: $name"
     set start [clock milliseconds]
     set codes_path [file join $folder $name.codes]
@@ -175,5 +187,5 @@ proc gunsar::model_run {folder name count arguments} {
     regexp {trim code (\d+)} $text -> trim
     puts [format "model run %s took %.1f s, trim code %s" $name \
         [expr {([clock milliseconds] - $start) / 1000.0}] $trim]
-    return [list [read_codes $codes_path $count] $trim]
+    return [list [$reader $codes_path $count] $trim]
 }
