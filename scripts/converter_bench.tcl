@@ -14,6 +14,10 @@ if {[catch {
         error "the converter deck printed no supply current"
     }
     puts "i_avdd_ua = $current"
+    if {![regexp -line {^i_vref_ua = (\S+)$} $log -> reference] || ![string is double -strict $reference]} {
+        error "the converter deck printed no reference current"
+    }
+    puts "i_vref_ua = $reference"
 
     # Measure its codes as the deck bench did
     set status [catch {exec tclsh [file join $gunsar::root scripts measure.tcl] converter $folder} output]
