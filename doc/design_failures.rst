@@ -351,3 +351,36 @@ Engine log lines refused by the measurement script
    Once the engine logged ``standby``, ``busy``, ``mean`` and ``search`` lines, the reader of the
    engine log refused them as unreadable, so ``comparator_trim`` gave no figure. The reader now
    takes them.
+
+Model against the transistors
+-----------------------------
+
+Model left out the top-plate switches' injection
+   ``model_agreement`` was 1 LSB at fast, where the model read the level of code 190 as 189 and put
+   the transition into code 711 at +0.25 LSB against the transistors' -0.25 LSB (a gap of 0.5 LSB
+   at slow and fast and 0.25 LSB at typical, ``converter`` of 25 December 2026). The fast converter
+   deck was rerun outside sign-off with its top plates saved, and at every firing the transistors'
+   top-plate difference was compared with the one that the model computes from its own parameters
+   and the transistors' decisions. When the top-plate switches open, the difference steps by
+   +0.33 to +0.37 mV within 3 ns at every sample of the nominal, symmetric deck and stays until the
+   end of the conversion. The search sees the same step and trims part of it away, while the
+   model's search never saw it, so the model's conversions lacked about 0.16 LSB. The latch's
+   kickback onto the floating plates (under ±0.03 mV a firing) and the move of the common mode
+   (-0.3 mV after sampling, -1.4 mV at D0) were too small to matter. A block deck now opens the
+   switches with the bottom plates on the search's trial state and on five inputs from -1 to +1 V,
+   and the model adds the step it finds (0.34 mV in the search and 0.32 to 0.36 mV over the inputs
+   at fast) to the comparator's input from each sample to the next. The agreement is 0 at the three
+   corners, and the gap 0 at typical and 0.25 LSB at slow and fast.
+
+What the model still leaves out
+   The same diagnostic run puts the transistors' threshold during conversion at least 0.05 mV
+   below the one that the search leaves, because the preamplifier outputs still move by about
+   0.07 mV at the input in the last 25 ns before the latch fires, which the offset deck with its
+   inputs driven through 1 kΩ does not see. The transistor deck also scatters by about ±0.1 mV at
+   the top plates between conversions that end in the same DAC state. Both lie within a quarter
+   LSB, the resolution of the four steps, and were not modelled.
+
+Averaging gain read from too few means
+   A first averaging run with 64 means of 16 gave ratios from 0.21 to 0.30 over the samples, too
+   close to the limit to judge. The bench now takes 1024 means and 4096 single codes, and the ratio
+   lies between 0.236 and 0.256.
