@@ -8,7 +8,7 @@ CORNER  ?= typical
 RUN     ?= build/signoff/gunsar/spec
 PLOTS   ?=
 
-.PHONY: all engine layout picture run model check test logic flow pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float clean
+.PHONY: all engine layout picture run model check test logic flow pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float wake request clean
 
 all: engine
 
@@ -89,6 +89,14 @@ calibration: engine layout
 # Lowest and highest bottom plates while they float, inputs at both ends
 bottom_float: engine layout
 	signoff sim $(CONFIG) bottom_float --corner fast
+
+# Offset shift and currents one clock after a wake from standby, at the corner that sets the wake
+wake:
+	signoff sim $(CONFIG) wake --corner slow
+
+# Readings in request mode from standby, with the idle currents and the charge of a reading
+request: engine layout
+	signoff sim $(CONFIG) request --corner $(CORNER)
 
 clean:
 	rm -rf build
