@@ -5,7 +5,9 @@ It samples each input passively on the bottom plates of a 512-unit MIM capacitor
 one bit per clock with a preamplified regenerative latch, and calibrates the comparator offset with
 a 7-bit current trim at every power-up. One SystemVerilog engine runs the trim search after reset
 and then converts every 16 clocks of the 16 MHz bench clock. It is the telemetry converter of a
-processor die, reading supply and sensor voltages next to switching logic.
+processor die, reading supply and sensor voltages next to switching logic. In its request mode it
+idles in standby at about 17 µA of AVDD, wakes in one clock for each reading, averages 2 to 16
+conversions on request and searches its trim again when asked.
 
 ```
             VREF   IREF
@@ -25,8 +27,11 @@ processor die, reading supply and sensor voltages next to switching logic.
                      | DOUT
                      v
         +--------------------------+
-        |  gunsar_engine (logic)   |--> CODE[9:0], VALID, CAL_DONE, TRIM[6:0]
-        +--------------------------+
+        |  gunsar_engine (logic)   |--> CODE[9:0], VALID, CAL_DONE, TRIM[6:0],
+        +--------------------------+    BUSY, MEAN[13:0], MEAN_VALID
+           ^                    |
+           |                    +--> STANDBY to the comparator and trim
+  CONTINUOUS, START, AVERAGE[2:0], CAL_REQ
 ```
 
 ## Results
@@ -108,14 +113,15 @@ model on a near-Nyquist tone and a slow ramp, printing `enob` and `dnl_lsb`. `ma
 engine's reset test and the self-checking testbench around the model, and `make flow` takes the
 engine through the stock OpenROAD flow on sky130hd and prints its violations and slacks. The review
 runs are `make tracking`,
-`make cdac_settle`, `make comparator_step`, `make trim_steps`, `make calibration` and
-`make bottom_float`.
+`make cdac_settle`, `make comparator_step`, `make trim_steps`, `make calibration`,
+`make bottom_float`, `make wake` (the offset shift one clock after a wake from standby, at slow) and
+`make request` (readings in request mode at `$(CORNER)`).
 
 `make plots` redraws the datasheet plots in `doc/img/` from the spec folder of the last whole
 sign-off run (`build/signoff/gunsar/spec`) and prints the run folder of each plot. It needs gnuplot
 (Debian's `gnuplot-nox`), which `.ci/run` does not install, and it stops with the reason when an
 input is missing or unreadable. `make plots RUN=FOLDER PLOTS="levels offsets"` draws some of the
-plots (`sine`, `offsets`, `levels`, `spectrum`, `linearity`) from another spec folder.
+plots (`sine`, `offsets`, `levels`, `spectrum`, `linearity`, `power`) from another spec folder.
 
 ## Pins
 
@@ -128,11 +134,17 @@ plots (`sine`, `offsets`, `levels`, `spectrum`, `linearity`) from another spec f
 | RST_N | digital in | active low | calibration starts at its release |
 | CODE[9:0], VALID | digital out | | VALID is high for one clock when CODE is new |
 | CAL_DONE, TRIM[6:0] | digital out | | trim readback for test |
+| CONTINUOUS | digital in | static | 1: a conversion every 16 clocks. 0: a reading on each request, standby in between |
+| START, CAL_REQ | digital in | rising edge, sampled on the rising clock | request a reading, or a new offset search |
+| AVERAGE[2:0] | digital in | static | a reading is 2^AVERAGE conversions, 1 to 16 |
+| BUSY, MEAN[13:0], MEAN_VALID | digital out | | a reading in progress, and its sum of codes shifted left by 4 − AVERAGE |
 | AVDD, DVDD | supply | 1.62 to 1.98 V | DVDD feeds only the engine |
 | VSS | ground | | |
 
 The ideal code is floor(Vdiff/LSB) + 512. CAL_DONE rises 30 clocks after reset release, and the
-first conversion starts on the next clock.
+first conversion starts on the next clock. Tie CONTINUOUS high and START, CAL_REQ and AVERAGE low
+for continuous conversion, which is how every row of the specification is judged. The datasheet
+gives the request mode's table of requests and its timing.
 
 ## Files
 

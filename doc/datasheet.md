@@ -12,7 +12,15 @@ without test access or a stored trim.
 
 One SystemVerilog engine runs the trim search and then the conversions, one every 16 clocks of the
 16 MHz clock that you supply. The reference (1.2 V) and the bias current (10 µA) also come from
-outside, so full scale is 2.4 Vpp differential and one LSB is 2.34375 mV.
+outside, so full scale is 2.4 Vpp differential and one LSB is 2.34375 mV. In request mode the
+converter idles in standby between readings, wakes in one clock, and can average 2 to 16
+conversions into one reading.
+
+SUMMARY_INTRO
+
+| Figure | Value | Condition | Source |
+|---|---|---|---|
+SUMMARY_ROWS
 
 ## Operating conditions
 
@@ -43,6 +51,8 @@ capacitors low).
 | VALID | digital output | | high for one clock when CODE is new |
 | CAL_DONE | digital output | | high once calibration has finished |
 | TRIM[6:0] | digital output | | trim code found by calibration, for test |
+| CONTINUOUS, START, AVERAGE[2:0], CAL_REQ | digital input | | request mode, averaging and recalibration, tied high, low, low and low for continuous conversion (see Request mode and averaging) |
+| BUSY, MEAN[13:0], MEAN_VALID | digital output | | state and result of a reading (see Request mode and averaging) |
 | AVDD | supply | 1.62 to 1.98 V | analog supply |
 | DVDD | supply | 1.62 to 1.98 V | engine supply, which feeds nothing else |
 | VSS | ground | | one ground for both supplies |
@@ -60,6 +70,7 @@ testbenches probe them and you will see them in the waveforms.
 | EN | `en` | engine | arms the latch for the next rising clock edge |
 | TRIM[6:0], CENTRE | `trim`, `centre` | engine | trim code and the centring cell |
 | DOUT | `dout` | comparator | decision, high when the N top plate is above the P top plate by more than the threshold |
+| STANDBY | `standby` | engine | high while idle in request mode. Opens the preamplifier tail and the trim cells |
 
 ## Timing
 
@@ -147,6 +158,96 @@ sampling instant counts, so the input may move while the DAC resolves the code.
 Every testbench supplies VREF from 1.2 V through 20 Ω and sources 10 µA into IREF. The VCM divider
 draws about 14 µA from VREF (12.6 to 16.9 µA over the passives in the `bias_op` crossing runs of
 GUNSAR results, on the schematic), and the IREF pin sits near 0.6 V.
+
+## Request mode and averaging
+
+With CONTINUOUS high and START, CAL_REQ and AVERAGE low, the converter runs exactly as above, and
+every row of the specification is judged that way. A telemetry host that reads the converter only
+now and then can instead set CONTINUOUS low. The converter then idles in standby and takes a
+reading on each request, and a reading can average 2 to 16 conversions.
+
+### Pins of the modes
+
+| Pin | Direction | Function |
+|---|---|---|
+| CONTINUOUS | digital input, static | 1: a conversion every 16 clocks. 0: request mode, with standby between readings |
+| START | digital input | in request mode, a rising edge requests a reading. Sampled on the rising clock edge |
+| AVERAGE[2:0] | digital input, static | a reading is 2^AVERAGE conversions, 1 to 16. Values above 4 act as 4. Taken when the reading starts |
+| CAL_REQ | digital input | a rising edge requests a new offset search. Sampled on the rising clock edge |
+| BUSY | digital output | high from an accepted START or CAL_REQ until its MEAN_VALID or CAL_DONE, through any request held meanwhile |
+| MEAN[13:0] | digital output | the sum of the reading's codes shifted left by 4 − AVERAGE, so that MEAN/16 is the mean code at every AVERAGE |
+| MEAN_VALID | digital output | high for one clock when MEAN is new |
+
+STANDBY is not a pin. The engine drives it to the comparator and the trim DAC, high only while idle
+in request mode. It opens the preamplifier tail (80 µA) and every trim cell (50 µA), while the
+diodes that hold the two PMOS gate lines keep their 10 µA and 5 µA, so the gate lines never move and
+the converter wakes in one clock. The latch stays disarmed, the bottom plates track the inputs and
+the top plates sit on VCM, so a reading needs no extra acquisition time. The trim code stays in the
+engine, so a wake needs no new search.
+
+### Requests in each state
+
+A request is a rising edge of START or CAL_REQ, that is a high level at a rising clock edge after a
+low one. A pin held high through reset must fall before it counts.
+
+| State | START edge | CAL_REQ edge |
+|---|---|---|
+| idle, in standby | wake, then the reading | wake, then the search |
+| wake or search | held (one), and the reading follows the search | ignored while a search is pending or running |
+| reading | ignored | held until MEAN_VALID, then the search |
+| continuous mode | ignored | held until the end of the conversion in progress |
+
+Every search, from reset or on request, starts from TRIM_MID with CENTRE cleared, as the power-up
+search does. A change of CONTINUOUS takes effect at the end of the conversion in progress. In
+continuous mode MEAN updates after every 2^AVERAGE conversions, and the group starts again after a
+search. RST_N low holds STANDBY low, clears every request and starts the power-up search at its
+release.
+
+### Timing of a reading
+
+Clock n counts rising edges from the one that takes START (n = 0), and A is the value of AVERAGE,
+at most 4.
+
+| Clock | Edge | Action |
+|---|---|---|
+| 0 | rising | STANDBY falls and the wake of one clock begins |
+| 0 | falling | BUSY rises |
+| 1 | rising | SAMPLE rises, which is clock 0 of the first conversion |
+| 16 × 2^A | falling | the last CODE and VALID, MEAN and MEAN_VALID. BUSY falls |
+| 16 × 2^A + 1 | rising | STANDBY rises again, unless a request is held |
+
+A reading of one conversion therefore takes 17 clocks (1.06 µs) from START to standby, and the
+fastest reading rate is 16 MHz / 17, about 0.94 readings per µs. A search on request follows the same
+wake: it begins at clock 1 and CAL_DONE rises at the falling edge of clock 28. The wake of one clock
+is set by the wake bench at slow, where the comparator's offset one clock after the release lies
+WAKE_SLOW_SHIFT from its steady value.
+
+### Standby current and power
+
+IDLE_SENTENCE
+
+| Corner | AVDD | VREF | IREF |
+|---|---|---|---|
+IDLE_ROWS
+
+The AVDD power at a reading rate f follows from the idle current and the charge of a reading:
+P = AVDD × (I_idle + Q_reading × f). At typical, Q_reading is Q_TYP pC above the idle current for a
+reading of one conversion (QTOTAL_TYP pC in all from START to MEAN_VALID). An averaged reading takes
+about 2^AVERAGE times that charge.
+
+![AVDD power against reading rate](img/power_rate.png)
+
+POWER_CAPTION
+
+| Readings per second | AVDD current | AVDD power |
+|---|---|---|
+POWER_ROWS
+
+### Averaging
+
+The mean of 2^AVERAGE codes reduces noise that changes from one conversion to the next, such as
+supply and sensor noise at the input, by up to the square root of the count. It adds no resolution
+to a quiet DC input, because every conversion then gives the same code. AVERAGING_SENTENCE
 
 ## Specification
 
@@ -289,7 +390,7 @@ Each item below stands in `signoff/pending`. Neither is a limit of the specifica
 |---|---|
 | `gunsar_cdac` | 2 × 512 units of `cap_mim_m3_1`, 2 µm × 2 µm, with a ring of dummy units. LVT transmission gates of 1.6 µm (NMOS) and 1.2 µm (PMOS) per unit to the inputs, scaled TGs to VREF and VSS, and NMOS top-plate switches of 4 µm with half-width dummies and an 8 µm short between the plates. Drawn by `layout/gunsar_cdac.tcl`, 46,761 µm² |
 | `gunsar_cdac_drive` | the sample, track and connect buffers, a gate that holds CONNECT back until the input switches are off, and a NAND3 and NOR3 non-overlap per bit for the reference and ground switches |
-| `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch whose tail is reset with its other nodes, a NOR set-reset latch and an output buffer |
-| `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair. Iu is about 0.38 µA and the step about 1.17 mV at typical |
+| `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch whose tail is reset with its other nodes, a NOR set-reset latch and an output buffer. A PMOS switch of 80/0.15 µm on the drain side of the tail mirror opens in standby |
+| `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair behind a regular-threshold switch that opens in standby. A MOS capacitor of 39 units on the gate line takes back the channel charge that the cells give up at a wake. Iu is about 0.38 µA and the step about 1.17 mV at typical |
 | `gunsar_bias` | NMOS diode for IREF with mirrors of 10 µA for the comparator tail and 5 µA for the trim reference, and VCM from four 21 kΩ `res_high_po` units decoupled by about 11.5 pF of MIM |
-| `gunsar_engine` | the search engine in `rtl/gunsar_engine.sv`, co-simulated with the analog blocks through `d_cosim` and Icarus Verilog |
+| `gunsar_engine` | the search engine in `rtl/gunsar_engine.sv`, with the request mode, standby, averaging and the search on request, co-simulated with the analog blocks through `d_cosim` and Icarus Verilog |
