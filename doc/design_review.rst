@@ -154,7 +154,8 @@ has been made and what it gave.
      - the CPU table of the last whole run (results, Run times)
      - Partly met. The whole ``.ci/run`` of 25 December 2026 at 08:05 UTC took 100 CPU minutes
        against 150 (143 in a second run at 08:56 UTC on a slower host), with the extracted DAC, the layout checks, the model at 15 corner samples, the
-       flow and every planted fault. One run of ``ripple`` and ``ripple_edges`` still takes 7.0 to
+       flow and every planted fault. With the request mode, the run at 13:01 UTC took 179 CPU
+       minutes, over the 150. One run of ``ripple`` and ``ripple_edges`` still takes 7.0 to
        7.6 and 10.0 to 10.3 minutes, over the 6-minute cap, and is listed in ``signoff/pending``.
    * - R11
      - The bottom plates float for half a clock between leaving the inputs and taking the D9 trial
@@ -181,10 +182,10 @@ has been made and what it gave.
        model reads the level of code 190 as 189, and its transition into code 711 sits about 0.4 LSB
        above the transistors'.
      - serious
-     - R13_FIX
+     - The fast converter deck was rerun with its top plates saved and compared, firing by firing, with the model. The model left out the step of +0.33 to +0.37 mV that the top-plate switches leave on the plates' difference when they open. A block deck, ``benches/model_injection.spice``, now measures that step at each corner and sample, on the search's trial state and on five inputs, and the model adds it. The model record still comes from block simulations alone (design failures, Model left out the top-plate switches' injection).
      - rows ``model_agreement``, ``model_agreement_exact`` and ``transition_agreement`` (own,
        ``converter`` at three corners)
-     - R13_STATUS
+     - Closed. In the CI run of 25 December 2026 at 13:01 UTC ``model_agreement`` and ``model_agreement_exact`` were 0 LSB at all three corners, and ``transition_agreement`` 0 LSB at typical and 0.25 LSB, its limit and one step of the bench, at slow and fast, where the transistors' transition lies a quarter LSB below the model's. The remaining threshold shift of about 0.05 mV and the scatter of about ±0.1 mV are not modelled.
    * - R14
      - Setup slack at slow is 18 ps, on CONNECT, the AND of a rising-edge and a falling-edge
        register. Any logic that the modes add moves this figure across zero.
@@ -195,7 +196,7 @@ has been made and what it gave.
        that reset high are built from reset flip-flops with inverters. The constraint file's budgets
        are unchanged.
      - rows ``setup_slack_slow`` and ``setup_slack_margin`` (own, at least 0.5 ns)
-     - R14_STATUS
+     - Closed. In the CI run of 25 December 2026 at 13:01 UTC the setup slack at slow was 0.540 ns (``setup_slack_slow`` and ``setup_slack_margin``), hold slack 0.468 ns at slow and 0.201 ns at fast, setup slack 2.057 ns at fast, with no routing or antenna violation, on the engine with the modes.
    * - R15
      - AVDD draws a 14 mA spike at the DAC release and 7 mA at CONNECT (fast), each under 1 ns, from
        a bench supply of 0.2 Ω with no inductance, and the macro holds no AVDD decoupling. With a bond
@@ -215,7 +216,7 @@ has been made and what it gave.
        capacitor on the trim gate line takes back the channel charge that the cells' units give up
        at a wake.
      - row ``wake_offset_shift`` (own, ``wake`` at three corners)
-     - M1_STATUS
+     - Met. ``wake_offset_shift`` was 0.001, 0.027 and 0.025 LSB at typical, slow and fast in the CI run of 25 December 2026 at 13:01 UTC, against 0.1 LSB, with one wake clock.
    * - M2
      - Only START waited for the wake. A CAL_REQ from idle would search with no trim current, and
        CONTINUOUS set from idle would convert before the wake. TRIM_MID and CENTRE were reloaded only
@@ -225,14 +226,14 @@ has been made and what it gave.
        with CENTRE cleared, and RST_N low holds STANDBY low.
      - row ``logic_bench`` (the request mode bench around the model), the planted fault of a search
        that keeps the old trim, and ``test_logic.tcl``
-     - M2_STATUS
+     - Met. ``logic_bench`` gave 0 failures in the CI run of 25 December 2026 at 13:01 UTC, the planted search from the old trim gave 54 failures there, and ``test_logic.tcl`` passed 34 of 34 cases in the same run, one of them the listed miss ``modes-search-no-wake`` that one wake clock hides (``signoff/pending``).
    * - M3
      - A START during the power-up search was ignored while BUSY, so a host would wait forever.
      - serious
      - One table gives the effect of START and CAL_REQ in each state. A START during a wake or search
        is held, and BUSY stays high until its MEAN_VALID.
      - row ``logic_bench``
-     - M3_STATUS
+     - Met. ``logic_bench`` gave 0 failures in the CI run of 25 December 2026 at 13:01 UTC, with the START held through the power-up search among its requests.
    * - M4
      - A bench of a 14 µs wake would need about 2,050 clocks a corner, far over the 6 CPU-minute cap,
        and a floating gate line's droop makes any simulated idle too short to be honest.
@@ -241,20 +242,20 @@ has been made and what it gave.
        starts in the standby operating point, and one whole-circuit request run per corner stays
        under the cap.
      - ``wake`` and ``request`` at three corners, and the CPU table of the results
-     - M4_STATUS
+     - Met for the wake and request runs. In the CI run of 25 December 2026 at 13:01 UTC one ``wake`` run took 6 to 9 s and one ``request`` run 306 to 309 s, under the 6-minute cap. The whole CI took 179 CPU minutes against 150, which ``cpu_budget`` in ``signoff/pending`` records.
    * - M5
      - The idle budget counted only AVDD, while the VCM divider draws 14 µA from VREF and the bench
        keeps 10 µA in IREF.
      - minor
      - The request bench reports the idle AVDD, VREF and IREF currents at three corners.
      - row ``standby_current`` (own, at typical), and the figures printed at every corner
-     - M5_STATUS
+     - Met. In the CI run of 25 December 2026 at 13:01 UTC the idle AVDD current was 16.8 µA at typical (``standby_current``, at most 20 µA), 16.5 µA at slow and 32.3 µA at fast, with 14.4, 13.5 and 15.6 µA from VREF and 10.0 µA in IREF.
    * - M6
      - START acted on its level, so a host that clears it late gets a second reading.
      - minor
      - A reading starts on a rising edge of START.
      - row ``logic_bench``, and the planted case of START taken on its level in ``test_logic.tcl``
-     - M6_STATUS
+     - Met. ``logic_bench`` gave 0 failures in the CI run of 25 December 2026 at 13:01 UTC, and the planted case of START taken on its level failed the bench in ``test_logic.tcl`` in the same run.
    * - M7
      - A CAL_REQ in the middle of an averaged reading would split it between two trim codes.
      - minor
@@ -262,4 +263,4 @@ has been made and what it gave.
        restarts after the search.
      - row ``logic_bench``, and the planted cases of a split reading and of a group that waits in
        ``test_logic.tcl``
-     - M7_STATUS
+     - Met. ``logic_bench`` gave 0 failures in the CI run of 25 December 2026 at 13:01 UTC, and the planted cases of a split reading and of a group that waits failed the bench in ``test_logic.tcl`` in the same run.

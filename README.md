@@ -37,8 +37,9 @@ conversions on request and searches its trim again when asked.
 ## Results
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
-2026 at 08:05 UTC (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml`, inside
-`.ci/run`), which ended `162 passed, 0 failed` with `SIGNOFF PASS` for both.
+2026 at 13:01 UTC on commit cb8cf76 (`signoff run` on `signoff/gunsar.toml` and
+`signoff/gunsar_cdac.toml`, inside `.ci/run`), which ended `240 passed, 0 failed` with `SIGNOFF PASS`
+for both.
 The netlist column says what was simulated. "extracted DAC" is the capacitor DAC extracted by Magic
 from the drawn layout with every other block as its schematic with estimated wire loads, and
 "schematic" has every block as its schematic. The limits are the specification's, and "own" marks
@@ -47,41 +48,63 @@ simulated in the same run at each corner and sample. The per-corner figures and 
 Run times, and the datasheet gives the same table with its plots. No block has feedback or
 self-biasing, so no stability or start-up row applies.
 
+In short, from the same run (CI 13:01), as at the start of the datasheet:
+
+| Figure | Value | Condition | Source |
+|---|---|---|---|
+| Resolution | 10 bit | offset binary | design |
+| Sample rate | 1 MS/s | 16 MHz clock, 16 clocks a conversion | design |
+| ENOB | 9.88 bit | near-Nyquist full-scale tone, worst of 5 samples at each of three corners (fast) | model, CI 13:01 |
+| DNL | 0.31 LSB | largest magnitude, worst of the same 15 samples | model, CI 13:01 |
+| Power at 1 MS/s | 324 µW | typical: AVDD 1.8 V × 161.4 µA and VREF 1.2 V × 28.0 µA. DVDD and the 10 µA of IREF are not included | `converter` bench, CI 13:01 |
+| Walden figure of merit | 344 fJ per conversion step | FoM = P / (2^ENOB × fs), with the typical power above and the worst ENOB | the two rows above |
+| Idle in standby | 16.8 µA from AVDD, 14.4 µA from VREF | typical, request mode | `request` bench, CI 13:01 |
+| Area so far | 46,761 µm² for the DAC | the capacitor DAC drawn and extracted. The engine, placed and routed by the stock flow for its timing, is 131.4 µm square (17,262 µm²). The comparator, trim DAC, bias and DAC drivers are not drawn yet, so no macro area is given | layout and `flow` bench, CI 13:01 |
+
 ![Sine codes at typical](doc/img/sine_typical.png)
 ![Comparator offset before and after trim](doc/img/offset_trim.png)
 ![DC levels at three corners](doc/img/dc_levels.png)
 ![Model spectrum at fast](doc/img/model_spectrum.png)
 ![Model DNL and INL at fast](doc/img/model_linearity.png)
 ![Capacitor DAC layout](doc/img/cdac_layout.png)
+![AVDD power against reading rate at typical](doc/img/power_rate.png)
 
 | Row | Bench | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026, 08:05 |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026, 08:05 |
-| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.5 µA | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| model_agreement, eight DC levels | converter | at most 1 LSB | 1 LSB | fast | model and extracted DAC | CI, 25 Dec 2026, 08:05 |
-| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| enob, 5 samples a corner | model | at least 9.0 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
-| enob_stretch (stretch) | model | at least 9.5 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
-| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 08:05 |
-| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 08:05 |
-| logic_bench, failures of the bench around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 08:05 |
-| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
-| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
-| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.018 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| hold_slack_slow, 5 % derate | flow | at least 0 ns | 1.080 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| setup_slack_fast, 5 % derate | flow | at least 0 ns | 1.934 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.212 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026, 08:05 |
-| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026, 08:05 |
-| DAC area | signoff | reported | 46,761 µm² | | layout | CI, 25 Dec 2026, 08:05 |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.49 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -16.2 to 8.0 mV | fast | schematic | CI, 25 Dec 2026, 13:01 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.4 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
+| model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
+| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0.25 LSB | slow, fast | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | typical, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
+| enob_stretch (stretch) | model | at least 9.5 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 13:01 |
+| averaging_gain, 16-conversion means, 5 samples a corner (own) | model | at most 0.3 | 0.255 | fast | model | CI, 25 Dec 2026, 13:01 |
+| wake_offset_shift, one clock after standby (own) | wake | at most 0.1 LSB | 0.027 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
+| request_first_conversion, after each wake (own) | request | at most 2 LSB | 1 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| request_mean, MEAN against the codes (own) | request | none | none | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| standby_current, AVDD idle in standby (own) | request | at most 20 µA at typical | 16.8 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 13:01 |
+| logic_bench, failures of the benches around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 13:01 |
+| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
+| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| setup_slack_margin, 5 % derate (own) | flow | at least 0.5 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | 0.468 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | 2.057 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.201 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| DAC DRC, KLayout deck and Magic | signoff | no error | no error |  | layout | CI, 25 Dec 2026, 13:01 |
+| DAC LVS | signoff | match | matched |  | layout | CI, 25 Dec 2026, 13:01 |
+| DAC area | signoff | reported | 46,761 µm² |  | layout | CI, 25 Dec 2026, 13:01 |
 
 ## Using it
 

@@ -16,11 +16,20 @@ outside, so full scale is 2.4 Vpp differential and one LSB is 2.34375 mV. In req
 converter idles in standby between readings, wakes in one clock, and can average 2 to 16
 conversions into one reading.
 
-SUMMARY_INTRO
+The summary below is taken from the whole sign-off run that CI made on a clean clone on 25 December
+2026 at 13:01 UTC, on commit cb8cf76 (CI 13:01 in the table). A figure is the worst over the corners
+and mismatch samples that its condition names.
 
 | Figure | Value | Condition | Source |
 |---|---|---|---|
-SUMMARY_ROWS
+| Resolution | 10 bit | offset binary | design |
+| Sample rate | 1 MS/s | 16 MHz clock, 16 clocks a conversion | design |
+| ENOB | 9.88 bit | near-Nyquist full-scale tone, worst of 5 samples at each of three corners (fast) | model, CI 13:01 |
+| DNL | 0.31 LSB | largest magnitude, worst of the same 15 samples | model, CI 13:01 |
+| Power at 1 MS/s | 324 µW | typical: AVDD 1.8 V × 161.4 µA and VREF 1.2 V × 28.0 µA. DVDD and the 10 µA of IREF are not included | `converter` bench, CI 13:01 |
+| Walden figure of merit | 344 fJ per conversion step | FoM = P / (2^ENOB × fs), with the typical power above and the worst ENOB | the two rows above |
+| Idle in standby | 16.8 µA from AVDD, 14.4 µA from VREF | typical, request mode | `request` bench, CI 13:01 |
+| Area so far | 46,761 µm² for the DAC | the capacitor DAC drawn and extracted. The engine, placed and routed by the stock flow for its timing, is 131.4 µm square (17,262 µm²). The comparator, trim DAC, bias and DAC drivers are not drawn yet, so no macro area is given | layout and `flow` bench, CI 13:01 |
 
 ## Operating conditions
 
@@ -149,7 +158,7 @@ clock 15 and then holds for 16 clocks.
 Drive VINP and VINN around a common mode of VREF/2 (0.6 V), each within 0 to 1.2 V. A common-mode
 error narrows the usable range. Each side samples onto about 5.2 pF at typical (6.2 pF at slow and
 4.3 pF at fast) through its input switches, as the model's DAC runs measured on the extracted DAC in
-the CI run of 25 December 2026 at 08:05 UTC, and every testbench drives the inputs through 100 Ω.
+the CI run of 25 December 2026 at 13:01 UTC, and every testbench drives the inputs through 100 Ω.
 The bottom plates follow the input with a delay of 1.99 to 2.28 ns over 0 to 1.2 V at slow, a
 spread of 0.29 ns, in `make tracking` on the extracted DAC, and of 1.59 to 1.79 ns at typical and
 1.40 to 1.57 ns at fast in the model's small-signal runs of that CI run. Only the input at the
@@ -220,40 +229,61 @@ A reading of one conversion therefore takes 17 clocks (1.06 µs) from START to s
 fastest reading rate is 16 MHz / 17, about 0.94 readings per µs. A search on request follows the same
 wake: it begins at clock 1 and CAL_DONE rises at the falling edge of clock 28. The wake of one clock
 is set by the wake bench at slow, where the comparator's offset one clock after the release lies
-WAKE_SLOW_SHIFT from its steady value.
+0.062 mV (0.027 LSB) from its steady value, against the 0.1 LSB of its row, in the CI run of
+25 December 2026 at 13:01 UTC. There the tail current came within 2 % of its final value 43 ns
+after the release and the trim current 53 ns after it, both before SAMPLE rises.
 
 ### Standby current and power
 
-IDLE_SENTENCE
+The request bench takes the idle currents from its transient: the mean over each of its six
+standby windows, each from 250 ns after STANDBY rises to its fall (the shortest 1.06 µs), and the
+highest of the six, in the CI run of 25 December 2026 at 13:01 UTC. The AVDD current is held
+to 20 µA at typical by the `standby_current` row. At typical and slow it is mostly the 10 µA and
+5 µA that the two PMOS reference diodes keep. At fast (105 °C) leakage adds about 16 µA: the wake
+bench of the same run, which holds only the bias, comparator and trim, drew 21.9 µA there, so about
+10 µA of it flows in the other blocks. The VREF current is the VCM divider's, and IREF carries the
+bias input of the operating conditions. The row holds only typical, as the plan budgets it.
 
 | Corner | AVDD | VREF | IREF |
 |---|---|---|---|
-IDLE_ROWS
+| typical | 16.8 µA | 14.4 µA | 10.0 µA |
+| slow | 16.5 µA | 13.5 µA | 10.0 µA |
+| fast | 32.3 µA | 15.6 µA | 10.0 µA |
 
 The AVDD power at a reading rate f follows from the idle current and the charge of a reading:
-P = AVDD × (I_idle + Q_reading × f). At typical, Q_reading is Q_TYP pC above the idle current for a
-reading of one conversion (QTOTAL_TYP pC in all from START to MEAN_VALID). An averaged reading takes
+P = AVDD × (I_idle + Q_reading × f). At typical, Q_reading is 145.0 pC above the idle current for a
+reading of one conversion (162.9 pC in all from START to MEAN_VALID). An averaged reading takes
 about 2^AVERAGE times that charge.
 
 ![AVDD power against reading rate](img/power_rate.png)
 
-POWER_CAPTION
+AVDD power against the reading rate in request mode at typical, with one conversion a reading, from
+the idle current and the charge of a reading that the `request` bench gave in the CI run of
+25 December 2026 at 13:01 UTC. The line ends at the fastest rate, one reading every 17 clocks. The rows below follow from the same two
+figures. For comparison, continuous conversion at 1 MS/s draws 161.4 µA from AVDD in the same run.
 
 | Readings per second | AVDD current | AVDD power |
 |---|---|---|
-POWER_ROWS
+| 0 (idle) | 16.84 µA | 30.3 µW |
+| 1,000 | 16.99 µA | 30.6 µW |
+| 10,000 | 18.29 µA | 32.9 µW |
+| 100,000 | 31.34 µA | 56.4 µW |
+| 941,176 (16 MHz / 17) | 153.3 µA | 276.0 µW |
 
 ### Averaging
 
 The mean of 2^AVERAGE codes reduces noise that changes from one conversion to the next, such as
 supply and sensor noise at the input, by up to the square root of the count. It adds no resolution
-to a quiet DC input, because every conversion then gives the same code. AVERAGING_SENTENCE
+to a quiet DC input, because every conversion then gives the same code. On the model with a seeded
+input noise of 1 LSB rms on a DC level, the standard deviation of 16-conversion means was 0.236 to 0.255 of that of single codes over 5 samples at each of three
+corners (ideal 0.25, limit of the `averaging_gain` row 0.3), in the CI run of 25 December 2026 at 13:01 UTC.
 
 ## Specification
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
-2026 at 08:05 UTC (`signoff run` on `signoff/gunsar.toml` and `signoff/gunsar_cdac.toml` inside
-`.ci/run`, which ended `162 passed, 0 failed` with `SIGNOFF PASS` for both). The limits are the specification's, and the rows marked as the
+2026 at 13:01 UTC on commit cb8cf76 (`signoff run` on `signoff/gunsar.toml` and
+`signoff/gunsar_cdac.toml` inside `.ci/run`, which ended `240 passed, 0 failed` with `SIGNOFF PASS`
+for both). The limits are the specification's, and the rows marked as the
 project's own are checks that the project added. The figure is the worst over the corners that the
 row names and over its mismatch samples. The netlist column says what was simulated.
 
@@ -270,36 +300,47 @@ blocks are schematics.
 
 | Row | Bench | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.52 LSB | slow | schematic | CI, 25 Dec 2026, 08:05 |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -15.8 to 8.8 mV | fast | schematic | CI, 25 Dec 2026, 08:05 |
-| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.5 µA | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| model_agreement, eight DC levels | converter | at most 1 LSB | 1 LSB | fast | model and extracted DAC | CI, 25 Dec 2026, 08:05 |
-| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | slow | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| enob, 5 samples a corner | model | at least 9.0 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
-| enob_stretch (stretch) | model | at least 9.5 bit | 9.876 bit | fast | model | CI, 25 Dec 2026, 08:05 |
-| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 08:05 |
-| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 08:05 |
-| logic_bench, failures of the bench around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 08:05 |
-| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
-| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 08:05 |
-| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.018 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| hold_slack_slow, 5 % derate | flow | at least 0 ns | 1.080 ns | slow Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| setup_slack_fast, 5 % derate | flow | at least 0 ns | 1.934 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.212 ns | fast Liberty | layout | CI, 25 Dec 2026, 08:05 |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 08:05 |
-| DAC DRC, KLayout deck and Magic | signoff | no error | no error | | layout | CI, 25 Dec 2026, 08:05 |
-| DAC LVS | signoff | match | matched | | layout | CI, 25 Dec 2026, 08:05 |
-| DAC area | signoff | reported | 46,761 µm² | | layout | CI, 25 Dec 2026, 08:05 |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.49 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -16.2 to 8.0 mV | fast | schematic | CI, 25 Dec 2026, 13:01 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.4 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
+| model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
+| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0.25 LSB | slow, fast | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | typical, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
+| enob_stretch (stretch) | model | at least 9.5 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 13:01 |
+| averaging_gain, 16-conversion means, 5 samples a corner (own) | model | at most 0.3 | 0.255 | fast | model | CI, 25 Dec 2026, 13:01 |
+| wake_offset_shift, one clock after standby (own) | wake | at most 0.1 LSB | 0.027 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
+| request_first_conversion, after each wake (own) | request | at most 2 LSB | 1 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| request_mean, MEAN against the codes (own) | request | none | none | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| standby_current, AVDD idle in standby (own) | request | at most 20 µA at typical | 16.8 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 13:01 |
+| logic_bench, failures of the benches around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 13:01 |
+| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
+| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| setup_slack_margin, 5 % derate (own) | flow | at least 0.5 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | 0.468 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | 2.057 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.201 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
+| DAC DRC, KLayout deck and Magic | signoff | no error | no error |  | layout | CI, 25 Dec 2026, 13:01 |
+| DAC LVS | signoff | match | matched |  | layout | CI, 25 Dec 2026, 13:01 |
+| DAC area | signoff | reported | 46,761 µm² |  | layout | CI, 25 Dec 2026, 13:01 |
 
 The model rows take the model's parameters from block simulations that the same run made at each
-corner and mismatch sample. At fast the model read the level of code 190 as 189, so the agreement
-there is at the limit of 1 LSB. The per-corner figures are in GUNSAR results, Sign-off rows. The macro has no feedback amplifier and no
+corner and mismatch sample, among them the charge that the top-plate switches leave on the plates.
+The model read every level as the transistors did at every corner. Its transition into code 711 lies
+at the ideal input at every corner, and the transistors' lies there at typical and a quarter LSB
+below it at slow and fast, so `transition_agreement` is at its limit of 0.25 LSB there, which is
+one step of the bench. The per-corner figures are in GUNSAR results, Sign-off rows. The macro has no feedback amplifier and no
 self-biased block, so no stability or start-up row applies.
 
 ## Curves
@@ -312,7 +353,7 @@ names the run that made its data.
 ![Sine codes at typical](img/sine_typical.png)
 
 Sixteen conversions of a 437.5 kHz sine of 1.17 V peak at typical, against the ideal input. From
-the `sine` bench of the CI run of 25 December 2026 at 08:05 UTC, on the extracted DAC.
+the `sine` bench of the CI run of 25 December 2026 at 13:01 UTC, on the extracted DAC.
 
 ### DC levels
 
@@ -320,7 +361,7 @@ the `sine` bench of the CI run of 25 December 2026 at 08:05 UTC, on the extracte
 
 Code error of the eight DC levels against the ideal code at typical, slow and fast, every one
 0 LSB, so the markers overlap. From the `converter` bench of the CI run of 25 December 2026 at
-08:05 UTC, on the extracted DAC.
+13:01 UTC, on the extracted DAC.
 
 ### Comparator offset before and after trim
 
@@ -328,7 +369,7 @@ Code error of the eight DC levels against the ideal code at typical, slow and fa
 
 Offset of the comparator with the trim at mid-code, and the magnitude left after calibration, for
 20 mismatch seeds at each of typical, slow and fast. From the `comparator_trim` bench of the CI run
-of 25 December 2026 at 08:05 UTC, on the schematic.
+of 25 December 2026 at 13:01 UTC, on the schematic.
 
 ### Spectrum and linearity on the model
 
@@ -343,7 +384,7 @@ comparator noise estimated from `.noise`.
 
 DNL and INL against code from a ramp of 16 conversions a code on the same model run, so the DNL is
 resolved to 1/16 LSB. Both plots come from the `model` bench of the CI run of 25 December 2026 at
-08:05 UTC.
+13:01 UTC.
 
 ### Layout of the capacitor DAC
 
@@ -359,7 +400,7 @@ The converter was simulated only at an input common mode of 0.6 V. The comparato
 calibrated at 0.6 V and then held at 0.5 and 0.7 V of common mode at slow, where its offsets were
 0.32 and 0.35 LSB (`comparator_trim --at vcm_in=0.5,0.7`, on the schematic, recorded in GUNSAR
 results, Review runs). The trim is found once, at reset, and no run covers a change of temperature or
-supply after calibration. The inputs were always driven through 100 Ω and VREF through 20 Ω, so a
+supply after calibration, although a host can repeat the search with CAL_REQ after one. The inputs were always driven through 100 Ω and VREF through 20 Ω, so a
 higher source impedance is not covered. The transient runs have silent devices, so no figure above
 includes noise. The model carries kT/C and a comparator noise that is an estimate from `.noise`
 of the preamplifier alone.
@@ -367,8 +408,13 @@ of the preamplifier alone.
 Only the capacitor DAC is drawn. The comparator, the trim DAC, the bias and the DAC drivers are
 simulated as schematics with estimated wire loads. The engine has been placed and routed by the
 stock OpenROAD flow on sky130hd as a check of its timing, and its layout is not part of the macro.
-Its setup slack at the slow corner is 18 ps, on CONNECT, against a budget of 3 ns from the
-launching edge. Gain calibration of the MSB capacitors is not part of this release.
+Its setup slack at the slow corner is 0.54 ns against a budget of 3 ns from the launching edge for
+every control, in the CI run of 25 December 2026 at 13:01 UTC. Gain calibration of the MSB capacitors is not part of this release.
+
+In request mode the whole circuit was simulated with six standby windows a run, one run a corner,
+the shortest lasting 1.06 µs after its first 250 ns. A longer idle is covered by the wake bench, which starts from the standby operating
+point: the reference diodes keep their currents, so no node drifts while idle. The first conversion
+after a wake read code 80 as 79 at fast, within the 2 LSB of its row, and as 80 at typical and slow.
 
 At ff, 105 °C and AVDD of 1.62 V the preamplifier gain is 3.91, below the 4 to 8 of the design
 plan. The converter read every level exactly there, with a trim that calibrated in 30 clocks. These
@@ -377,12 +423,15 @@ switches were widened.
 
 ## Open items
 
-Each item below stands in `signoff/pending`. Neither is a limit of the specification.
+Each item below stands in `signoff/pending`. None is a limit of the specification.
 
 | Item | State |
 |---|---|
 | supply_ripple_mismatch | the design review asks for ripple on a part calibrated about 25 trim steps off centre. The kit's mismatch gave at most 9 steps over 20 seeds, ripple at those extreme seeds moved the mean code by at most 0.125 LSB on the first design, and signoff overrides a scaled mismatch draw, so the case is covered only by block runs |
-| cpu_budget | one run of `ripple` takes 421 to 455 s and of `ripple_edges` 599 to 615 s, over the plan's 6 CPU minutes for a whole-circuit run, and about 1.5 times that on a slower host. The whole CI took 100 CPU minutes, and 143 on the slower host, against the plan's 150 |
+| cpu_budget | the whole CI of 25 December 2026 at 13:01 UTC took 179 CPU minutes against the plan's 150. One run of `ripple` took 619 to 678 s, `ripple_edges` 958 to 1078 s and `sine` 356 to 410 s, over the plan's 6 CPU minutes for a whole-circuit run |
+| comparator_layout | the comparator, trim DAC, bias and DAC drivers are not drawn yet, so the locked comparator core row is in no configuration |
+| avdd_decoupling | review finding R15: the assembled macro needs its own AVDD decoupling and one run from a supply with bond-wire inductance. The macro is not assembled |
+| test_logic:modes-search-no-wake | a listed miss: the planted wake fault of a search that waits one clock equals the engine since the wake became one clock, so the request mode bench finds nothing in it. A search straight from standby and a wake one clock too long are planted beside it and caught |
 
 ## Blocks
 

@@ -1,60 +1,66 @@
 # GUNSAR results
 
 The sign-off figures below are from the whole sign-off run that `.ci/run` made on a clean clone on
-25 December 2026 at 08:05 UTC, on commit 59ee2a2 (`signoff run` on `signoff/gunsar.toml` and
-`signoff/gunsar_cdac.toml`). It ended `162 passed, 0 failed` with `SIGNOFF PASS` for both
-configurations. In that run every bench that holds the capacitor DAC simulated its netlist
-extracted by Magic from the drawn layout, and every other block was simulated as its schematic with
-estimated wire loads. Note that `signoff` labels such a run "schematic" in its tables, because the
-other blocks are schematics, while each run's `cells.spice` holds the DAC "extracted by Magic". The
-model rows come from the real-number model, whose parameters the same run simulated at each corner
-and sample. The review figures come from the single-bench runs named in each table.
+25 December 2026 at 13:01 UTC, on commit cb8cf76 (`signoff run` on `signoff/gunsar.toml` and
+`signoff/gunsar_cdac.toml`). It ended `240 passed, 0 failed` with `SIGNOFF PASS` for both
+configurations. That commit holds the request mode, standby, averaging and the search on request,
+with every new pin at its default in every bench of the specification's rows. In that run every
+bench that holds the capacitor DAC simulated its netlist extracted by Magic from the drawn layout,
+and every other block was simulated as its schematic with estimated wire loads. Note that `signoff`
+labels such a run "schematic" in its tables, because the other blocks are schematics, while each
+run's `cells.spice` holds the DAC "extracted by Magic". The model rows come from the real-number
+model, whose parameters the same run simulated at each corner and sample. The review figures come
+from the single-bench runs named in each table.
 
 ## Sign-off rows
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.013 to 0.333 LSB | 0.013 to 0.52 LSB | 0.013 to 0.413 LSB |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -9.47 to 4.03 mV | -7.03 to 3.03 mV | -15.78 to 8.78 mV |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.013 to 0.387 LSB | 0.013 to 0.493 LSB | 0.013 to 0.413 LSB |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -8.41 to 5.53 mV | -4.91 to 4.47 mV | -16.22 to 7.97 mV |
 | calibration_clocks | converter | at most 64 clocks | 30 | 30 | 30 |
 | dc_levels, extracted DAC | converter | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB |
-| conversion_threshold, extracted DAC | converter | at most 0.5 LSB | 0 LSB | 0.25 LSB | 0.25 LSB |
-| supply_current | converter | at most 400 µA | 161.5 µA | | |
-| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | 0 LSB | 1 LSB |
+| conversion_threshold, extracted DAC (own) | converter | at most 0.5 LSB | 0 LSB | 0.25 LSB | 0.25 LSB |
+| supply_current | converter | at most 400 µA | 161.35 µA | | |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB |
+| model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | 0 LSB | 0 LSB |
+| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0 LSB | 0.25 LSB | 0.25 LSB |
 | convert_typical, extracted DAC | sine | at most 2 LSB | 1 LSB | | |
-| convert, extracted DAC | sine | at most 2 LSB | 1 LSB | 1 LSB | 1 LSB |
-| supply_ripple, extracted DAC | ripple | at most 1 LSB | | 0.125 LSB | 0 LSB |
-| supply_ripple_edges, extracted DAC | ripple_edges | at most 1 LSB | | 0.25 LSB | 0.125 LSB |
-| enob, 5 samples a corner | model | at least 9.0 bit | 9.906 to 9.930 | 9.911 to 9.936 | 9.876 to 9.904 |
+| convert, extracted DAC | sine | at most 2 LSB | 1 LSB | 0 LSB | 1 LSB |
+| supply_ripple, extracted DAC | ripple | at most 1 LSB | | 0 LSB | 0.125 LSB |
+| supply_ripple_edges, extracted DAC (own) | ripple_edges | at most 1 LSB | | 0.125 LSB | 0.25 LSB |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.899 to 9.932 | 9.912 to 9.939 | 9.880 to 9.911 |
 | enob_stretch | model | at least 9.5 bit, stretch | met | met | met |
 | dnl_stretch | model | at most 0.5 LSB, stretch | 0.19 to 0.31 LSB | 0.19 LSB | 0.25 to 0.31 LSB |
+| averaging_gain, 5 samples a corner (own) | model | at most 0.3 | 0.236 to 0.255 | 0.239 to 0.253 | 0.240 to 0.255 |
+| wake_offset_shift, one wake clock (own) | wake | at most 0.1 LSB | 0.001 LSB | 0.027 LSB | 0.025 LSB |
+| request_first_conversion (own) | request | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB |
+| request_mean (own) | request | at most 0 readings | 0 | 0 | 0 |
+| standby_current (own) | request | at most 20 µA at typical | 16.843 µA | 16.544 µA, printed | 32.328 µA, printed |
 | logic_reset | logic | at most 0 | 0 unknown output bits | | |
 | logic_bench | logic | at most 0 | 0 failures | | |
 | flow_drc, flow_antenna | flow | at most 0 | 0 and 0 | | |
-| setup and hold slack, 5 % derate | flow | at least 0 ns | | 0.018 and 1.080 ns | 1.934 and 0.212 ns |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.18 to 0.27 LSB over the three corners, worst at fast | | |
+| setup and hold slack, 5 % derate | flow | at least 0 ns | | 0.540 and 0.468 ns | 2.057 and 0.201 ns |
+| setup_slack_margin (own) | flow | at least 0.5 ns | | 0.540 ns | |
+| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.213 LSB | 0.177 LSB | 0.274 LSB |
 
 The drawn DAC passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in the same
-run, with an area of 46,761 µm². The four planted faults were all caught: the swapped trim outputs
+run, with an area of 46,761 µm². The five planted faults were all caught: the swapped trim outputs
 by `dc_levels` (36 to 41 LSB), the engine's code register without reset by `logic_reset` (10
-unknown bits), the side P bit 2 slice of the DAC drive wired to UPP3 by `enob` (6.73 to 6.74 bit
-in all 15 samples), and the dummy unit's missing bottom-plate track by LVS. The flow rows are judged
-at the typical corner only because the flow runs once and times its own slow and fast corners.
+unknown bits), a search on request that keeps the old trim code by `logic_bench` (54 failures), the
+side P bit 2 slice of the DAC drive wired to UPP3 by `enob` (6.730 to 6.736 bit in all 15 samples),
+and the dummy unit's missing bottom-plate track by LVS. The flow rows are judged at the typical
+corner only because the flow runs once and times its own slow and fast corners.
 
-At fast the model read the level of code 190 as 189, which is why `model_agreement` there is
-1 LSB, the limit. Its four steps put the transition into code 711 between +0.125 and +0.375 LSB
-from ideal, where the transistors put it between -0.375 and -0.125 LSB. A noiseless evaluation of
-the model's equations with the parameters of that run (`converter/fast/model.params`) places the
-eight levels, which sit at code centres, between 0.06 and 0.64 LSB above their lower transitions
-against the ideal 0.5 LSB, and the level of code 190 0.11 LSB above its own, which the model's noise
-of 0.07 LSB rms can reach. The model and the transistors agree on the trim code (63), so the
-difference of up to about 0.4 LSB lies in the DAC weights that the model measured or in an effect of
-the conversion that it leaves out. Its cause was not found.
-
-Against the CI run of 25 December 2026 on the first drawn DAC, `supply_ripple` at fast went from
-0.125 LSB to 0, `supply_ripple_edges` at slow from 0.375 to 0.25 LSB, the supply current from
-160.1 to 161.5 µA, `dac_levels` from at most 0.26 to 0.27 LSB and the DAC area from 45,544 to
-46,761 µm². The runs differ in the widened NMOS of the input switches.
+Against the CI run of 25 December 2026 at 08:05 UTC, before the modes, `offset_after_trim` went
+from at most 0.52 to 0.49 LSB and the offsets before trim moved, because the standby switch of the
+tail changes the comparator netlist and with it the mismatch draw of each seed. `model_agreement`
+at fast went from 1 LSB to 0 (R13, in Model agreement at the transition below), the supply current
+from 161.5 to 161.35 µA, `supply_ripple` at slow from 0.125 to 0 LSB and at fast from 0 to
+0.125 LSB, `supply_ripple_edges` from 0.25 at slow and 0.125 at fast to 0.125 and 0.25 LSB, and
+`convert` at slow from 1 to 0 LSB, the lowest ENOB from 9.876 to 9.880 bit, and the setup slack
+at slow from 0.018 to 0.540 ns (R14, in Logic testbench and flow below). `calibration_clocks`,
+`dc_levels`, `conversion_threshold`, `dnl_stretch` and `dac_levels` gave the figures of that run.
 
 ## Review runs
 
@@ -332,7 +338,7 @@ after the input switches were widened, which changes the draw of every sample.
 
 ## Real-number model
 
-The `model` bench (`scripts/model_bench.tcl`) runs three block simulations at the corner and
+The `model` bench (`scripts/model_bench.tcl`) runs five block simulations at the corner and
 mismatch sample of the run, writes their results to `model.params` in the run folder, and then runs
 `model/gunsar_model.sv` around the real engine in Icarus Verilog. Every deck holds the extracted DAC
 or the schematic leaves as the top level connects them, with the top level's wire loads.
@@ -340,8 +346,10 @@ or the schematic leaves as the top level connects them, with the top level's wir
 | Deck | Blocks | Parameters |
 |---|---|---|
 | `benches/model_dac.spice` | drive, DAC, comparator, trim, bias | each bit and the dummy on each side, the top-plate parasitic, the tracking delay |
+| `benches/model_injection.spice` | drive, DAC, comparator, trim, bias | the top plates' difference that the opening top-plate switches leave, on the search's trial state and at five inputs from -1 to +1 V |
 | `benches/model_comparator.spice` | comparator, trim, bias | the shift of every trim code, the centring cell's shift, the noise |
 | `benches/model_offset.spice` | comparator, trim, bias, search logic | the offset before trim |
+| `benches/wake.spice` | comparator, trim, bias, the DAC's plate capacitance | the comparator's offset shift one clock after a wake from standby |
 
 The DAC deck holds each top plate with a source and runs single-frequency AC analyses at 1 MHz. A
 bit's capacitance is the current that VREF drives into the held plate with that bit up, less the
@@ -360,96 +368,182 @@ periodic noise analysis, so it is an estimate. It leaves out the latch, whose no
 gain divides. The offset deck runs a 10-bit search of 62.5 µV steps with the latch firing, about the
 preamplifier's balance, so the offset holds the preamplifier, the latch and the trim cells at mid-code.
 
+The injection deck opens the top-plate switches with the bottom plates on the search's trial state,
+and then on each of five inputs with CONNECT rising as the plates open, and takes the step of the
+top plates' difference from 1 ns before the opening to 25 ns after it. The model adds the step at the sampled input, interpolated between the five
+points, to the comparator's input from each sample to the next, and the step on the trial state
+during the search. The wake bench is described in Request mode below. The model adds its shift to
+the threshold for the first frame or search after each wake, until its VALID or CAL_DONE.
+
 The model then converts a 1793/4096 tone of 1.17 V peak at 1 MS/s, seeded from the run's mismatch
 seed, and gives `enob` from a sine fit at the known frequency. A ramp from 4 LSB below to 4 LSB
 above full scale, with 16 conversions a code, gives `dnl_lsb` over codes 1 to 1022 and `inl_lsb`.
 Note that 16 hits a code resolve the DNL to 1/16 LSB. The run folder keeps `spectrum.txt` and
 `linearity.txt` for the datasheet.
 
-The tables below come from the model runs of the CI run of 25 December 2026 at 08:05 UTC, five
-mismatch samples at each corner, on the widened input switches. Each cell gives the range over the
-five samples. The same bench was first run alone as
-`signoff sim signoff/gunsar.toml model --corner CORNER -j 2` on the first drawn DAC, where ENOB was
-9.881 to 9.932 and the tracking delay 1.32 to 2.19 ns.
+The averaging row holds a DC level at the centre of code 580 with a Gaussian input noise of 1 LSB
+rms, seeded from the run's mismatch seed. The model takes 4096 single codes with AVERAGE = 0 and
+then 1024 readings with AVERAGE = 4, and `mean_sigma_ratio` is the standard deviation of MEAN/16
+over that of the single codes. For independent noise it is 0.25.
+
+The tables below come from the model runs of the CI run of 25 December 2026 at 13:01 UTC, five
+mismatch samples at each corner. Each cell gives the range over the five samples. The mismatch
+draws differ from those of the run at 08:05, because the standby switches changed the netlist.
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
-| C0, both sides | 10.18 to 10.24 fF | 12.16 to 12.23 fF | 8.45 to 8.51 fF |
-| C8 | 2.593 to 2.595 pF | 3.103 to 3.105 pF | 2.151 to 2.152 pF |
-| Dummy unit | 12.26 to 12.36 fF | 14.65 to 14.76 fF | 10.14 to 10.25 fF |
-| Top-plate parasitic | 305 to 306 fF | 310 to 311 fF | 306 to 308 fF |
-| Offset before trim | −9.54 to 2.15 mV | −7.38 to −0.05 mV | −15.29 to 8.22 mV |
-| Trim step at mid-code | 1.113 to 1.147 mV | 1.008 to 1.050 mV | 1.199 to 1.228 mV |
-| Shift of code 0 and of code 127 | 79.0 to 83.4 and −78.8 to −81.6 mV | 72.2 to 77.7 and −72.2 to −75.8 mV | 85.4 to 89.3 and −85.0 to −87.4 mV |
-| Centring cell shift | −0.54 to −0.56 mV | −0.48 to −0.51 mV | −0.59 to −0.61 mV |
-| Comparator noise, estimate | 126 to 128 µV | 95 to 96 µV | 164 to 166 µV |
-| Tracking delay over 0 to 1.2 V | 1.593 to 1.790 ns | 1.986 to 2.253 ns | 1.399 to 1.571 ns |
+| Unit capacitance, side P | 10.18 to 10.21 fF | 12.17 to 12.21 fF | 8.45 to 8.48 fF |
+| Top-plate parasitic | 305 to 307 fF | 310 to 312 fF | 306 to 308 fF |
+| Offset before trim | −3.04 to 2.22 mV | −2.54 to 0.66 mV | −5.78 to 5.86 mV |
+| Trim step at mid-code | 1.113 to 1.154 mV | 1.001 to 1.050 mV | 1.210 to 1.245 mV |
+| Centring cell shift | −0.53 to −0.56 mV | −0.48 to −0.51 mV | −0.59 to −0.61 mV |
+| Comparator noise, estimate | 122 to 126 µV | 93 to 96 µV | 158 to 161 µV |
+| Tracking delay over 0 to 1.2 V | 1.590 to 1.789 ns | 1.977 to 2.251 ns | 1.397 to 1.571 ns |
+| Top-plate switch step, search and inputs | 0.250 to 0.278 mV | 0.189 to 0.211 mV | 0.322 to 0.354 mV |
+| Offset shift one clock after a wake | −0.005 to −0.003 mV | 0.061 to 0.067 mV | 0.051 to 0.062 mV |
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| enob | at least 9.0 bit (stretch 9.5) | 9.906 to 9.930 | 9.911 to 9.936 | 9.876 to 9.904 |
+| enob | at least 9.0 bit (stretch 9.5) | 9.899 to 9.932 | 9.912 to 9.939 | 9.880 to 9.911 |
 | dnl_lsb | stretch, at most 0.5 LSB | 0.19 to 0.31 | 0.19 | 0.25 to 0.31 |
-| Calibrated trim code | | 55 to 65 | 56 to 64 | 51 to 70 |
+| mean_sigma_ratio | own, at most 0.3 | 0.236 to 0.255 | 0.239 to 0.253 | 0.240 to 0.255 |
+| Calibrated trim code | | 61 to 65 | 61 to 64 | 59 to 68 |
 
-The extracted unit is 10.2 fF at typical against the plan's 9.25 fF for the bare capacitor. The
-tracking spread in the model's table, a small-signal figure, is 0.185, 0.233 and 0.165 ns at
-typical, slow and fast, and the ramp of `make tracking` gives 0.290 ns at slow on the same DAC.
+The extracted unit is 10.2 fF at typical against the plan's 9.25 fF for the bare capacitor. One
+model run took 47 to 61 s in that CI run, with up to eight runs on eight cores: the DAC deck 7.6
+to 13.6 s, the injection deck 8.7 to 17.7 s, the wake bench 4.9 to 9.2 s, the comparator and
+offset decks 3.3 to 6.5 s each, and the four model runs 16 to 24 s together (ramp 6.5 to 8.2 s,
+1024 averaged readings 6.2 to 10.8 s).
 
-One model run took 21 to 33 s in that CI run. The DAC deck is the largest part, 8 to 11 s, and at
-slow on the nominal part 15 to 23 s, because every operating point there falls back to gmin
-stepping.
+## Model agreement at the transition
 
 The `converter` bench runs the transistor deck, measures it as before, and then runs the same
-block simulations and the model on its eight levels and four steps, on the nominal part. The table
-comes from the CI run of 25 December 2026 at 08:05 UTC.
+block simulations and the model on its eight levels and four steps, on the nominal part. It prints
+both transitions into code 711, each placed to a quarter LSB by the four steps, and their distance.
+The table comes from the CI run of 25 December 2026 at 13:01 UTC.
 
-| Corner | Transistor codes | Model codes | Transistor and model step codes | Trim code, both | agreement_lsb |
-|---|---|---|---|---|---|
-| typical | 60 190 320 450 580 710 840 964 | the same | 710 710 711 711 and 710 710 710 711 | 63 | 0 |
-| slow | 60 190 320 450 580 710 840 964 | the same | 710 711 711 711 and 710 710 711 711 | 63 | 0 |
-| fast | 60 190 320 450 580 710 840 964 | 60 189 320 450 580 710 840 964 | 710 711 711 711 and 710 710 710 711 | 63 | 1 |
+| Corner | Transistor codes | Model codes | Transistor and model step codes | Transitions, transistors and model | transition_gap_lsb | agreement_lsb |
+|---|---|---|---|---|---|---|
+| typical | 60 190 320 450 580 710 840 964 | the same | 710 710 711 711 and 710 710 711 711 | 0 and 0 LSB | 0 | 0 |
+| slow | 60 190 320 450 580 710 840 964 | the same | 710 711 711 711 and 710 710 711 711 | −0.25 and 0 LSB | 0.25 | 0 |
+| fast | 60 190 320 450 580 710 840 964 | the same | 710 711 711 711 and 710 710 711 711 | −0.25 and 0 LSB | 0.25 | 0 |
+
+Both agree on trim code 63 at every corner. Before the injection step entered the model, the CI
+run at 08:05 gave agreement 0, 0 and 1 LSB and the model's steps 710 710 710 711, 710 710 711 711
+and 710 710 710 711, where the model's transition lay 0.25 to 0.5 LSB above the transistors'. The
+search for the cause is in the design failures, Model left out the top-plate switches' injection.
+The distance left at slow and fast is one step of the bench, the limit of `transition_agreement`.
+The same diagnostic run put the transistors' threshold during conversion about 0.05 mV below the
+one that the search leaves, which the model does not hold.
 
 The planted fault `tests/faults/drive_slice_wrong_input.patch` wires the side P bit 2 slice of the
 DAC drive to UPP3. On a patched copy, `signoff sim signoff/gunsar.toml model --corner typical -j 2`
 on the first drawn DAC measured C2 as 0 and C3 as 121.9 fF on side P, and the five samples gave
-`enob` of 6.731 to 6.736 and `dnl_lsb` of 8.13 to 8.19. In the CI run the fault gave 6.732 to
-6.741 bit in all 15 samples at the three corners.
+`enob` of 6.731 to 6.736 and `dnl_lsb` of 8.13 to 8.19. In the CI run of 13:01 the fault gave 6.730
+to 6.736 bit in all 15 samples at the three corners.
+
+## Request mode
+
+### Wake bench
+
+`benches/wake.spice` (`make wake`, at slow) holds the bias, the comparator and the trim DAC with
+4.75 pF on each preamplifier input, at VCM through 1 kΩ, for the DAC's top plates. The clock runs
+and the latch stays disarmed. The transient starts from the standby operating point, with the
+trim at code 72 and CENTRE high, and releases STANDBY on a rising edge. The bench gives the tail
+and trim currents against time, the time each takes to come within 2 % of its awake steady state
+for good, and the comparator's threshold shift just before the first decision after a wait of 0 to
+4 clocks: the change of the preamplifier outputs' difference from the awake steady state, over the
+preamplifier gain. W = 1 in `rtl/gunsar_engine.sv` comes from the slow run. The table is from the
+CI run of 25 December 2026 at 13:01 UTC.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Preamplifier gain | 5.15 | 5.98 | 4.33 |
+| AVDD current of the three blocks in standby | 16.8 µA | 16.4 µA | 21.9 µA |
+| Tail current within 2 % | 61 ns | 43 ns | 78 ns |
+| Trim current within 2 % | 43 ns | 53 ns | 32 ns |
+| Tail and trim currents at the first decision, 250 ns after the release | 0.0002 % and 0.19 % from steady | 0.003 % and 0.90 % | 0.005 % and 0.83 % |
+| Threshold shift after 0 wake clocks | −0.027 mV | 0.044 mV | 0.038 mV |
+| Threshold shift after 1 wake clock (`wake_offset_shift`) | −0.002 mV, 0.001 LSB | 0.062 mV, 0.027 LSB | 0.059 mV, 0.025 LSB |
+| Threshold shift after 2 to 4 wake clocks | 0.008 to 0.014 mV | 0.066 to 0.068 mV | 0.067 to 0.069 mV |
+
+At slow and fast the shift hardly falls with more wake clocks, because the trim current is still
+about 0.9 % from steady at the first decision and settles over microseconds. It stays under a
+tenth of the row's limit with any wait, so a longer wake would buy nothing. The model adds the
+shift after W clocks to its threshold for the first frame or search after each wake.
+
+### Request bench
+
+`benches/request.spice` (`make request`, at typical) runs the whole circuit with the extracted DAC
+in request mode, with CONTINUOUS low from reset. After the power-up search it takes single
+readings at the centres of codes 80, 380, 640 and 940, a CAL_REQ between the second and the third,
+and a reading with AVERAGE = 2 at code 700. Each request follows at least 21 clocks of standby. The
+bench prints every reading's codes and MEAN, the first conversion's error after each wake, the
+readings whose MEAN is not the sum of their codes shifted left by 4 − AVERAGE, the AVDD, VREF and
+IREF currents in standby (the highest mean over the six standby windows, each from 250 ns after
+STANDBY rises), and the AVDD charge of the first one-conversion reading from START to MEAN_VALID,
+in all and above the idle current over the same time. The table is from the CI run of
+25 December 2026 at 13:01 UTC.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Codes of the four single readings | 80, 380, 640, 940 | 80, 380, 640, 940 | 79, 380, 640, 940 |
+| Codes and MEAN of the averaged reading | 700 700 700 700, 11200 | the same | the same |
+| request_first_conversion | 0 LSB | 0 LSB | 1 LSB |
+| request_mean | 0 readings | 0 | 0 |
+| AVDD, VREF and IREF in standby | 16.843, 14.399 and 10.000 µA | 16.544, 13.495 and 10.000 µA | 32.328, 15.587 and 10.000 µA |
+| AVDD charge of a one-conversion reading, in all and above idle | 162.9 and 145.0 pC | 152.4 and 135.0 pC | 185.1 and 150.8 pC |
+| Shortest standby window after its first 250 ns | 1.062 µs | 1.062 µs | 1.062 µs |
+| Transient time | 304 s | 304 s | 301 s |
+
+At fast the first reading gave 79 for the centre of code 80 and the later readings their own
+codes, within the 2 LSB of the row. The wake bench puts the wake's shift at fast at 0.025 LSB, and
+no run isolated the cause of the one-code miss. The datasheet's power against reading rate follows
+from the typical column.
 
 ## Run times
 
-The times below are the wall-clock time of each run in the sign-off run of 25 December 2026 at
-08:05 UTC, from its first file to its last, with at most eight runs on eight cores, so they are
-close to CPU time. The whole `.ci/run` took 25 minutes of wall-clock time and 100 CPU minutes (98
-of user and 2 of system time of the whole command and its children), against the plan's 150. The
-spec check of `gunsar.toml` took 17 minutes, its planted faults 7 minutes, and `gunsar_cdac.toml`
-about 1 minute.
+The times below are the wall-clock time of each run in the CI run of 25 December 2026 at 13:01 UTC,
+from its first file to its last, with at most eight runs on eight cores and nothing else started on
+the machine meanwhile, so they are close to CPU time. The whole `.ci/run` took 42.8 minutes of
+wall-clock time and 179 CPU minutes (176.1 of user and 3.0 of system time of the whole command and
+its children, from `/usr/bin/time`), against the plan's 150. The build and the own tests took about 1 minute, the
+spec check of `gunsar.toml` 1,672 s, its planted faults 770 s, and `gunsar_cdac.toml` about
+2 minutes.
 
 | Bench | Runs | Typical | Slow | Fast | Plan's cap |
 |---|---|---|---|---|---|
-| comparator_trim, one seed | 60 | 10 to 18 s | 10 to 15 s | 10 to 13 s | 20 s |
-| converter, transistors and model | 3 | 243 s | 224 s | 252 s | 6 min |
-| sine | 3 | 303 s | 258 s | 294 s | 6 min |
-| ripple | 2 | | 421 s | 455 s | 6 min |
-| ripple_edges | 2 | | 599 s | 615 s | 6 min |
-| model, one sample | 15 | 22 to 28 s | 21 to 33 s | 22 to 27 s | 1 min |
-| flow | 1 | 107 s | | | |
-| logic | 1 | under 2 s | | | |
+| comparator_trim, one seed | 60 | 12 to 16 s | 12 to 18 s | 13 to 18 s | 20 s |
+| converter, transistors and model | 3 | 353 s | 357 s | 335 s | 6 min |
+| sine | 3 | 356 s | 410 s | 384 s | 6 min |
+| ripple | 2 | | 678 s | 619 s | 6 min |
+| ripple_edges | 2 | | 1078 s | 958 s | 6 min |
+| request | 3 | 308 s | 309 s | 306 s | 6 min |
+| wake | 3 | 9 s | 6 s | 8 s | |
+| model, one sample | 15 | 49 to 60 s | 47 to 57 s | 49 to 61 s | 1 min |
+| flow | 1 | 251 s, 336 s of CPU | | | |
+| logic | 1 | about 1 s | | | |
 
-The converter's model part took 13 to 22 s of its time, the DAC deck most of it. The planted faults
-reran `dc_levels` (three converter runs), `enob` (15 model runs), `logic_reset` and the DAC's LVS.
-`ripple` and `ripple_edges` are still over the plan's cap for one run, so `cpu_budget` stays in
-`signoff/pending`. These runs were faster than those of the earlier CI run of the same day, which
-ran with two single-bench runs beside it for part of the time.
+The converter's transistor deck took 298 to 325 s of this and its model part about 33 s. The
+request runs' transient took 301 to 304 s. The planted faults reran `dc_levels` (three converter
+runs, 311 to 371 s of transistor deck each), `enob` (15 model runs), `logic_bench`, `logic_reset`
+and the DAC's LVS.
 
-`.ci/run` ran once more at 08:56 UTC on a clean clone of commit 19921eb, after three refactors of the
-model's scripts and one rename of its record testbench. It ended `162 passed, 0 failed` with
-`SIGNOFF PASS` for both configurations, and every row gave the same figure as in the run at 08:05.
-It took 40 minutes of wall-clock time and 143 CPU minutes (140 of user and 2.4 of system time),
-with a `make run` beside it for its first 7 minutes. Every run was about 1.5 times slower than at
-08:05 for the same work: converter 379 to 380 s, sine 417 to 437 s, ripple 661 to 696 s,
-ripple_edges 902 to 1005 s, comparator_trim 10 to 19 s a seed, the model 22 to 37 s a sample, the
-flow 134 s and the planted faults 764 s. The CPU time of the whole CI therefore depends on the
-host's speed, and the second run came within 7 minutes of the plan's 150.
+Against the run at 08:05, before the modes, the CI grew from 100 to 179 CPU minutes. The request
+runs add about 15 CPU minutes, and the model's injection deck, wake bench and averaged readings
+about 28 s to each of its 33 runs (15 samples, 3 converter runs and 15 under the planted fault),
+about 15 minutes. The rest is the whole-circuit runs, which took 1.4 to 1.6 times as long as at
+08:05 (converter 224 to 252 s then, ripple 421 to 455 s, ripple_edges 599 to 615 s), while one seed
+of `comparator_trim` took about as long. The second CI run of that morning, at 08:56, showed the
+same factor on the old design, so part of it may be the host. No run separated the host from the
+standby devices, which add a switch to the tail and to every trim cell. `ripple`, `ripple_edges`,
+`sine` and one model sample are over the plan's cap for one run and the whole CI over its 150 CPU
+minutes, so `cpu_budget` stays in `signoff/pending`.
+
+The earlier runs of the same day: `.ci/run` at 08:05 UTC on commit 59ee2a2 took 25 minutes of
+wall-clock time and 100 CPU minutes, and at 08:56 UTC on commit 19921eb 40 minutes and 143 CPU
+minutes, with every run about 1.5 times slower than at 08:05 for the same work and a `make run`
+beside it for its first 7 minutes.
 
 ## Capacitor DAC layout
 
@@ -496,10 +590,30 @@ The converter run took 331 s on the extracted DAC and 260 s on the schematic.
 
 ## Logic testbench and flow
 
-The `logic` bench (`make logic`, which runs `tclsh scripts/logic_bench.tcl`) compiles and runs two
-Icarus benches on `rtl/gunsar_engine.sv`. The reset test prints `unknown_outputs`, and the model
-testbench `benches/logic/gunsar_model_tb.sv` prints `failures`. The script exits non-zero and
-prints neither figure when a bench does not compile, stops early or prints no figure.
+The `logic` bench (`make logic`, which runs `tclsh scripts/logic_bench.tcl`) compiles and runs four
+Icarus benches on `rtl/gunsar_engine.sv`. The reset test prints `unknown_outputs`. The model
+testbench `benches/logic/gunsar_model_tb.sv` in continuous mode, the request mode bench
+`benches/logic/gunsar_modes_tb.sv` and the equivalence bench each count failures, and the script
+prints their sum as `failures`. The script exits non-zero and prints neither figure when a bench
+does not compile, stops early or prints no figure.
+
+The equivalence bench runs the engine beside `benches/logic/gunsar_engine_reference.sv`, a copy of
+the engine before the modes kept for this purpose, with the new pins at their defaults and the same
+random decisions, and compares every output at every clock edge through calibration, 120
+conversions, a reset in mid-conversion and a reset in mid-search. The request mode bench runs the
+engine inside the model with the same nominal parameters as the model testbench below. It reads
+the wake length from the engine and holds it to at most 4 clocks, and checks single readings over
+the range, AVERAGE changed between readings and during one, every row of the table of requests in
+each state (idle in standby, wake before a reading and before a search, reading, search, the
+power-up search and continuous mode), CONTINUOUS lowered and raised with and without a request in
+the same clock, and reset in continuous conversion, standby, wake, reading and search, each
+followed by a new calibration and a reading. Every code lies in the window described below, every
+MEAN equals the sum of its codes shifted left by 4 − AVERAGE, and MEAN_VALID is high for one
+clock. The bench records the edges of STANDBY, BUSY, VALID, MEAN_VALID, CAL_DONE and SAMPLE and
+expects each case's edges at the half clocks of the timing table, or none in a window where a
+request must be ignored. Standby must hold the tracking state with the latch off, STANDBY must be
+low in reset, and an unknown bit on any output or control a nanosecond after a clock edge counts
+as a failure.
 
 The model testbench runs the engine inside `model/gunsar_model.sv` with a 16 MHz clock, the model
 noise seed 1 and the nominal parameters of `tests/cases/model_nominal.params`, which
@@ -531,15 +645,30 @@ parameters σ is 253 µV (0.108 LSB). The inputs are held still, so the tracking
 | Reset in mid-conversion | RST_N asserted 5 clocks after SAMPLE falls | CAL_DONE and VALID fall at once, a new calibration passes as above, and 8 random inputs convert within the window |
 | VALID | every conversion | high for exactly one clock, 16 clocks after the previous VALID or CAL_DONE, and once per sample |
 
-`signoff sim signoff/gunsar.toml logic --corner typical` gave `unknown_outputs = 0` and
-`failures = 0` in 1.5 s. Both calibrations took 30 clocks and ended on trim code 67 (the search
+In the CI run of 25 December 2026 at 13:01 UTC the `logic` bench gave `unknown_outputs = 0` and
+`failures = 0`. The equivalence bench made 7,860 comparisons over 240 conversions with no mismatch,
+the request mode bench read a wake of 1 clock, recorded 1,018 output events and found 0 failures
+and 0 unknown edges. In the model
+testbench both calibrations took 30 clocks and ended on trim code 67 (the search
 can reach 66 to 68), with 0.005 mV of residual offset. The largest code error against the ideal
 was one code, next to a transition, over 362 conversions. Under the planted fault
 `tests/faults/code_without_reset.patch`, applied to a copy outside `signoff`, the reset test printed 10
 unknown output bits and the model testbench no failure, because it reads CODE only when VALID is
-high. `tests/test_logic.tcl` runs the testbench on engines with one planted slip each (the last
-decision inverted, the trim search inverted, VALID two clocks long, CAL_DONE without reset), which
-it must fail, and on short, unknown and missing parameters, which must stop it.
+high. Under `tests/faults/search_from_old_trim.patch`, a search on request that starts from the
+old trim code, the bench gave 54 failures in the same CI run. `tests/test_logic.tcl` runs the
+testbenches on engines with one planted slip each, which they must fail, and on short, unknown and
+missing parameters, which must stop them: for continuous mode the last decision inverted, the trim
+search inverted, VALID two clocks long and CAL_DONE without reset, and for the modes a search that
+keeps the old trim or the centring cell, a search straight from standby, a wake one clock too long
+and a wake count two short (which wraps to eight clocks), STANDBY held through the wake, START taken on its level, START dropped
+during a search, a split reading, a continuous group that waits for a search, an engine stuck in
+continuous mode, a sum kept from the last reading, AVERAGE above 4 taken as it is, MEAN_VALID on
+every conversion, BUSY low while a START is held and a reset that keeps a held START, and for the
+other two benches BUSY falling half a clock late after the power-up search, which the equivalence
+bench must find, and MEAN or STANDBY without reset, which the reset test must find. It passed 34
+of 34 cases in the CI run. One of them is a listed miss (`modes-search-no-wake` in
+`signoff/pending`): the slip of a search that waits only one wake clock equals the engine since its
+wake became one clock, so the case records that the bench finds nothing in it.
 
 The `flow` bench (`make flow`, which runs `tclsh scripts/flow.tcl`) takes the engine through the
 stock OpenROAD flow in `$FLOW_HOME` for sky130hd, from synthesis to the final report, in
@@ -556,40 +685,44 @@ OpenSTA's output on small recorded cases.
 | CORNERS | slow fast |
 | SLOW_LIB_FILES | `sky130_fd_sc_hd__ss_n40C_1v60.lib` |
 | FAST_LIB_FILES | `sky130_fd_sc_hd__ff_100C_1v95.lib` |
-| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.2 ns |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.2 ns, 0.7 ns |
+| DONT_USE_CELLS | the set and set-reset flip-flops (`dfstp`, `dfsbp`, `dfbbp`, `dfbbn`), so that every register that resets high is a reset flip-flop with inverters |
+| BUFFER_PORTS_ARGS | `-buffer_cell sky130_fd_sc_hd__buf_4` |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.55 |
 | NUM_CORES | 2 |
 | PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL | `flow/tie_padding.tcl`, one free site each side of `conb_1` |
+| POST_CTS_TCL | `flow/early_clock.tcl`, a `clkbuf_16` from the clock pin for the registers behind the DAC, trim, latch and standby controls |
 
 | Constraint in `flow/constraint.sdc` | Value |
 |---|---|
 | CLK | 62.5 ns, 0.25 ns of uncertainty |
 | DOUT | 0.5 to 5 ns after the rising edge, taken on the falling edge |
+| CONTINUOUS, START, AVERAGE, CAL_REQ | 0.5 to 10 ns after the rising edge, taken on the next one |
 | RST_N | asynchronous, at most 31.25 ns to the clear pins, no hold check |
-| SAMPLE, TRACK, CONNECT, EN, CENTRE, UP_P, UP_N, TRIM | out within 3 ns of the edge that launches them |
-| CODE, VALID, CAL_DONE | 10 ns before the next rising edge |
+| SAMPLE, TRACK, CONNECT, EN, CENTRE, UP_P, UP_N, TRIM, STANDBY | out within 3 ns of the edge that launches them |
+| CODE, VALID, CAL_DONE, BUSY, MEAN, MEAN_VALID | 10 ns before the next rising edge |
 | Inputs, outputs | driven by `buf_2`, loaded by 20 fF |
 
-`signoff sim signoff/gunsar.toml flow --corner typical` gave the figures below. The flow itself
-took 130 s of wall time and 172 s of CPU time, and the whole command 133 s and about 175 s.
+The budgets are those of the engine before the modes, with the new pins added to their groups. In
+the CI run of 25 December 2026 at 13:01 UTC the `flow` bench gave the figures below. The flow
+itself took 249 s of wall time and 336 s of CPU time.
 
 | Figure | Limit | Value |
 |---|---|---|
 | drc_violations | at most 0 | 0 |
 | antenna_violations | at most 0 | 0 |
-| setup_slack_slow_ns | at least 0 | 0.018 ns |
-| hold_slack_slow_ns | at least 0 | 1.080 ns |
-| setup_slack_fast_ns | at least 0 | 1.934 ns |
-| hold_slack_fast_ns | at least 0 | 0.212 ns |
+| setup_slack_slow_ns | at least 0, own at least 0.5 | 0.540 ns |
+| hold_slack_slow_ns | at least 0 | 0.468 ns |
+| setup_slack_fast_ns | at least 0 | 2.057 ns |
+| hold_slack_fast_ns | at least 0 | 0.201 ns |
 
-Synthesis gives 255 cells and 2,655 µm², and the routed block is 89.1 µm square at 54 %
-utilisation after 58 hold buffers. Note that the setup margin at slow is small. The worst path
-ends at CONNECT: 0.91 ns of clock tree to `conn_hold`, 1.31 ns in its `dfstp_1` and 0.51 ns in the
-AND gate and the output buffer. A `dfstp_4` there was 0.17 ns slower in a trial timing run, and
-flow runs with SETUP_SLACK_MARGIN = 0.5 and with MATCH_CELL_FOOTPRINT = 0 gave the same 0.017 to
-0.018 ns. The kit's KLayout deck (`sky130A_mr.drc` with FEOL, BEOL and off-grid checks, one
-thread) found nothing on the `6_final.gds` of that run in 8 s. It was run once outside the bench,
-which does not run it.
+Synthesis gives 621 cells of 5,859 µm² (Yosys), and the routed block is 131.4 µm square (17,262 µm²)
+with 8,278 µm² of cells at 51 % utilisation, after 8 input and 59 output buffers and 39 hold
+buffers. The worst setup path at slow still ends at CONNECT: 0.754 ns of clock from the early
+buffer to `conn_rise`, a `dfrtp_1` of 0.895 ns, a `nor2_2` of 0.231 ns and the `buf_4` output
+buffer of 0.329 ns, 2.210 ns in all against 2.750 ns. Before the changes the same path had 0.91 ns
+of clock tree and a set flip-flop (`dfstp_1`) of 1.31 ns, for 18 ps of slack. The engine's branch
+gave 0.579 ns in its own flow run of the same day, before the wake was cut from four clocks to
+one. The KLayout deck run on the `6_final.gds` of the
+engine before the modes was not repeated on this one.
 
-In the CI run of 25 December 2026 at 08:05 UTC the `logic` bench gave the same two figures and the
-`flow` bench the same six, in 107 s of wall time.
