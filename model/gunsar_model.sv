@@ -27,6 +27,8 @@ module gunsar_model (
     localparam int  DUMMY = 9;
     localparam int  TRACKING_POINTS = 32;
     localparam int  INJECTION_POINTS = 16;
+    localparam int  TRACKING = 0;
+    localparam int  INJECTION = 1;
     localparam int  MAX_VALUES = 128;
     localparam int  SIDE_P = 0;
     localparam int  SIDE_N = 1;
@@ -37,13 +39,13 @@ module gunsar_model (
     real parasitic [0:1];
     real offset, centre_offset, noise, wake_offset;
     real trim_offset [0:127];
-    int  tracking_count;
-    real tracking_vin [0:TRACKING_POINTS-1];
-    real tracking_delay [0:TRACKING_POINTS-1];
-    int  injection_count;
-    real injection_vin [0:INJECTION_POINTS-1];
-    real injection_step [0:INJECTION_POINTS-1];
     real injection_search;
+
+    // Simulated curves, each interpolated in its input: TRACKING holds the tracking delay against
+    // one side's input, INJECTION the top-plate switches' step against the differential input
+    int  curve_count [0:1];
+    real curve_x [0:1][0:TRACKING_POINTS-1];
+    real curve_y [0:1][0:TRACKING_POINTS-1];
     int  seed;
 
     // Engine, the product's own logic
@@ -60,7 +62,7 @@ module gunsar_model (
                                 "injection", "injection_search"};
         int expected [0:13] = '{1, 1, 10, 10, 1, 1, 1, 1, 1, 128, 0, 1, 0, 1};
         bit seen [0:13];
-        integer file, count, index, entry;
+        integer file, count, index, entry, curve, limit;
         real value;
         real values [0:MAX_VALUES-1];
         reg [8*32:1] word;
@@ -90,19 +92,15 @@ module gunsar_model (
                 count++;
             end
 
-            if (key == "tracking") begin
-                tracking_count = $rtoi(values[0]);
+            // A curve gives its point count first, then each point's input and value
+            curve = (key == "tracking") ? TRACKING : (key == "injection") ? INJECTION : -1;
+            if (curve >= 0) begin
+                limit = (curve == TRACKING) ? TRACKING_POINTS : INJECTION_POINTS;
+                curve_count[curve] = $rtoi(values[0]);
                 count--;
-                expected[entry] = 2 * tracking_count;
-                if (tracking_count < 2 || tracking_count > TRACKING_POINTS)
-                    $fatal(1, "gunsar_model: tracking needs 2 to %0d points in %s", TRACKING_POINTS, path);
-            end
-            if (key == "injection") begin
-                injection_count = $rtoi(values[0]);
-                count--;
-                expected[entry] = 2 * injection_count;
-                if (injection_count < 2 || injection_count > INJECTION_POINTS)
-                    $fatal(1, "gunsar_model: injection needs 2 to %0d points in %s", INJECTION_POINTS, path);
+                expected[entry] = 2 * curve_count[curve];
+                if (curve_count[curve] < 2 || curve_count[curve] > limit)
+                    $fatal(1, "gunsar_model: %s needs 2 to %0d points in %s", key, limit, path);
             end
             if (count != expected[entry])
                 $fatal(1, "gunsar_model: parameter %s in %s has %0d values, not %0d", key, path, count, expected[entry]);
@@ -118,15 +116,11 @@ module gunsar_model (
                 7: centre_offset = values[0];
                 8: noise = values[0];
                 9: for (index = 0; index < 128; index++) trim_offset[index] = values[index];
-                10: for (index = 0; index < tracking_count; index++) begin
-                    tracking_vin[index] = values[2 * index + 1];
-                    tracking_delay[index] = values[2 * index + 2];
+                10, 12: for (index = 0; index < curve_count[curve]; index++) begin
+                    curve_x[curve][index] = values[2 * index + 1];
+                    curve_y[curve][index] = values[2 * index + 2];
                 end
                 11: wake_offset = values[0];
-                12: for (index = 0; index < injection_count; index++) begin
-                    injection_vin[index] = values[2 * index + 1];
-                    injection_step[index] = values[2 * index + 2];
-                end
                 13: injection_search = values[0];
             endcase
             seen[entry] = 1'b1;
@@ -142,28 +136,16 @@ module gunsar_model (
         return $dist_normal(seed, 0, 1000000) * 1.0e-6;
     endfunction
 
-    // Tracking delay at one side's input, interpolated in the simulated table
-    function automatic real tracking_at(real vin);
+    // Value of one simulated curve at an input, linear between its points and held beyond its ends
+    function automatic real curve_at(int curve, real x);
         int index;
-        if (vin <= tracking_vin[0]) return tracking_delay[0];
-        for (index = 1; index < tracking_count; index++) begin
-            if (vin <= tracking_vin[index])
-                return tracking_delay[index - 1] + (tracking_delay[index] - tracking_delay[index - 1])
-                       * (vin - tracking_vin[index - 1]) / (tracking_vin[index] - tracking_vin[index - 1]);
+        if (x <= curve_x[curve][0]) return curve_y[curve][0];
+        for (index = 1; index < curve_count[curve]; index++) begin
+            if (x <= curve_x[curve][index])
+                return curve_y[curve][index - 1] + (curve_y[curve][index] - curve_y[curve][index - 1])
+                       * (x - curve_x[curve][index - 1]) / (curve_x[curve][index] - curve_x[curve][index - 1]);
         end
-        return tracking_delay[tracking_count - 1];
-    endfunction
-
-    // Injection of the top-plate switches at a differential input, interpolated in the simulated table
-    function automatic real injection_at(real vin);
-        int index;
-        if (vin <= injection_vin[0]) return injection_step[0];
-        for (index = 1; index < injection_count; index++) begin
-            if (vin <= injection_vin[index])
-                return injection_step[index - 1] + (injection_step[index] - injection_step[index - 1])
-                       * (vin - injection_vin[index - 1]) / (injection_vin[index] - injection_vin[index - 1]);
-        end
-        return injection_step[injection_count - 1];
+        return curve_y[curve][curve_count[curve] - 1];
     endfunction
 
     // Whole capacitance on each top plate, the units and the parasitic, summed once read
@@ -188,7 +170,7 @@ module gunsar_model (
     // Sample: the top plate opens at VCM while the bottom plates sit on the delayed input or on
     // the calibration trial state, and takes kT/C on its whole capacitance.
     task automatic take_sample(int side, real vin, real slope);
-        real held = vin - slope * tracking_at(vin);
+        real held = vin - slope * curve_at(TRACKING, vin);
         charge[side] = 0.0;
         for (int index = 0; index <= DUMMY; index++)
             charge[side] -= cap[side][index] * (track ? held : bottom(side, index));
@@ -231,7 +213,7 @@ module gunsar_model (
     always @(negedge sample) begin
         take_sample(SIDE_P, vinp, slope_p);
         take_sample(SIDE_N, vinn, slope_n);
-        injected = track ? injection_at(vinp - vinn) : injection_search;
+        injected = track ? curve_at(INJECTION, vinp - vinn) : injection_search;
     end
 
     // Fire the latch: the comparator's positive input is the N top plate

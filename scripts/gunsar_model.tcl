@@ -270,9 +270,9 @@ proc gunsar::search_offset {trials step middle centre} {
 proc gunsar::read_injection {path} {
     set search ""
     set table {}
+    set shape [dict create search 2 sample 3]
     foreach {number line fields} [record_lines $path "injection record"] {
         set kind [lindex $fields 0]
-        set shape [dict create search 2 sample 3]
         if {![dict exists $shape $kind] || [llength $fields] != [dict get $shape $kind]} {
             error "unreadable line $number of $path: $line"
         }
