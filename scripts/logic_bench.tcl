@@ -10,11 +10,12 @@ set model [file join $root model gunsar_model.sv]
 set parameters [file join $root tests cases model_nominal.params]
 
 # Compile one bench, run it and return the figure it printed
+# The benches include their shared pass rule from benches/logic.
 proc run_bench {name figure sources arguments} {
-    global folder
+    global folder root
     set binary [file join $folder $name.vvp]
     puts "compiling the $name bench in $folder"
-    if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root benches logic] -o $binary {*}$sources 2>@1} message]} {
         puts stderr "logic_bench.tcl: the $name bench did not compile: $message"
         exit 1
     }

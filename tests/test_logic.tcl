@@ -48,16 +48,16 @@ proc parameters {name from to} {
 # Run the model testbench on an engine and a parameter file, and return its output
 proc model_bench {engine parameter_file} {
     set binary [file join $::scratch model_tb.vvp]
-    exec iverilog -g2012 -o $binary $engine [file join $::root model gunsar_model.sv] \
-        [file join $::root benches logic gunsar_model_tb.sv]
+    exec iverilog -g2012 -I [file join $::root benches logic] -o $binary $engine \
+        [file join $::root model gunsar_model.sv] [file join $::root benches logic gunsar_model_tb.sv]
     return [exec vvp -n $binary +parameters=$parameter_file +seed=1]
 }
 
 # Run the request mode testbench on an engine with the nominal parameters
 proc modes_bench {engine} {
     set binary [file join $::scratch modes_tb.vvp]
-    exec iverilog -g2012 -o $binary $engine [file join $::root model gunsar_model.sv] \
-        [file join $::root benches logic gunsar_modes_tb.sv]
+    exec iverilog -g2012 -I [file join $::root benches logic] -o $binary $engine \
+        [file join $::root model gunsar_model.sv] [file join $::root benches logic gunsar_modes_tb.sv]
     return [exec vvp -n $binary +parameters=[file join $::cases model_nominal.params] +seed=1]
 }
 
