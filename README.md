@@ -39,7 +39,9 @@ conversions on request and searches its trim again when asked.
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
 2026 at 13:01 UTC on commit cb8cf76 (`signoff run` on `signoff/gunsar.toml` and
 `signoff/gunsar_cdac.toml`, inside `.ci/run`), which ended `240 passed, 0 failed` with `SIGNOFF PASS`
-for both.
+for both. CI ran again on a clean clone of commit b473d56 at 14:44 UTC the same day, after two
+changes that share code in the model and its testbenches, and ended the same way with the same
+worst figure and range in every row and every planted fault.
 The netlist column says what was simulated. "extracted DAC" is the capacitor DAC extracted by Magic
 from the drawn layout with every other block as its schematic with estimated wire loads, and
 "schematic" has every block as its schematic. The limits are the specification's, and "own" marks

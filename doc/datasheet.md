@@ -428,7 +428,7 @@ Each item below stands in `signoff/pending`. None is a limit of the specificatio
 | Item | State |
 |---|---|
 | supply_ripple_mismatch | the design review asks for ripple on a part calibrated about 25 trim steps off centre. The kit's mismatch gave at most 9 steps over 20 seeds, ripple at those extreme seeds moved the mean code by at most 0.125 LSB on the first design, and signoff overrides a scaled mismatch draw, so the case is covered only by block runs |
-| cpu_budget | the whole CI of 25 December 2026 at 13:01 UTC took 179 CPU minutes against the plan's 150. One run of `ripple` took 619 to 678 s, `ripple_edges` 958 to 1078 s and `sine` 356 to 410 s, over the plan's 6 CPU minutes for a whole-circuit run |
+| cpu_budget | the whole CI of 25 December 2026 at 13:01 UTC took 179 CPU minutes against the plan's 150, and the same work at 14:44 UTC 147.5. One run of `ripple` took 619 to 678 s at 13:01 and 468 to 508 s at 14:44, and `ripple_edges` 958 to 1078 s and 798 to 802 s, over the plan's 6 CPU minutes for a whole-circuit run in both |
 | comparator_layout | the comparator, trim DAC, bias and DAC drivers are not drawn yet, so the locked comparator core row is in no configuration |
 | avdd_decoupling | review finding R15: the assembled macro needs its own AVDD decoupling and one run from a supply with bond-wire inductance. The macro is not assembled |
 | test_logic:modes-search-no-wake | a listed miss: the planted wake fault of a search that waits one clock equals the engine since the wake became one clock, so the request mode bench finds nothing in it. A search straight from standby and a wake one clock too long are planted beside it and caught |

@@ -540,6 +540,20 @@ standby devices, which add a switch to the tail and to every trim cell. `ripple`
 `sine` and one model sample are over the plan's cap for one run and the whole CI over its 150 CPU
 minutes, so `cpu_budget` stays in `signoff/pending`.
 
+CI ran again at 14:44 UTC on a clean clone of commit b473d56, which differs from cb8cf76 in the
+filled-in documents and in two changes that share code: the model's tracking and injection tables
+read by one interpolation function, and the pass rule of the model and request mode testbenches in
+one include. It ended `240 passed, 0 failed` with `SIGNOFF PASS` for both configurations, and
+`signoff` printed the same worst figure and range for every row of `gunsar.toml` and every planted
+fault as in the run at 13:01. It took 33.2 minutes of wall-clock time and 147.5 CPU minutes (8,693.9 s
+of user and 158.9 s of system time), with the spec check in 1,338 s and the faults in 572 s. Its
+runs took: `comparator_trim` 11 to 15 s a seed, `converter` 291 to 320 s, `sine` 336 to 348 s,
+`ripple` 468 to 508 s, `ripple_edges` 798 to 802 s, `request` 259 to 270 s, `wake` 5 to 6 s, one
+model sample 45 to 58 s, and the flow 228 s. The same work took 18 % less CPU time than at 13:01,
+which again points at the host. The whole CI was inside its 150 CPU minutes in this run and not in
+the one before, and `ripple` and `ripple_edges` were over the plan's 6 CPU minutes for one run in
+both, so `cpu_budget` stays in `signoff/pending`.
+
 The earlier runs of the same day: `.ci/run` at 08:05 UTC on commit 59ee2a2 took 25 minutes of
 wall-clock time and 100 CPU minutes, and at 08:56 UTC on commit 19921eb 40 minutes and 143 CPU
 minutes, with every run about 1.5 times slower than at 08:05 for the same work and a `make run`
