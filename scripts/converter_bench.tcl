@@ -10,14 +10,9 @@ if {[catch {
 
     # Transistor converter with the engine in co-simulation
     set log [gunsar::run_deck $folder converter benches/converter.spice]
-    if {![regexp -line {^i_avdd_ua = (\S+)$} $log -> current] || ![string is double -strict $current]} {
-        error "the converter deck printed no supply current"
+    foreach {name what} {i_avdd_ua supply i_vref_ua reference} {
+        puts "$name = [gunsar::printed_figure $log $name "the converter deck printed no $what current"]"
     }
-    puts "i_avdd_ua = $current"
-    if {![regexp -line {^i_vref_ua = (\S+)$} $log -> reference] || ![string is double -strict $reference]} {
-        error "the converter deck printed no reference current"
-    }
-    puts "i_vref_ua = $reference"
 
     # Measure its codes as the deck bench did
     set status [catch {exec tclsh [file join $gunsar::root scripts measure.tcl] converter $folder} output]

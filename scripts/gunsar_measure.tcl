@@ -26,6 +26,14 @@ proc gunsar::record_lines {path what} {
     return $lines
 }
 
+# Read a figure printed as a line "name = value", or fail with the message
+proc gunsar::printed_figure {text name message} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error $message
+    }
+    return $value
+}
+
 # Read the engine's event log
 # The first search's end is kept as cal_done, since a requested search ends later in the log.
 proc gunsar::read_log {path} {

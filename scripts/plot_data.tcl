@@ -192,7 +192,8 @@ proc plot::reading_figures {path} {
     close $handle
     set figures {}
     foreach name {i_avdd_idle_ua q_reading_pc} {
-        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value] || $value <= 0} {
+        set value [gunsar::printed_figure $text $name "$path gives no $name"]
+        if {$value <= 0} {
             error "$path gives no $name"
         }
         dict set figures $name $value

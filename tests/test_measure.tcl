@@ -24,6 +24,18 @@ test ideal-clamp {inputs past full scale clamp to the ends} -body {
     list [gunsar::ideal_code 1.3 $lsb] [gunsar::ideal_code -1.3 $lsb]
 } -result {1023 0}
 
+# Figures printed as "name = value"
+test printed-figure {the named line gives its value, not a neighbour's} -body {
+    set text "i_avdd_ua = 161.352\ni_vref_ua = -28.0\n"
+    list [gunsar::printed_figure $text i_avdd_ua none] [gunsar::printed_figure $text i_vref_ua none]
+} -result {161.352 -28.0}
+test printed-figure-missing {a figure that was not printed fails with the message} -body {
+    gunsar::printed_figure "i_avdd_ua = 161.352\n" i_vref_ua "no reference current"
+} -returnCodes error -result {no reference current}
+test printed-figure-garbled {a value that is no number fails with the message} -body {
+    gunsar::printed_figure "i_avdd_ua = 16x\n" i_avdd_ua "no supply current"
+} -returnCodes error -result {no supply current}
+
 # Calibration clocks
 test clocks-good {a settled search gives its clocks} -body {
     gunsar::calibration_clocks [dict create cal_done {2001.7 30 49}]
