@@ -1,8 +1,8 @@
 # GUNSAR capacitor DAC layout
 
 # Run from the project root with Magic, headless, on the kit's rc file
-file mkdir build/gds build/mag
-cd build/mag
+file mkdir build/gds build/mag/gunsar_cdac
+cd build/mag/gunsar_cdac
 
 # Array pitch and grid, in um
 set pitch_x 5.5
@@ -490,6 +490,6 @@ foreach {layer y half name} [list m1 $vss_y 0.25 VSS m1 $avdd_y 0.25 AVDD \
 select top cell
 puts "block bounding box: [box size]"
 save gunsar_cdac
-gds write ../gds/gunsar_cdac.gds
+gds write ../../gds/gunsar_cdac.gds
 puts "wrote build/gds/gunsar_cdac.gds"
 quit -noprompt
