@@ -57,8 +57,4 @@ Xdecouple_22 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Xdecouple_23 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Xdecouple_24 VSS VCM sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* Estimated wire loads
-C_vcm_wire VCM VSS 50f
-C_itail_wire ITAIL VSS 30f
-
 .ends gunsar_bias

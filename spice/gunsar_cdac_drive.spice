@@ -74,12 +74,6 @@ Xconnect_inv2_p connect_b connect_ok AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.1
 Xconnect_inv3_n connect_gate connect_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xconnect_inv3_p connect_gate connect_b AVDD AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Add estimated loads of the long gate wires
-Cwire_p_track_p p_track_gate_p VSS 30f
-Cwire_p_track_n p_track_gate_n VSS 30f
-Cwire_n_track_p n_track_gate_p VSS 30f
-Cwire_n_track_n n_track_gate_n VSS 30f
-
 * The break-before-make gates of every bit slice are typed out by the script
 * named in the markers.
 * begin lines typed by spice/gunsar_cdac_array.tcl
