@@ -49,10 +49,19 @@ Rtn VCM INN 1k
 Ctp INP 0 4.75p
 Ctn INN 0 4.75p
 
+* Split the supply per block
+* Zero-volt sources in the AVDD and reference branches give the tail and trim currents as a
+* block's AVDD current less its reference diode's, since device probes vanish on extraction.
+Vsupply_cmp AVDD AVDD_CMP 0
+Vsupply_trim AVDD AVDD_TRIM 0
+Vsupply_bias AVDD AVDD_BIAS 0
+Vref_tail ITAIL_CMP ITAIL 0
+Vref_trim ITRIM_TRIM ITRIM 0
+
 * Blocks under test
-Xcmp INP INN CLK EN STANDBY TRIMP TRIMN ITAIL DOUT AVDD 0 gunsar_comparator
-Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY ITRIM TRIMP TRIMN AVDD 0 gunsar_trim
-Xbias IREF VREF VCM ITAIL ITRIM AVDD 0 gunsar_bias
+Xcmp INP INN CLK EN STANDBY TRIMP TRIMN ITAIL_CMP DOUT AVDD_CMP 0 gunsar_comparator
+Xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CENTRE STANDBY ITRIM_TRIM TRIMP TRIMN AVDD_TRIM 0 gunsar_trim
+Xbias IREF VREF VCM ITAIL ITRIM AVDD_BIAS 0 gunsar_bias
 Cw_trimp TRIMP 0 10f
 Cw_trimn TRIMN 0 10f
 Cw_dout DOUT 0 10f
@@ -72,15 +81,8 @@ set num_threads=1
 * Awake steady state and preamplifier gain
 alter vasleep dc = 0
 op
-let tail_steady = @m.xcmp.xsleep.msky130_fd_pr__pfet_01v8[id]
-let trim_steady = @m.xtrim.xunary1.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary2.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xunary3.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary4.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xunary5.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary6.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xunary7.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xbinary3.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xbinary2.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xbinary1.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xbinary0.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xcentre_2.msky130_fd_pr__pfet_01v8[id]
+let trim_steady = i(vsupply_trim) - i(vref_trim)
 let out_steady = v(trimp) - v(trimn)
-set tail_steady = "$&tail_steady"
 set trim_steady = "$&trim_steady"
 set out_steady = "$&out_steady"
 alter vdiff dc = 0.5m
@@ -96,13 +98,7 @@ alter vdiff dc = 0
 alter vasleep dc = $&dvdd
 
 * Wake from the standby operating point
-save i(vavdd) v(trimp) v(trimn) @m.xcmp.xsleep.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtrim.xunary1.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xunary2.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtrim.xunary3.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xunary4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtrim.xunary5.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xunary6.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtrim.xunary7.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xbinary3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtrim.xbinary2.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xbinary1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtrim.xbinary0.msky130_fd_pr__pfet_01v8[id] @m.xtrim.xcentre_2.msky130_fd_pr__pfet_01v8[id]
+save i(vavdd) v(trimp) v(trimn) i(vsupply_cmp) i(vsupply_trim) i(vref_tail) i(vref_trim)
 tran 0.2n $&t_stop 0 1n
 * AVDD current of the three blocks in standby, ahead of the release
 let t_quiet = t_wake - 500n
@@ -110,14 +106,15 @@ meas tran i_avdd_standby avg i(vavdd) from=$&t_quiet to=$&t_wake
 let i_avdd_standby_ua = -i_avdd_standby * 1e6
 echo "i_avdd_standby_ua = $&i_avdd_standby_ua"
 
-let tail = @m.xcmp.xsleep.msky130_fd_pr__pfet_01v8[id]
-let trim = @m.xtrim.xunary1.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary2.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xunary3.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary4.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xunary5.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xunary6.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xunary7.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xbinary3.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xbinary2.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xbinary1.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xtrim.xbinary0.msky130_fd_pr__pfet_01v8[id] + @m.xtrim.xcentre_2.msky130_fd_pr__pfet_01v8[id]
-let tail_error = abs(tail / $tail_steady - 1)
+let tail = i(vsupply_cmp) - i(vref_tail)
+let trim = i(vsupply_trim) - i(vref_trim)
+
+* Take the steady tail from the end of the run
+* The operating point leaves the set-reset stage halfway, and its current through the output
+* buffer would join the comparator's supply current there.
+let t_late = t_stop - 500n
+meas tran tail_steady avg tail from=$&t_late to=$&t_stop
+let tail_error = abs(tail / tail_steady - 1)
 let trim_error = abs(trim / $trim_steady - 1)
 let out = v(trimp) - v(trimn)
 wrdata wake_currents.txt tail trim out
@@ -125,16 +122,26 @@ wrdata wake_currents.txt tail trim out
 * Time after the release to come within 2 % for good
 * A current still outside 2 % at the end of the run counts as never settled, since the last
 * crossing would then be the one on its way up.
-meas tran tail_within when tail_error=0.02 cross=last from=$&t_wake
 meas tran trim_within when trim_error=0.02 cross=last from=$&t_wake
 let t_end = t_stop - 1n
-meas tran tail_error_end find tail_error at=$&t_end
 meas tran trim_error_end find trim_error at=$&t_end
-if tail_error_end > 0.02
-  let tail_within = t_stop
-end
 if trim_error_end > 0.02
   let trim_within = t_stop
+end
+* Sample the tail 1 ns before each rising clock edge, walking back from the end of the run
+* The clock edges couple into the comparator's supply through the disarmed clock gate, and
+* those spikes would stand as the last crossing of an instantaneous current.
+let tail_within = t_stop
+let edges = floor((t_stop - t_wake) / period)
+let edge = edges
+while edge >= 1
+  let t_sample = t_wake + edge * period - 1n
+  meas tran tail_sample find tail_error at=$&t_sample
+  if tail_sample > 0.02
+    break
+  end
+  let tail_within = t_sample
+  let edge = edge - 1
 end
 let tail_settle_ns = (tail_within - t_wake) * 1e9
 let trim_settle_ns = (trim_within - t_wake) * 1e9
