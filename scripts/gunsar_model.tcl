@@ -439,6 +439,28 @@ proc gunsar::spectrum {codes sample_rate} {
     return $lines
 }
 
+# Spurious-free dynamic range in dB below the tone, over bins 1 to N/2
+proc gunsar::sfdr {codes cycles} {
+    set count [llength $codes]
+    if {![string is integer -strict $cycles] || $cycles <= 0 || 2 * $cycles >= $count} {
+        error "a tone in bin $cycles of $count codes is not below Nyquist"
+    }
+    set tone ""
+    set spur -Inf
+    foreach line [spectrum $codes 1.0] {
+        lassign $line bin frequency power
+        if {$bin == 0} {
+            continue
+        } elseif {$bin == $cycles} {
+            set tone $power
+        } elseif {$power > $spur} {
+            set spur $power
+            set spur_bin $bin
+        }
+    }
+    return [list [expr {$tone - $spur}] $spur_bin]
+}
+
 # DNL and INL from a code-density record, codes 1 to 1022 judged
 # INL is given at each code's upper transition, with the end points at zero.
 proc gunsar::code_density {codes {least_hits 4}} {

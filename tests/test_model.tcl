@@ -228,6 +228,32 @@ test spectrum-count {a record that is not a power of two fails} -body {
     gunsar::spectrum [lrepeat 100 512] 1e6
 } -returnCodes error -match glob -result {*power of two*}
 
+# Spurious-free dynamic range
+proc two_tones {cycles count spur_bin spur} {
+    set codes {}
+    for {set index 0} {$index < $count} {incr index} {
+        set phase [expr {2.0 * $::pi * $index / $count}]
+        lappend codes [expr {511.5 + 400.0 * sin($cycles * $phase + 0.3) + $spur * sin($spur_bin * $phase)}]
+    }
+    return $codes
+}
+test sfdr-known {a spur at 1 % of the tone is 40 dB down, in its own bin} -body {
+    lassign [gunsar::sfdr [two_tones 31 64 5 4.0] 31] sfdr bin
+    list [format %.2f $sfdr] $bin
+} -result {40.00 5}
+test sfdr-double {a spur twice as large is 6.02 dB closer} -body {
+    format %.2f [lindex [gunsar::sfdr [two_tones 31 64 9 8.0] 31] 0]
+} -result 33.98
+test sfdr-larger-spur {a spur above the tone gives a negative figure} -body {
+    format %.2f [lindex [gunsar::sfdr [two_tones 31 64 5 800.0] 31] 0]
+} -result -6.02
+test sfdr-bin {a tone bin at or past Nyquist fails} -body {
+    gunsar::sfdr [two_tones 31 64 5 4.0] 32
+} -returnCodes error -match glob -result {*not below Nyquist*}
+test sfdr-garbled {a record that is not a power of two fails} -body {
+    gunsar::sfdr [lrange [two_tones 31 64 5 4.0] 0 59] 29
+} -returnCodes error -match glob -result {*power of two*}
+
 # Code density
 proc density_case {changes} {
     set codes {}
