@@ -8,7 +8,7 @@ CORNER  ?= typical
 RUN     ?= build/signoff/gunsar/spec
 PLOTS   ?=
 
-.PHONY: all engine layout picture run model check test logic flow pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float wake request clean
+.PHONY: all engine layout picture run model check test logic flow pending plots review tracking cdac_settle comparator_step trim_steps calibration bottom_float wake request start_up power_up split_supply sine_record clean
 
 all: engine
 
@@ -19,14 +19,22 @@ $(ENGINE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# Draw the capacitor DAC and write its GDS
-layout: build/gds/gunsar_cdac.gds
+# Draw every analog leaf and write its GDS
+LEAVES  := gunsar_cdac gunsar_cdac_drive gunsar_comparator gunsar_trim gunsar_bias
+LAYOUTS := $(LEAVES:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/gds/gunsar_cdac.gds: layout/gunsar_cdac.tcl
-	rm -rf build/mag && mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/gunsar_cdac.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@grep -q "wrote build/gds/gunsar_cdac.gds" build/layout.log || { tail -20 build/layout.log; exit 1; }
-	@grep "units assigned\|block bounding box" build/layout.log
+layout: $(LAYOUTS)
+
+# Start each leaf from an empty folder, since Magic would load and paint over its saved cells
+build/gds/%.gds: layout/%.tcl
+	rm -rf build/mag/$* && mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
+	@grep -q "wrote build/gds/$*.gds" build/$*.layout.log || { tail -20 build/$*.layout.log; exit 1; }
+	@grep "units assigned\|block bounding box" build/$*.layout.log || true
+
+# The drivers check their outputs against the drawn DAC's gate wires
+build/gds/gunsar_cdac_drive.gds: build/gds/gunsar_cdac.gds
 
 # Picture of the drawn DAC for the documents, with KLayout
 picture: build/gds/gunsar_cdac.gds
@@ -97,6 +105,25 @@ wake:
 # Readings in request mode from standby, with the idle currents and the charge of a reading
 request: engine layout
 	signoff sim $(CONFIG) request --corner $(CORNER)
+
+# Tail and trim currents from AVDD = 0 on the drawn core, at every corner
+start_up: layout
+	for corner in typical slow fast; do signoff sim signoff/gunsar_comparator.toml start_up --corner $$corner --out build/signoff/start_up_$$corner || exit 1; done
+
+# Calibration at slow from AVDD = 0, with reset released 20 us after the ramp starts
+power_up: engine layout
+	-signoff sim $(CONFIG) power_up --corner slow
+	@grep -h "^cal_done" build/signoff/gunsar.sim.power_up/spec/power_up/slow/engine.log
+
+# Converter with AVDD and DVDD apart, each way round
+split_supply: engine layout
+	-signoff sim $(CONFIG) converter --corner fast --at dvdd=1.62 --out build/signoff/split_fast
+	-signoff sim $(CONFIG) converter --corner slow --at dvdd=1.98 --out build/signoff/split_slow
+	@grep -h "^i_avdd_ua\|^codes" build/signoff/split_fast/spec/converter/*/command.log build/signoff/split_slow/spec/converter/*/command.log
+
+# Transistor and model ENOB and SFDR of one coherent near-Nyquist record at typical
+sine_record: engine layout
+	signoff sim $(CONFIG) sine_record --corner typical
 
 clean:
 	rm -rf build

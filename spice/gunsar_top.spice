@@ -68,6 +68,8 @@ Cw_topn TOPN VSS 20f
 Cw_vcm VCM VSS 30f
 Cw_trimp TRIMP VSS 10f
 Cw_trimn TRIMN VSS 10f
+Cw_itail ITAIL VSS 30f
+Cw_itrim ITRIM VSS 30f
 Cw_clk CLK VSS 15f
 Cw_dout DOUT VSS 10f
 
