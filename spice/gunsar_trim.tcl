@@ -79,8 +79,10 @@ proc finger_junctions {finger_w count} {
     return [join $values " "]
 }
 
-# Units of one cell as the fingers of one device, so that each finger keeps the unit width
-# and the kit's width dependence and mismatch see exactly what separate units would see.
+# Units of one cell as the fingers of one device, so that each finger keeps the unit width.
+# The layout draws separate units, which LVS merges into these devices. The kit models a fingered
+# device a little differently from separate units (at slow the gate line sits 7.4 mV lower and the
+# mid-code step differs by 1.8 %), so the extracted netlist, not this one, sets the figures.
 proc units {cell count node} {
     global unit_w unit_l
     set width [expr {$unit_w * $count}]
@@ -124,7 +126,6 @@ lappend netlist "" \
     "* at the slow corner. The 39 pF of unit gates" \
     "* to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu."
 lappend netlist {*}[units diode 13 ITRIM]
-lappend netlist "C_itrim_wire ITRIM VSS 50f \$ estimated wire load across the array"
 
 # Charge balance of the gate line in standby
 set balance_fingers 39
@@ -163,22 +164,23 @@ lappend netlist {*}[block {
     "and is within 1.3 mV of its level 250 ns after the release (wake bench with the gate"
     "lines saved, 25 December 2026)."} $lines]
 
+# Restored MSBs are named true6 to true4, because SPICE folds case and trim6 would be the pin TRIM6
 set lines {}
-foreach bit {trim6 trim5 trim4} {
-    lappend lines {*}[inverter true_$bit ${bit}_n $bit]
+foreach bit {6 5 4} {
+    lappend lines {*}[inverter true_trim$bit trim${bit}_n true$bit]
 }
 lappend netlist {*}[block [list "True MSBs"] $lines]
 
 # Thermometer decoder, outputs low when the cell is selected
 set lines {}
-lappend lines {*}[nor select1 {trim6 trim5 trim4} select1_n]
-lappend lines {*}[nor select2 {trim6 trim5} select2_n]
+lappend lines {*}[nor select1 {true6 true5 true4} select1_n]
+lappend lines {*}[nor select2 {true6 true5} select2_n]
 lappend lines {*}[nor both54 {trim5_n trim4_n} both54]
-lappend lines {*}[nor select3 {trim6 both54} select3_n]
+lappend lines {*}[nor select3 {true6 both54} select3_n]
 lappend lines {*}[nand either54 {trim5_n trim4_n} either54]
-lappend lines {*}[nand select5 {trim6 either54} select5_n]
-lappend lines {*}[nand select6 {trim6 trim5} select6_n]
-lappend lines {*}[nand select7 {trim6 trim5 trim4} select7_n]
+lappend lines {*}[nand select5 {true6 either54} select5_n]
+lappend lines {*}[nand select6 {true6 true5} select6_n]
+lappend lines {*}[nand select7 {true6 true5 true4} select7_n]
 lappend netlist {*}[block [list "Thermometer decoder, active low"] $lines]
 lappend netlist "* Cell 4 is selected by TRIM6 alone and takes trim6_n."
 
@@ -232,11 +234,7 @@ lappend netlist {*}[block {
     "holds still while AVDD ripples, and the MIM cap takes the driver kick when the code"
     "changes."} $lines]
 
-# Output wiring
-lappend netlist "" "* Output wiring" \
-    "C_outp_wire OUTP VSS 20f \$ estimated wire load" \
-    "C_outn_wire OUTN VSS 20f \$ estimated wire load" \
-    "" ".ends gunsar_trim"
+lappend netlist "" ".ends gunsar_trim"
 
 set file [open $output w]
 puts $file [join $netlist "\n"]
