@@ -36,6 +36,9 @@ build/gds/%.gds: layout/%.tcl
 # The drivers check their outputs against the drawn DAC's gate wires
 build/gds/gunsar_cdac_drive.gds: build/gds/gunsar_cdac.gds
 
+# The trim layout reads its devices from the netlist
+build/gds/gunsar_trim.gds: spice/gunsar_trim.spice
+
 # Picture of the drawn DAC for the documents, with KLayout
 picture: build/gds/gunsar_cdac.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/gunsar_cdac.gds doc/img/cdac_layout.png 1200
@@ -56,8 +59,9 @@ model: layout
 check: engine layout
 	bash scripts/check.sh
 
+# Fail on a failed case too, since tcltest exits 0 after one
 test: engine
-	for test_file in tests/test_*.tcl; do tclsh $$test_file || exit 1; done
+	for test_file in tests/test_*.tcl; do tclsh $$test_file 2>&1 | tee build/test.log; grep -q "Failed[[:space:]]*0$$" build/test.log || exit 1; done
 
 # Engine reset test and model testbench in Icarus
 logic:
