@@ -42,10 +42,6 @@ XINN4 TRIMP INN TAIL AVDD sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=4 ad=6.53 as
 XLOADP TRIMP VSS VSS sky130_fd_pr__res_high_po_0p69 l=22
 XLOADN TRIMN VSS VSS sky130_fd_pr__res_high_po_0p69 l=22
 
-* estimated wire load to the trim block and latch
-CWIREP TRIMP VSS 10f
-CWIREN TRIMN VSS 10f
-
 * standby buffer
 * STANDBY comes from the logic at DVDD levels. Minimum gates, since SLEEP drives only the
 * tail switch gate (0.1 pF), which needs no sharp edge.
