@@ -131,8 +131,8 @@ foreach name $order {
 # Assign units to places. Each place of the lower half pairs with its point
 # mirror, so every class that fills whole pairs is centred on the array. Pairs
 # go out by the largest deficit, which spreads every class over the array. The
-# LSB takes the centre, the first two odd units (diode and balance) the places
-# beside it, and the other odd units share pairs.
+# LSB takes the centre, the first two odd units the places beside it, and the
+# other odd units share pairs, the last with a dummy when they are odd in number.
 set centre_row [expr {$rows / 2}]
 set centre_column [expr {$columns / 2}]
 set classes {}
@@ -150,7 +150,9 @@ set half [expr {($rows * $columns - 1) / 2}]
 set nearest [lrange $singles 0 1]
 set pairs 1
 foreach {name count} $classes {incr pairs $count}
-foreach {first second} [lrange $singles 2 end] {
+set others [lrange $singles 2 end]
+if {[llength $others] % 2} {lappend others dummy}
+foreach {first second} $others {
     lappend classes [list $first $second] 1
     incr pairs
 }

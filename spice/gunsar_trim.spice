@@ -12,15 +12,16 @@
 * to AVDD hold the gate line on AVDD at 10 MHz, so ripple barely moves Iu.
 Xdiode ITRIM ITRIM AVDD AVDD sky130_fd_pr__pfet_01v8 w=32.5 l=20 nf=13 ad=5.075 as=5.075 pd=39.06 ps=39.06
 
-* Gate line charge balance, 39 units as one MOS capacitor
+* Gate line charge balance, 38 units as one MOS capacitor
 * In standby the cells' units sit at zero drain voltage and hold more channel charge than
 * in saturation. At a wake that charge leaves through the gate line, which fell by 88 mV
 * and was still 28 mV low 2 us later with a single unit here. These units take the same
 * charge at the same moment, because their shorted drain and source rise from VSS to
-* AVDD and invert their channel. With 39 units the comparator threshold is within
-* 0.07 mV of its steady value after a wake at every corner, and each unit more or less
-* moves it by 0.1 mV (wake bench, and 1, 35 and 43 units at slow, 25 December 2026).
-Xbalance balance_plates ITRIM balance_plates AVDD sky130_fd_pr__pfet_01v8 w=97.5 l=20 nf=39 ad=14.5 as=14.5 pd=111.6 ps=111.6
+* AVDD and invert their channel. Each unit more or less moves the comparator threshold
+* after a wake by 0.1 mV. The drawn array couples the gate line to the balance plates too,
+* so 38 units suit the extracted trim DAC, where the threshold is within 0.09 mV of its
+* steady value at every corner (wake bench on 35 to 43 units, 25 December 2026).
+Xbalance balance_plates ITRIM balance_plates AVDD sky130_fd_pr__pfet_01v8 w=95.0 l=20 nf=38 ad=13.78 as=14.5 pd=106 ps=111.6
 
 * Input buffers
 * Gates are minimum size, because the code stays static while converting.

@@ -128,7 +128,7 @@ lappend netlist "" \
 lappend netlist {*}[units diode 13 ITRIM]
 
 # Charge balance of the gate line in standby
-set balance_fingers 39
+set balance_fingers 38
 set balance_width [expr {$unit_w * $balance_fingers}]
 lappend netlist "" \
     "* Gate line charge balance, $balance_fingers units as one MOS capacitor" \
@@ -136,9 +136,10 @@ lappend netlist "" \
     "* in saturation. At a wake that charge leaves through the gate line, which fell by 88 mV" \
     "* and was still 28 mV low 2 us later with a single unit here. These units take the same" \
     "* charge at the same moment, because their shorted drain and source rise from VSS to" \
-    "* AVDD and invert their channel. With 39 units the comparator threshold is within" \
-    "* 0.07 mV of its steady value after a wake at every corner, and each unit more or less" \
-    "* moves it by 0.1 mV (wake bench, and 1, 35 and 43 units at slow, 25 December 2026)." \
+    "* AVDD and invert their channel. Each unit more or less moves the comparator threshold" \
+    "* after a wake by 0.1 mV. The drawn array couples the gate line to the balance plates too," \
+    "* so 38 units suit the extracted trim DAC, where the threshold is within 0.09 mV of its" \
+    "* steady value at every corner (wake bench on 35 to 43 units, 25 December 2026)." \
     "Xbalance balance_plates ITRIM balance_plates AVDD sky130_fd_pr__pfet_01v8 w=$balance_width l=$unit_l nf=$balance_fingers [finger_junctions $unit_w $balance_fingers]"
 
 # Input buffers
