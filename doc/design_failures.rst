@@ -384,3 +384,85 @@ Averaging gain read from too few means
    A first averaging run with 64 means of 16 gave ratios from 0.21 to 0.30 over the samples, too
    close to the limit to judge. The bench now takes 1024 means and 4096 single codes, and the ratio
    lies between 0.236 and 0.256.
+
+Leaf layouts and power-up
+-------------------------
+
+These were met while the comparator, trim DAC, bias and DAC drivers were drawn and the power-up
+bench was written.
+
+Saved cells painted over
+   The layout scripts load their cells by name, and Magic reads back the ``.mag`` files that the
+   previous run saved, so a changed script painted over the old geometry. Moving the drive's slices
+   by 0.17 µm gave thousands of DRC errors and shorted outputs. Each script now deletes its saved
+   cells at the start, and ``make layout`` empties each leaf's Magic folder before it draws.
+   Without that, the planted fault of the DAC's missing dummy track could keep the old track and
+   pass LVS.
+
+Notched channel tracks in the drive
+   Via pads of 0.33 and 0.5 µm on met3 channel tracks of 0.3 µm left notches of 0.2 µm that Magic
+   and the KLayout deck flagged as met3 spacing errors. The tracks are now 0.5 µm wide, as wide as
+   the largest pad.
+
+Latch offset from one-sided wiring
+   In the first cut of the comparator each latch output stayed on one track, and only one of them
+   ran beside the LXA and LXB tracks. The extracted comparator then decided a +0.6 mV input wrongly
+   after the large step at slow (``comparator_step``). The outputs now cross at the axis and the
+   set-reset latch is split across it. Putting the set-reset latch on one side broke the symmetry
+   again.
+
+Uneven kicks from the reset and tail lines
+   FIREB and LTAIL coupled unevenly into the latch nodes, where about 0.05 fF of difference is
+   worth about 0.5 mV at the input, and typical showed about +1.4 mV of systematic offset, so the
+   -0.6 mV case of ``comparator_step`` failed. FIREB now runs below the NMOS row to the resets and
+   above the PMOS row to the tail switch, so it never crosses the latch outputs, the tail switch is
+   two mirrored halves, and a short spur of LTAIL balances the rest. The systematic offset is now
+   0 to +0.3 mV at typical.
+
+Preamplifier pole over 1 ns on the drawn comparator
+   The first cut gave τ(preamp) = 1.108 ns at slow, with 37.6 fF on each preamplifier output, most
+   of it from the drain metal inside the input devices (17.9 fF to TAIL, 7.6 fF to the gate).
+   Contacts only at the end of each drain finger, narrower met3 and met4 on TRIMP and TRIMN and
+   the two tracks spaced apart bring each output to 16.3 fF and τ to 0.926 ns. Each device then has
+   about 1 kΩ of drain diffusion in series with a current source, which a capacitance-only
+   extraction does not model and which does not change its current.
+
+Trim units too far from their taps
+   The 21 µm trim units lay more than 15 µm from the taps at the top and bottom of the array (LU.3
+   in the KLayout deck). Tap strips now run between every column, which widened the pitch from
+   21.2 to 21.8 µm.
+
+Unequal trim outputs
+   The first trim array put each sleep switch's tail beside the OUTP switch, so OUTP carried 25.1 fF
+   and OUTN 24.6 fF. Each pair now sits between its two drivers with AVDD shields along the output
+   buses, and the outputs carry 28.13 and 27.85 fF.
+
+Device probes on extracted leaves
+   The wake bench took the tail and trim currents from device probes (``@m.xcmp.xsleep...[id]``),
+   which an extracted netlist does not have, since its devices are renumbered. The wake and
+   start-up benches now feed each block from its own zero-volt source and also measure the reference
+   diode currents between the blocks, so the tail current is the comparator's AVDD current less its
+   diode's and the trim current is the trim DAC's AVDD current less its diode's. The operating
+   point leaves the comparator's set-reset stage halfway, with its output buffer conducting, so
+   the wake bench takes the steady tail from the end of its run. The clock edges couple into the
+   comparator's supply through the disarmed clock gate, so the tail is sampled 1 ns before each
+   rising edge. With these changes the wake bench at slow gives the same offset shift as before
+   (0.062 mV), the tail within 2 % at the first sample (61.5 ns) and the trim within 74 ns (53 ns
+   before, when the trim current left out the switch-low units).
+
+Supply currents jittered at slow
+   The first ``start_up`` run at slow reported the tail settled only at 31.6 µs of a 32 µs run,
+   because the supply currents jittered by 2 to 3 % while every node voltage was smooth. Gear with
+   ``reltol=1e-4`` still left ±1.5 %. A 2 ns step limit brings the jitter under ±0.2 % and gives
+   12.41 µs, close to the review's 12.4 µs, in 48 s of CPU.
+
+Wake shift grew on the extracted trim DAC
+   With the trim DAC extracted, the threshold shift one clock after a wake at slow rose from
+   0.062 mV to 0.176 mV (0.075 LSB against the 0.1 LSB of ``wake_offset_shift``), and the trim
+   current was 2.3 % from steady at the first decision. The drawn array couples the gate line
+   ITRIM to the balance plates by about 0.18 pF, which adds to the charge that the balance device
+   returns at a wake. The wake bench at slow gave -0.228, -0.016, +0.176, +0.398 and +0.583 mV with
+   35, 37, 39, 41 and 43 balance units, and 37 units gave -0.179 and -0.170 mV at typical and fast.
+   The balance device now has 38 units, which give -0.087, +0.069 and -0.084 mV at typical, slow
+   and fast. The layout script pairs the lone centring unit with a dummy when the odd units are odd
+   in number, because its pairing of single units failed on an even balance device.

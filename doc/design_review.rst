@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was designed. Each finding below was wo
 from the plan's own numbers, and the plan was fixed before the blocks were drawn up. A second reading
 of the plan later added the two supply-ripple cases S1 and S2, and a review of the first whole
 converter added R9 to R12. A review of the signed-off converter added R13 to R15, and the review
-of the request mode, standby and averaging added M1 to M7 before they were built. The column
-"Covered by" names the
-sign-off row, bench or make target that exercises each case, and the last column says whether that run
+of the request mode, standby and averaging added M1 to M7 before they were built. The review of
+the built request mode added R16 and R17, and the review of the hard macro's plan added H1 to H9
+before any leaf but the DAC was drawn. The column "Covered by" names the sign-off row, bench or make target that exercises each case, and the last column says whether that run
 has been made and what it gave.
 
 .. list-table::
@@ -264,3 +264,88 @@ has been made and what it gave.
      - row ``logic_bench``, and the planted cases of a split reading and of a group that waits in
        ``test_logic.tcl``
      - Met. ``logic_bench`` gave 0 failures in the CI run of 25 December 2026 at 13:01 UTC, and the planted cases of a split reading and of a group that waits failed the bench in ``test_logic.tcl`` in the same run.
+   * - R16
+     - In ``gunsar_trim`` the inverters that restore the three MSBs drove nets named ``trim6``,
+       ``trim5`` and ``trim4``, which SPICE takes as the ports TRIM6, TRIM5 and TRIM4. Each MSB input
+       was held by a keeper that the engine's output fought at every change. Equal supplies hide it.
+       With AVDD at 1.62 V and DVDD at 1.98 V at slow, AVDD drew 3.4 µA instead of about 151 µA, and
+       with AVDD at 1.98 V and DVDD at 1.62 V at fast it drew 417 µA.
+     - serious
+     - The nets are renamed ``true6``, ``true5`` and ``true4`` in the generator, and a test reads
+       every subcircuit in ``spice/`` and fails on an internal net that equals one of its ports in
+       another case.
+     - ``tests/test_netlists.tcl``; ``make split_supply``
+     - Closed. ``test_netlists.tcl`` finds no such net in ``spice/`` and finds the planted one in its
+       case. The converter at slow with AVDD 1.62 V and DVDD 1.98 V drew 3.45 µA before the rename
+       and 151.3 µA after it, and at fast with AVDD 1.98 V and DVDD 1.62 V 416.6 µA before and
+       239.2 µA after, with all eight codes exact and the trim code 63 in all four runs (schematic
+       leaves, extracted DAC, 25 December 2026).
+   * - R17
+     - With the nets renamed, AVDD at 1.98 V and DVDD at 1.62 V at fast still draws about 239 µA
+       against 184 µA with equal supplies, because the AVDD input gates of the engine's controls are
+       partly on with their inputs 0.36 V below AVDD.
+     - minor
+     - The converter runs once at both split-supply crossings, and the datasheet gives the AVDD
+       current, which must stay under the specification's 400 µA.
+     - ``make split_supply``
+     - Met. 239.2 µA and 151.3 µA on the schematic leaves (runs of R16 above). The datasheet gives
+       both.
+   * - H1
+     - The bias is not settled when a die releases reset soon after power-up. From a 1 µs AVDD ramp
+       the trim current comes within 2 % only after about 12.4 µs, and the search decides within
+       2 µs of reset release, so it would trim with no trim current.
+     - serious
+     - RST_N stays low for a power-up time T_pu after every supply and IREF are in range and after
+       any interruption. The locked row ``start_up`` holds the settling at 20 µs or less on the drawn
+       comparator, trim DAC and bias, and the datasheet gives T_pu with the reset timing.
+     - row ``start_up`` in ``signoff/gunsar_comparator.toml``; ``make power_up``
+     - Met on the schematic: ``start_up`` gave 12.34, 12.41 and 12.27 µs at typical, slow and fast
+       (trim current last, tail within 1.06 µs, VCM within 2.5 µs).
+   * - H2
+     - The macro's views would disagree on pins. A timing model written from the engine's database names the cell ``gunsar_engine``, carries its 31 controls and DOUT as pins in lower case, and has no analog or supply pins, while the real-number model has ``slope_p`` and ``slope_n``.
+     - serious
+     - Every view takes its pins from one list, and a short test compares each built view with it. The Liberty is written under the cell name ``gunsar`` and the model gets a wrapper with the macro's ports.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``hard_macro`` stands in ``signoff/pending``.
+   * - H3
+     - The release spike carries 8 to 14 pC, and ±25 mV on AVDD behind the die's 1 nH and 0.5 Ω needs 250 to 380 pF, which the first floor plan's corner could not hold.
+     - serious
+     - A full-width decoupling row under the drivers, with the drivers' edges at the release spread over a few nanoseconds first.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``hard_macro`` stands in ``signoff/pending``.
+   * - H4
+     - A separate configuration running the converter on the extracted core would add 25 to 35 CPU minutes.
+     - serious
+     - The core's layout key goes into ``gunsar.toml``, its benches take AVDD through 1 nH and 0.5 Ω, and the macro's configuration holds DRC, LVS, LEF and a short start-up row.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``hard_macro`` stands in ``signoff/pending``.
+   * - H5
+     - The top level and the leaves held ideal wire-load capacitors, and an ideal element fails LVS.
+     - minor
+     - A drawn cell loses its estimated wire loads, and those between undrawn blocks stay in a file that only schematic decks include.
+     - LVS of every drawn leaf in ``gunsar_cdac.toml`` and ``gunsar_comparator.toml``
+     - Met for the leaves. Each drawn leaf lost its estimated wire loads, and the loads between blocks stay in ``gunsar_top.spice``, which no layout holds yet. The top level keeps its own until the core is drawn.
+   * - H6
+     - TOPP and TOPN cannot avoid every crossing, since the P-side controls must cross the axis.
+     - minor
+     - Crossings at right angles with a VSS layer between. Parallel runs stay forbidden.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``hard_macro`` stands in ``signoff/pending``.
+   * - H7
+     - A capacitance-only extraction makes AVDD one node, so a 10 mV drop along a long strap is unseen.
+     - minor
+     - Straps sized by hand for at most 5 mV at the drivers' peak current, and the datasheet says that the bench cannot see it.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``hard_macro`` stands in ``signoff/pending``.
+   * - H8
+     - The SDC loads every control with 20 fF while the wires to the far drivers are 55 to 100 fF, which takes the setup slack at slow to about 0.3 ns.
+     - minor
+     - Each control's load comes from the macro's wire list, and the 0.5 ns margin holds with those loads.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``hard_macro`` stands in ``signoff/pending``.
+   * - H9
+     - The flow sizes the engine from its cell area, so an RTL change moves its pins and a fixed wire list fails as an LVS open.
+     - minor
+     - The flow config fixes the die area and the pin places, and the macro script reads the pins from the engine's LEF.
+     - the assembled macro
+     - Open. The macro is not assembled yet, and ``hard_macro`` stands in ``signoff/pending``.

@@ -124,23 +124,27 @@ To calibrate and convert at the typical corner and print the codes:
 It exits 0 when the converter calibrated and gave its eight codes, and fails with the reason when it
 did not.
 
-`make layout` draws the capacitor DAC into `build/gds/gunsar_cdac.gds` in a few seconds, and every
-bench that holds the DAC simulates its extracted netlist. `make run` and the DAC review runs build it
-first. `make picture` redraws the layout picture with KLayout.
+`make layout` draws the five analog leaves into `build/gds/` in about 10 seconds, and every bench
+simulates their netlists extracted by Magic. `make run` and the review runs build them first.
+`make picture` redraws the DAC's layout picture with KLayout.
 
 To run the measurement tests and the whole sign-off of every configuration, as CI does:
 
     make check
 
 `make run CORNER=slow` picks another corner. `make model` runs the model bench at `$(CORNER)`:
-block simulations of the extracted DAC and the comparator at that corner, then the real-number
+block simulations of the extracted DAC and comparator at that corner, then the real-number
 model on a near-Nyquist tone and a slow ramp, printing `enob` and `dnl_lsb`. `make logic` runs the
 engine's reset test and the self-checking testbench around the model, and `make flow` takes the
 engine through the stock OpenROAD flow on sky130hd and prints its violations and slacks. The review
 runs are `make tracking`,
 `make cdac_settle`, `make comparator_step`, `make trim_steps`, `make calibration`,
-`make bottom_float`, `make wake` (the offset shift one clock after a wake from standby, at slow) and
-`make request` (readings in request mode at `$(CORNER)`).
+`make bottom_float`, `make wake` (the offset shift one clock after a wake from standby, at slow),
+`make request` (readings in request mode at `$(CORNER)`), `make start_up` (the tail and trim
+currents of the drawn comparator, trim DAC and bias from AVDD = 0, at three corners), `make power_up`
+(calibration at slow from AVDD = 0 with RST_N released after 20 µs), `make split_supply` (the
+converter with AVDD and DVDD 0.36 V apart, each way round) and `make sine_record` (ENOB and SFDR of a
+64-conversion coherent near-Nyquist record at typical, on the transistors and on the model).
 
 `make plots` redraws the datasheet plots in `doc/img/` from the spec folder of the last whole
 sign-off run (`build/signoff/gunsar/spec`) and prints the run folder of each plot. It needs gnuplot
@@ -176,7 +180,7 @@ gives the request mode's table of requests and its timing.
 | Path | Contents |
 |---|---|
 | `spice/` | the five leaf subcircuits and the top level that connects them |
-| `layout/` | the Magic script that draws the capacitor DAC |
+| `layout/` | one Magic script a leaf, each drawing its leaf from the kit's device generators |
 | `rtl/` | the search engine, and its wrapper for ngspice co-simulation |
 | `model/` | the real-number model of the analog part, around the engine |
 | `flow/` | the engine's design configuration and constraints for the stock OpenROAD flow |

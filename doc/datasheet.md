@@ -134,11 +134,40 @@ positive side afterwards, so that the residual offset lies within half a trim st
 
 ### Power-up and reset
 
-Apply AVDD, DVDD, VREF and IREF with RST_N low and CLK running. VCM is derived from VREF and settles
-with a time constant of about 0.24 µs, so hold RST_N low for at least 1 µs after VREF is applied.
-The search then runs at the common mode of the conversions. While RST_N is low, TRIM sits at
+Apply AVDD, DVDD, VREF and IREF with RST_N low and CLK running. RST_N must stay low for the
+power-up time T_pu = 20 µs after AVDD, VREF and IREF are all within their ranges, and again after any
+interruption of AVDD, VREF or IREF. The bias needs that long. The trim cells' gate line carries
+about 40 pF, which only the trim reference current of 5 µA pulls into place, while the trim search
+decides within 2 µs of the release. A search started earlier trims with too little trim current and
+ends near one end of its range.
+
+| Power-up, from a 1 µs ramp of AVDD and VREF with IREF on | Typical | Slow | Fast |
+|---|---|---|---|
+| Preamplifier tail current within 2 % | 1.00 µs | 1.06 µs | 1.00 µs |
+| Trim current within 2 % | 12.34 µs | 12.41 µs | 12.27 µs |
+| VCM within 2 % | 2.28 µs | 2.51 µs | 2.06 µs |
+
+The table comes from the `start_up` bench on the schematic comparator, trim DAC and bias, run with
+`signoff sim` on 25 December 2026. T_pu leaves 7.6 µs of margin over the slowest of them. The
+search then runs at the common mode of the conversions. While RST_N is low, TRIM sits at
 mid-code (64), CAL_DONE, VALID and CODE are low, and the latch fires on every clock, so the
 untrimmed comparator can be read on DOUT.
+
+### Separate AVDD and DVDD
+
+AVDD and DVDD may each lie anywhere within 1.62 to 1.98 V. The engine's outputs drive gates on
+AVDD, so when DVDD is below AVDD those gates are partly on and AVDD draws more current. The
+converter bench was run at both extreme splits on the extracted leaves on 25 December 2026:
+
+| Corner | AVDD | DVDD | AVDD current at 1 MS/s | Codes of the eight levels |
+|---|---|---|---|---|
+| ff, 105 °C | 1.98 V | 1.62 V | 244.4 µA | exact |
+| ss, −40 °C | 1.62 V | 1.98 V | 155.3 µA | exact |
+
+With equal supplies the same bench gave 189.2 µA at fast on the extracted leaves. Both split
+currents stay within the specification's 400 µA. The runs are in GUNSAR results, Split supplies
+and power-up, with those on the schematic leaves before and after the trim DAC's MSB nets were
+renamed.
 
 ### Calibration
 
@@ -386,13 +415,31 @@ DNL and INL against code from a ramp of 16 conversions a code on the same model 
 resolved to 1/16 LSB. Both plots come from the `model` bench of the CI run of 25 December 2026 at
 13:01 UTC.
 
-### Layout of the capacitor DAC
+### Layouts of the leaves
 
 ![Capacitor DAC layout](img/cdac_layout.png)
 
 The drawn DAC, 46,761 µm², as written by `make layout` and drawn by `make picture`. Each side is a
 common-centroid grid of 32 by 16 units in a ring of dummy units, with the switches in one row under
 the arrays.
+
+![DAC driver layout](img/drive_layout.png)
+
+The DAC drivers, 422.6 × 29.3 µm, one slice a bit under that bit's switches, side N mirrored.
+
+![Comparator layout](img/comparator_layout.png)
+
+The comparator, 59.2 × 104.2 µm, with the input pair as a common-centroid quad on the cell's axis,
+INP and INN on the upper edge and TRIMP and TRIMN on the lower edge.
+
+![Trim DAC layout](img/trim_layout.png)
+
+The trim DAC, 224.9 × 154.1 µm, with its units in one array inside a ring of dummy units and every
+cell centred on the array.
+
+![Bias layout](img/bias_layout.png)
+
+The bias, 112.0 × 98.8 µm, with the mirror units in one row and the VCM capacitors in one block.
 
 ## Limits of use
 
@@ -405,9 +452,11 @@ higher source impedance is not covered. The transient runs have silent devices, 
 includes noise. The model carries kT/C and a comparator noise that is an estimate from `.noise`
 of the preamplifier alone.
 
-Only the capacitor DAC is drawn. The comparator, the trim DAC, the bias and the DAC drivers are
-simulated as schematics with estimated wire loads. The engine has been placed and routed by the
-stock OpenROAD flow on sky130hd as a check of its timing, and its layout is not part of the macro.
+Every analog leaf is drawn and simulated as extracted by Magic, with capacitance only, so wire
+resistance and the drop along the supply lines are not in any figure. The wires between the leaves
+are estimated loads in the top level, since the core that joins them is not drawn yet. The engine
+has been placed and routed by the stock OpenROAD flow on sky130hd as a check of its timing, and its
+layout is not part of the macro.
 Its setup slack at the slow corner is 0.54 ns against a budget of 3 ns from the launching edge for
 every control, in the CI run of 25 December 2026 at 13:01 UTC. Gain calibration of the MSB capacitors is not part of this release.
 
@@ -429,8 +478,10 @@ Each item below stands in `signoff/pending`. None is a limit of the specificatio
 |---|---|
 | supply_ripple_mismatch | the design review asks for ripple on a part calibrated about 25 trim steps off centre. The kit's mismatch gave at most 9 steps over 20 seeds, ripple at those extreme seeds moved the mean code by at most 0.125 LSB on the first design, and signoff overrides a scaled mismatch draw, so the case is covered only by block runs |
 | cpu_budget | the whole CI of 25 December 2026 at 13:01 UTC took 179 CPU minutes against the plan's 150, and the same work at 14:44 UTC 147.5. One run of `ripple` took 619 to 678 s at 13:01 and 468 to 508 s at 14:44, and `ripple_edges` 958 to 1078 s and 798 to 802 s, over the plan's 6 CPU minutes for a whole-circuit run in both |
-| comparator_layout | the comparator, trim DAC, bias and DAC drivers are not drawn yet, so the locked comparator core row is in no configuration |
 | avdd_decoupling | review finding R15: the assembled macro needs its own AVDD decoupling and one run from a supply with bond-wire inductance. The macro is not assembled |
+| hard_macro | the macro `gunsar` with its drawn core, supply straps, views and pin test (review findings H2 to H9) is not assembled yet |
+| sleep_state | a sleep state that also turns off the reference diodes and the VCM divider is not built |
+| msb_gain_calibration | gain calibration of the MSB capacitors is not built |
 | test_logic:modes-search-no-wake | a listed miss: the planted wake fault of a search that waits one clock equals the engine since the wake became one clock, so the request mode bench finds nothing in it. A search straight from standby and a wake one clock too long are planted beside it and caught |
 
 ## Blocks
@@ -438,8 +489,8 @@ Each item below stands in `signoff/pending`. None is a limit of the specificatio
 | Block | Contents |
 |---|---|
 | `gunsar_cdac` | 2 × 512 units of `cap_mim_m3_1`, 2 µm × 2 µm, with a ring of dummy units. LVT transmission gates of 1.6 µm (NMOS) and 1.2 µm (PMOS) per unit to the inputs, scaled TGs to VREF and VSS, and NMOS top-plate switches of 4 µm with half-width dummies and an 8 µm short between the plates. Drawn by `layout/gunsar_cdac.tcl`, 46,761 µm² |
-| `gunsar_cdac_drive` | the sample, track and connect buffers, a gate that holds CONNECT back until the input switches are off, and a NAND3 and NOR3 non-overlap per bit for the reference and ground switches |
-| `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch whose tail is reset with its other nodes, a NOR set-reset latch and an output buffer. A PMOS switch of 80/0.15 µm on the drain side of the tail mirror opens in standby |
-| `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair behind a regular-threshold switch that opens in standby. A MOS capacitor of 39 units on the gate line takes back the channel charge that the cells give up at a wake. Iu is about 0.38 µA and the step about 1.17 mV at typical |
-| `gunsar_bias` | NMOS diode for IREF with mirrors of 10 µA for the comparator tail and 5 µA for the trim reference, and VCM from four 21 kΩ `res_high_po` units decoupled by about 11.5 pF of MIM |
+| `gunsar_cdac_drive` | the sample, track and connect buffers, a gate that holds CONNECT back until the input switches are off, and a NAND3 and NOR3 non-overlap per bit for the reference and ground switches. Drawn by `layout/gunsar_cdac_drive.tcl` under the DAC's switch row, 12,382 µm² |
+| `gunsar_comparator` | PMOS-LVT pair of 4 × 45/0.5 µm a side, each drawn as four fingers, on an 80 µA tail, `res_high_po` loads of about 11 kΩ, a PMOS-input StrongARM latch whose tail is reset with its other nodes, a NOR set-reset latch and an output buffer. A PMOS switch of 80/0.15 µm on the drain side of the tail mirror opens in standby. Drawn by `layout/gunsar_comparator.tcl`, 6,170 µm² |
+| `gunsar_trim` | PMOS unit cells of 2.5/20 µm, each cell one device with a finger per unit, seven unary cells of 16 units for the three MSBs, binary cells of 8, 4, 2 and 1 units and a half-unit centring cell, each steered by an LVT switch pair behind a regular-threshold switch that opens in standby. A MOS capacitor of 38 units on the gate line takes back the channel charge that the cells give up at a wake. Iu is about 0.38 µA and the step about 1.17 mV at typical. Drawn by `layout/gunsar_trim.tcl`, 34,646 µm² |
+| `gunsar_bias` | NMOS diode for IREF with mirrors of 10 µA for the comparator tail and 5 µA for the trim reference, and VCM from four 21 kΩ `res_high_po` units decoupled by about 11.5 pF of MIM. Drawn by `layout/gunsar_bias.tcl`, 11,066 µm² |
 | `gunsar_engine` | the search engine in `rtl/gunsar_engine.sv`, with the request mode, standby, averaging and the search on request, co-simulated with the analog blocks through `d_cosim` and Icarus Verilog |

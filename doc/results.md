@@ -196,6 +196,26 @@ calibration at 0.6 V, 20 mismatch samples each (`signoff sim signoff/gunsar.toml
 --corner slow --samples 20 --at vcm_in=0.5,0.7`), gave offsets after trim of 0.013 to 0.44 LSB at
 0.5 V and 0.013 to 0.547 LSB at 0.7 V, against the limit of 1 LSB.
 
+### Crossings on the extracted leaves
+
+With every leaf drawn, the converter and `comparator_trim` ran once more at the three crossings
+above and `converter` at both split supplies, on all five extracted leaves, on 25 December 2026.
+`comparator_trim` took five mismatch samples at each crossing
+(`signoff sim CONFIG comparator_trim --corner typical_passives_high,typical_passives_low,fast_low_supply --samples 5 -j 2`).
+
+| Bench | Figure | tt, passives high | tt, passives low | ff, low supply | ff, AVDD 1.98 V, DVDD 1.62 V | ss, AVDD 1.62 V, DVDD 1.98 V |
+|---|---|---|---|---|---|---|
+| converter | codes of the eight levels | 60 190 320 450 580 710 840 964 | the same | the same | the same | the same |
+| converter | DC error, threshold shift, model agreement | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0, 0 LSB | 0, 0.25, 0 LSB | 0, 0, 0 LSB |
+| converter | calibration clocks, trim code | 30, 63 | 30, 63 | 30, 63 | 30, 63 | 30, 63 |
+| converter | AVDD current | 166.0 µA | 166.2 µA | 173.4 µA | 244.4 µA | 155.3 µA |
+| comparator_trim | offset before trim, five samples | -3.22 to 5.41 mV | -3.03 to 5.47 mV | -1.97 to 6.66 mV | | |
+| comparator_trim | offset after trim, five samples | 0.093 to 0.280 LSB | 0.013 to 0.280 LSB | 0.013 to 0.200 LSB | | |
+
+Every crossing holds on the extracted leaves. Against the schematic leaves, the AVDD current at the
+split supplies rose from 239.2 to 244.4 µA and from 151.3 to 155.3 µA, about as much as at the
+sign-off corners, because the drawn wiring loads the drivers and the latch.
+
 ## Threshold during conversion
 
 The `converter` bench places the transition into code 711 with four levels a quarter LSB apart
@@ -601,6 +621,109 @@ Single runs on the extracted DAC, with every other block still a schematic, made
 | `make cdac_settle` | slow | τ(DAC) 1.39 ns, 0.0004 LSB left after 27 ns, transfer error 0.13 LSB after one gain | τ(DAC) 1.03 ns, 0.0026 LSB, 0.0013 LSB |
 
 The converter run took 331 s on the extracted DAC and 260 s on the schematic.
+
+## Split supplies and power-up
+
+AVDD and DVDD come from separate supplies on a die, so the converter bench ran once at each
+split-supply crossing (`make split_supply`), before and after the MSB nets of the trim DAC were
+renamed (R16). These runs used the extracted DAC with every other leaf as its schematic, on 25
+December 2026. The runs after the rename used a copy of the committed design with only the rename
+applied.
+
+| Crossing | Trim netlist | AVDD current | Codes | Trim code |
+|---|---|---|---|---|
+| ff, 105 °C, AVDD 1.98 V, DVDD 1.62 V | before the rename | 416.6 µA | 60 190 320 450 580 710 840 964 | 63 |
+| ff, 105 °C, AVDD 1.98 V, DVDD 1.62 V | after the rename | 239.2 µA | the same | 63 |
+| ss, −40 °C, AVDD 1.62 V, DVDD 1.98 V | before the rename | 3.45 µA | the same | 63 |
+| ss, −40 °C, AVDD 1.62 V, DVDD 1.98 V | after the rename | 151.3 µA | the same | 63 |
+
+Before the rename each high MSB input was held by a keeper in the trim DAC, and the engine's output
+fought it. With DVDD above AVDD the engine fed the trim DAC's AVDD through that keeper, so the
+bench's AVDD source supplied almost nothing, and with AVDD above DVDD the keeper drew current from
+AVDD into the engine's outputs. After the rename the only effect left is that the AVDD input gates of
+the engine's controls are partly on when DVDD is 0.36 V below AVDD, which adds about 55 µA at fast
+against 184 µA with equal supplies (R17). Both currents stay under the specification's 400 µA.
+
+The `start_up` bench holds the comparator, trim DAC and bias with the DAC's top-plate capacitance,
+ramps AVDD and VREF from zero in 1 µs with IREF on and every block awake, and prints `settle_us`,
+the time until the preamplifier tail and trim currents stay within 2 % of their final values. Each
+block runs from its own zero-volt source, and the reference diode currents between the blocks are
+measured too, so the tail current is the comparator's AVDD current less its diode's and the trim
+current the trim DAC's AVDD current less its diode's. On the schematic leaves on 25 December 2026:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Tail current within 2 % | 1.00 µs | 1.06 µs | 1.00 µs |
+| Trim current within 2 % (`settle_us`) | 12.34 µs | 12.41 µs | 12.27 µs |
+| VCM within 2 % | 2.28 µs | 2.51 µs | 2.06 µs |
+| CPU time of the run | 5 s | 48 s | 5 s |
+
+The trim current is last, because the trim cells' gate line holds about 40 pF and only the 5 µA of
+the trim reference pulls it into place. `make power_up` runs the converter at slow from AVDD = 0
+with VREF, IREF and the engine's supply present, and RST_N released 20 µs after the start of the
+ramp. On the schematic leaves with the renamed trim netlist (25 December 2026, 340 s of CPU), CAL_DONE
+rose 30 clocks after the release with trim code 63, the code that `make calibration CORNER=slow`
+finds from the operating point, and the first conversions of the 0 V input gave code 512.
+
+## Drawn leaves
+
+Every analog leaf is now drawn by its own Magic script from the kit's device generators, and
+`make layout` writes all five GDS files in about 10 s. Each script places its devices at fixed
+coordinates and draws every wire from a list, with no router. The figures below come from `signoff
+run --only drc,lvs,pex` on a configuration that held one leaf, run on 25 December 2026 while each
+leaf was drawn, and from single bench runs on that leaf's extracted netlist with the other leaves as
+schematics. Each extracted netlist is Magic's, with no capacitance threshold and every finger a
+device of its own, since `signoff` sets its extraction.
+
+| Leaf | Size | Area | DRC, LVS | Extracted devices, capacitors, nets |
+|---|---|---|---|---|
+| `gunsar_cdac` | 422.6 × 110.7 µm | 46,761 µm² | clean, matched | (unchanged) |
+| `gunsar_cdac_drive` | 422.6 × 29.3 µm | 12,382 µm² | clean, matched | 380, 1,808, 183 |
+| `gunsar_comparator` | 59.2 × 104.2 µm | 6,170 µm² | clean, matched | 117, 205, 31 |
+| `gunsar_trim` | 224.9 × 154.1 µm | 34,646 µm² | clean, matched | 415 (76 shorted dummies), 1,527, 100 |
+| `gunsar_bias` | 112.0 × 98.8 µm | 11,066 µm² | clean, matched | 40, 17, 9 |
+
+The matching that each leaf needs is drawn as follows:
+
+| Leaf | Matching |
+|---|---|
+| `gunsar_comparator` | input pair as ABBA over BAAB with shorted dummies, the two rows offset by half a finger so that both rows' drain wires share one channel; tail mirror in one row of 18 fingers with the diode in the middle; latch symmetric about the pair's axis, its outputs crossing at the axis and the set-reset latch split across it; the two load resistors one above the other across the axis with dummy poly strips |
+| `gunsar_trim` | 7 × 27 identical units inside a ring of 72 shorted dummies, in point-mirrored pairs so that every unary and binary cell's centroid is the array's centre; each cell's steering pair drawn as a mirror image about its tail; OUTP and OUTN as buses of equal length between AVDD shields (28.1 and 27.9 fF) |
+| `gunsar_bias` | ten mirror units in one row, drains in the order reference, tail, trim, tail, reference, with a shorted dummy at each end; the four divider resistors side by side; the 24 VCM capacitors in one 6 × 4 block |
+| `gunsar_cdac_drive` | one slice a bit, drawn 18 times with side N mirrored, each slice under its own switches, its outputs meeting the DAC's gate wires, which the script checks against the drawn DAC |
+
+![Comparator layout](img/comparator_layout.png)
+![Trim DAC layout](img/trim_layout.png)
+![Bias layout](img/bias_layout.png)
+![DAC driver layout](img/drive_layout.png)
+
+Block benches on each extracted leaf against its schematic, run with `signoff sim` on 25 December
+2026:
+
+| Bench | Corner | Extracted | Schematic |
+|---|---|---|---|
+| `comparator_step` | slow | gain 5.88, τ(preamp) 0.926 ns, decision 3.20 and 2.98 ns | 5.88, 0.765 ns, 1.47 and 1.40 ns |
+| `comparator_step` | typical | gain 5.01, τ(preamp) 0.818 ns, decision 1.69 and 1.56 ns | 5.01, 0.669 ns, 0.80 and 0.75 ns |
+| `comparator_step` | fast | gain 4.17, τ(preamp) 0.697 ns, decision 1.34 and 1.28 ns | 4.17, 0.563 ns, 0.59 and 0.56 ns |
+| `trim_steps` | typical | steps 1.165 to 1.173 mV, ripple shift 0.269 % | 1.165 to 1.173 mV, 0.139 % |
+| `trim_steps` | slow | steps 1.015 to 1.042 mV, ripple shift 0.669 % | 1.034 to 1.048 mV, 0.453 % |
+| `trim_steps` | fast | steps 1.288 to 1.294 mV, ripple shift 0.210 % | 1.270 to 1.300 mV, 0.094 % |
+| `cdac_levels` | fast | 0.194 LSB | 0.276 LSB with the schematic drive |
+| `cdac_settle` | slow | τ(DAC) 0.930 ns, 0.0005 LSB left after 27 ns | 0.933 ns, 0.0015 LSB |
+| `tracking` | slow | spread 0.290 ns | 0.290 ns |
+
+The schematic columns have no estimated wire loads inside the leaves. The latch decides about twice
+as late on the extracted comparator, because its minimum gates now drive their own wiring (about
+12 fF on each latch output and on Q, 17 fF on FIREB). The decision still comes within 3.2 ns of the
+clock at slow, far inside the 31 ns before the engine takes it. The trim step at slow is 1.8 % lower
+on the extracted trim DAC, and a copy of the schematic with every unit as a device of its own gave
+the extracted figures, so the difference is the kit's model of a fingered device, not the layout.
+The ripple shift of the trim current doubles, because the gate line ITRIM couples to the unit
+drains where their jogs cross the gate poly. It stays under 0.7 % of the cell current.
+
+`bias_op` and `comparator_offset` read device parameters (`@m...[vdsat]`, `[gm]`), which an
+extracted netlist does not have, so they run only with `--schematic`. `bias_op`'s node voltages and
+currents are the same on the extracted bias.
 
 ## Logic testbench and flow
 
