@@ -288,8 +288,9 @@ has been made and what it gave.
      - The converter runs once at both split-supply crossings, and the datasheet gives the AVDD
        current, which must stay under the specification's 400 µA.
      - ``make split_supply``
-     - Met. 239.2 µA and 151.3 µA on the schematic leaves (runs of R16 above). The datasheet gives
-       both.
+     - Met. 239.2 µA and 151.3 µA on the schematic leaves (runs of R16 above), and 244.4 µA and
+       155.3 µA on the extracted leaves with every code exact (25 December 2026). The datasheet
+       gives the extracted figures.
    * - H1
      - The bias is not settled when a die releases reset soon after power-up. From a 1 µs AVDD ramp
        the trim current comes within 2 % only after about 12.4 µs, and the search decides within
