@@ -22,9 +22,10 @@ $(ENGINE): $(RTL)
 # Draw every analog leaf and write its GDS
 LEAVES  := gunsar_cdac gunsar_cdac_drive gunsar_comparator gunsar_trim gunsar_bias
 LAYOUTS := $(LEAVES:%=build/gds/%.gds)
+REDUCED := build/reduced/gunsar_trim.spice build/reduced/gunsar_cdac_drive.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(REDUCED)
 
 # Start each leaf from an empty folder, since Magic would load and paint over its saved cells
 build/gds/%.gds: layout/%.tcl
@@ -32,6 +33,13 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.layout.log 2>&1 || { tail -20 build/$*.layout.log; exit 1; }
 	@grep -q "wrote build/gds/$*.gds" build/$*.layout.log || { tail -20 build/$*.layout.log; exit 1; }
 	@grep "units assigned\|block bounding box" build/$*.layout.log || true
+
+# Drop the capacitors under 0.1 fF and the shorted dummies from Magic's extraction of the trim DAC
+# and the drivers, which the configurations simulate. Empty the configuration's names of these
+# netlists, since signoff extract would copy them back in place of Magic's own
+build/reduced/%.spice: build/gds/%.gds spice/%.spice scripts/reduce_extraction.tcl
+	signoff extract $(CONFIG) $* --to build/magic -D trim_extracted= -D drive_extracted=
+	tclsh scripts/reduce_extraction.tcl build/magic/$*.spice $@ 0.1
 
 # The drivers check their outputs against the drawn DAC's gate wires
 build/gds/gunsar_cdac_drive.gds: build/gds/gunsar_cdac.gds
