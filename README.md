@@ -124,8 +124,9 @@ To calibrate and convert at the typical corner and print the codes:
 It exits 0 when the converter calibrated and gave its eight codes, and fails with the reason when it
 did not.
 
-`make layout` draws the five analog leaves into `build/gds/` in about 10 seconds, and every bench
-simulates their netlists extracted by Magic. `make run` and the review runs build them first.
+`make layout` draws the five analog leaves into `build/gds/` and writes the reduced extractions of
+the trim DAC and the DAC drivers into `build/reduced/` with `signoff extract`, in about 25 seconds.
+Every bench simulates the leaves as extracted. `make run` and the review runs build them first.
 `make picture` redraws the DAC's layout picture with KLayout.
 
 To run the measurement tests and the whole sign-off of every configuration, as CI does:

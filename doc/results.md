@@ -721,6 +721,34 @@ the extracted figures, so the difference is the kit's model of a fingered device
 The ripple shift of the trim current doubles, because the gate line ITRIM couples to the unit
 drains where their jogs cross the gate poly. It stays under 0.7 % of the cell current.
 
+### Reduced extraction of the trim DAC and the drivers
+
+`signoff` extracts every drawn leaf with no capacitance threshold and every finger as a device of
+its own, and the extracted trim DAC made one `comparator_trim` run about three times as long and
+each whole-circuit run about 1.5 times as long. `make layout` therefore also runs `signoff extract`
+on the trim DAC and the drivers and passes Magic's netlist through `scripts/reduce_extraction.tcl`,
+which drops every capacitor under 0.1 fF and every transistor whose drain, gate and source are one
+net. The configurations name the results in the `extracted` key of those two cells, and `signoff`
+matches them to the schematics (LVS) and checks that they hold at least half of Magic's
+capacitance. The other three leaves are simulated from Magic's netlist as it is.
+
+| Leaf | Capacitors dropped | Capacitance kept | Transistors dropped |
+|---|---|---|---|
+| `gunsar_trim` | 743 of 1,533 | 5,117 of 5,150 fF (99.4 %) | 77 of 409, every one a dummy with all four terminals on AVDD |
+| `gunsar_cdac_drive` | 602 of 1,808 | 1,680 of 1,699 fF (98.9 %) | none |
+
+Single runs on 25 December 2026, with Magic's full netlists and with the reduced ones:
+
+| Run | Full | Reduced | Figures, full and reduced |
+|---|---|---|---|
+| `comparator_trim`, typical, 2 samples | 83.5 CPU s | 57.5 CPU s | offset after trim 0.093 and 0.280 LSB, 0.040 and 0.280 LSB, trim codes 61 and 62 in both |
+| `converter`, typical | 624.6 CPU s | 490.4 CPU s | 166.09 and 166.07 µA, every code the same, trim code 63 in both |
+
+The first sample's search ended two steps of 62.5 µV higher, 0.05 LSB. A dummy with all four
+terminals on one net carries no current and only a junction between two points of AVDD, so dropping
+it changes nothing. The capacitors dropped add up to 32.7 fF over the trim DAC's nets and 19.4 fF
+over the drivers', 0.6 % and 1.1 % of their wiring capacitance.
+
 `bias_op` and `comparator_offset` read device parameters (`@m...[vdsat]`, `[gm]`), which an
 extracted netlist does not have, so they run only with `--schematic`. `bias_op`'s node voltages and
 currents are the same on the extracted bias.
