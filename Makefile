@@ -41,6 +41,9 @@ build/reduced/%.spice: build/gds/%.gds spice/%.spice scripts/reduce_extraction.t
 	signoff extract $(CONFIG) $* --to build/magic -D trim_extracted= -D drive_extracted=
 	tclsh scripts/reduce_extraction.tcl build/magic/$*.spice $@ 0.1
 
+# Every leaf shares the vias and the grid
+$(LAYOUTS): layout/gunsar_layout.tcl
+
 # The drivers check their outputs against the drawn DAC's gate wires
 build/gds/gunsar_cdac_drive.gds: build/gds/gunsar_cdac.gds
 

@@ -1,6 +1,7 @@
 # GUNSAR capacitor DAC layout
 
 # Run from the project root with Magic, headless, on the kit's rc file
+source layout/gunsar_layout.tcl
 file mkdir build/gds build/mag/gunsar_cdac
 cd build/mag/gunsar_cdac
 
@@ -16,8 +17,6 @@ set finger_max 12.8
 
 # Bits of the column tracks from slot 0 to slot 9, with d for the dummy unit
 set slot_bits {8 7 6 5 4 3 2 1 0 d}
-
-proc on_grid {x} {return [expr {round($x * 200) / 200.0}]}
 
 # Set the box, mirrored about the block's axis on side N
 proc mirrored_box {x1 y1 x2 y2} {
@@ -45,25 +44,6 @@ proc place_x {x} {
 proc tag {name layer x1 y1 x2 y2} {
     mirrored_box $x1 $y1 $x2 $y2
     label $name center $layer
-}
-
-# Vias with the extra enclosure on one pair of sides
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Draw the two unit cells from the kit's MIM generator. The active unit loses

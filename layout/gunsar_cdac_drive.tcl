@@ -1,6 +1,7 @@
 # GUNSAR capacitor DAC drive layout
 
 # Run from the project root with Magic, headless, on the kit's rc file
+source layout/gunsar_layout.tcl
 file mkdir build/gds build/mag/gunsar_cdac_drive
 cd build/mag/gunsar_cdac_drive
 
@@ -86,8 +87,6 @@ set vss_y 1.25
 set n_top [expr {$vss_y + $rail_half + 0.6 + 4.0}]
 set level_base [expr {$n_top + 1.2}]
 
-proc on_grid {x} {return [expr {round($x * 200) / 200.0}]}
-
 proc place_x {x} {
     global mirror axis
     if {$mirror} {return [expr {2 * $axis - $x}]}
@@ -106,24 +105,6 @@ proc tag {name layer x1 y1 x2 y2} {
     set b [place_x $x2]
     box [on_grid [expr {min($a, $b)}]]um [on_grid $y1]um [on_grid [expr {max($a, $b)}]]um [on_grid $y2]um
     label $name center $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Planning: every device, strip, gate and pin is first recorded, so that the

@@ -1,6 +1,7 @@
 # GUNSAR comparator layout
 
 # Run from the project root with Magic, headless, on the kit's rc file
+source layout/gunsar_layout.tcl
 file mkdir build/gds build/mag/gunsar_comparator
 cd build/mag/gunsar_comparator
 
@@ -11,8 +12,6 @@ foreach file [glob -nocomplain *.mag] {file delete $file}
 set block_half 29.6
 set shift_x $block_half
 set errors 0
-
-proc on_grid {x} {return [expr {round($x * 200) / 200.0}]}
 
 proc set_box {x1 y1 x2 y2} {
     global shift_x
@@ -29,29 +28,10 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name center $layer
 }
 
-# Vias with the extra enclosure on one pair of sides
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 proc via1_wide {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Stack from met1 to met4

@@ -1,12 +1,10 @@
 # GUNSAR trim DAC layout
 
 # Run from the project root with Magic, headless, on the kit's rc file
+source layout/gunsar_layout.tcl
 file mkdir build/gds build/mag/gunsar_trim
 cd build/mag/gunsar_trim
 file delete {*}[glob -nocomplain *.mag]
-
-# Snap to the manufacturing grid
-proc on_grid {x} {return [expr {round($x * 200) / 200.0}]}
 
 # Paint one rectangle
 proc rect {layer x1 y1 x2 y2} {
@@ -18,25 +16,6 @@ proc rect {layer x1 y1 x2 y2} {
 proc tag {name layer x1 y1 x2 y2} {
     box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
     label $name center $layer
-}
-
-# Draw vias with the extra enclosure on one pair of sides
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Paint a tap under a supply line
