@@ -239,15 +239,6 @@ proc device {type width gate even odd x} {
     return [list [expr {$right + 0.55}] [expr {$x0 - 0.145}] [expr {$right + 0.145}]]
 }
 
-# Paint a tap under a supply line
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} {set diff psubdiff; set contact psubdiffcont} else {set diff nsubdiff; set contact nsubdiffcont}
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-}
-
 # Landing places of the bottom-plate wires between column track groups
 proc landings {x1 x2} {
     global pitch_x

@@ -41,16 +41,6 @@ proc stack {x y} {
     via3 $x $y
 }
 
-# Horizontal tap line with met1 over its contacts
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} {set diff psubdiff; set contact psubdiffcont} else {set diff nsubdiff; set contact nsubdiffcont}
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect m1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
-}
-
 # Vertical tap strip
 proc vtap {kind x y1 y2} {
     if {$kind eq "p"} {set diff psubdiff; set contact psubdiffcont} else {set diff nsubdiff; set contact nsubdiffcont}
@@ -482,9 +472,9 @@ puts [format "rows: n %.2f p %.2f loads %.2f quad %.2f %.2f standby %.2f mirror 
 set block_left [expr {-$block_half}]
 set block_right $block_half
 rect m3 $block_left 0 $block_right 1.6
-tap p [expr {$block_left + 0.3}] [expr {$block_right - 0.3}] $rail_vss
+tap p [expr {$block_left + 0.3}] [expr {$block_right - 0.3}] $rail_vss 0.16
 rect m3 $block_left [expr {$block_top - 1.6}] $block_right $block_top
-tap n [expr {-$block_half + 1.5}] [expr {$block_half - 1.5}] $rail_avdd
+tap n [expr {-$block_half + 1.5}] [expr {$block_half - 1.5}] $rail_avdd 0.16
 
 # Latch, symmetric about the axis. The reset line runs below the N row to the
 # resets and above the P row to the tail switch, so it never crosses the latch
@@ -558,7 +548,7 @@ lassign [lindex [dict get $geometry XLINB strip] 0] e f g h
 stub LTAIL [expr {($e + $g) / 2}] [track_y c1 1] [track_y c1 $track_index(c1,LTAIL)]
 
 # Tie the well of the latch and logic
-tap n [expr {-$block_half + 1.5}] [expr {$logic_right}] [track_y c2 0]
+tap n [expr {-$block_half + 1.5}] [expr {$logic_right}] [track_y c2 0] 0.16
 rect nwell [expr {-$block_half + 1.0}] $p_row_bottom [expr {$logic_right + 0.5}] $p_well_top
 
 # Draw the input quad, ABBA over BAAB. The rows are shifted half a strip
@@ -635,7 +625,7 @@ foreach side {-1 1} {
 
 # Tie the big well between the standby switch and the mirror
 set tap_y [track_y c6 2]
-tap n [expr {-$avdd_x - 0.3}] [expr {$avdd_x + 0.3}] $tap_y
+tap n [expr {-$avdd_x - 0.3}] [expr {$avdd_x + 0.3}] $tap_y 0.16
 rect nwell [expr {-$block_half + 0.9}] [expr {$channel_base(c3) - 0.3}] [expr {$block_half - 0.9}] [expr {$block_top - 0.4}]
 
 # Run met4 down for the outputs, tail, inputs, supplies and standby line

@@ -18,16 +18,6 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name center $layer
 }
 
-# Paint a tap under a supply line
-proc tap {kind x1 x2 y} {
-    if {$kind eq "p"} {set diff psubdiff; set contact psubdiffcont} else {set diff nsubdiff; set contact nsubdiffcont}
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-}
-
 # Place a cell with its origin at x y
 proc place {cell x y} {
     set x [on_grid $x]
@@ -234,7 +224,7 @@ set tap_low [expr {[row_y -1] - 2.3}]
 set tap_high [expr {[row_y $rows] + 2.4}]
 rect nwell $array_left [expr {$tap_low - 0.6}] $array_right [expr {$tap_high + 0.6}]
 foreach y [list $tap_low $tap_high] {
-    tap n [expr {$array_left + 0.4}] [expr {$array_right - 0.4}] $y
+    tap n [expr {$array_left + 0.4}] [expr {$array_right - 0.4}] $y 0.25
 }
 for {set c -1} {$c <= $columns + 1} {incr c} {
     set x [expr {[column_x $c] - $pitch_x / 2.0}]
@@ -541,8 +531,8 @@ foreach pin $pins {
 # Draw the rails, their taps and the P row's well
 set block_left [expr {$array_left - 26.0}]
 rect nwell [expr {$strip_left - 0.5}] [expr {$p_bottom - 0.9}] [expr {$strip_right + 0.5}] [expr {$avdd_y + 0.6}]
-tap n $strip_left $strip_right $avdd_y
-tap p $strip_left $strip_right $vss_y
+tap n $strip_left $strip_right $avdd_y 0.25
+tap p $strip_left $strip_right $vss_y 0.25
 rect m1 $block_left [expr {$avdd_y - 0.25}] $block_right [expr {$avdd_y + 0.25}]
 rect m1 $block_left [expr {$vss_y - 0.25}] $block_right [expr {$vss_y + 0.25}]
 tag AVDD m1 [expr {$block_right - 2.0}] [expr {$avdd_y - 0.25}] $block_right [expr {$avdd_y + 0.25}]
