@@ -462,6 +462,30 @@ on the first drawn DAC measured C2 as 0 and C3 as 121.9 fF on side P, and the fi
 `enob` of 6.731 to 6.736 and `dnl_lsb` of 8.13 to 8.19. In the CI run of 13:01 the fault gave 6.730
 to 6.736 bit in all 15 samples at the three corners.
 
+## Transistor ENOB
+
+`make sine_record` converts a coherent tone of 31 cycles in 64 conversions (484.375 kHz, 1.17 V
+peak differential, -0.22 dBFS) at typical on the extracted leaves, and then the model on the same
+tone and record length from block simulations at the same corner. ENOB comes from a three-parameter
+sine fit at the known frequency, and SFDR from the record's spectrum. The transistor codes are also
+judged against the source as the `sine` bench does, at the sampling instant less one fitted tracking
+delay. The run of 25 December 2026 used Magic's full extraction of every leaf, before the trim DAC
+and the drivers were simulated from their reduced extraction.
+
+| Record | ENOB | SINAD | SFDR | Largest spur | CPU time |
+|---|---|---|---|---|---|
+| transistors, 64 conversions | 10.110 bit | 62.62 dB | 69.29 dB | bin 23 | 2,241 s of transient, 2,384 s in all |
+| model, 64 conversions | 10.082 bit | 62.46 dB | 72.20 dB | bin 25 | 0.1 s after about 2 minutes of block runs |
+
+The two ENOB figures lie 0.03 bit apart, well within the 0.3 bit that would call for an
+explanation. Every transistor code was within 1 LSB of the source at a tracking delay of 0.43 ns.
+Both records read above the 9.965 bit that an ideal quantizer gives for this amplitude over 4096
+points, because 64 codes sample the quantization error too sparsely for its power to average out.
+An ideal quantizer on the same 64-point tone gives 9.79 to 10.12 bit for six starting phases from
+0 to 2.5 rad (`gunsar::sine_fit` on ideal codes), so both records lie within what quantization
+alone allows.
+The 4096-point model record of the `enob` row stays the figure that the specification judges.
+
 ## Request mode
 
 ### Wake bench
