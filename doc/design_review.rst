@@ -300,8 +300,12 @@ has been made and what it gave.
        any interruption. The locked row ``start_up`` holds the settling at 20 µs or less on the drawn
        comparator, trim DAC and bias, and the datasheet gives T_pu with the reset timing.
      - row ``start_up`` in ``signoff/gunsar_comparator.toml``; ``make power_up``
-     - Met on the schematic: ``start_up`` gave 12.34, 12.41 and 12.27 µs at typical, slow and fast
-       (trim current last, tail within 1.06 µs, VCM within 2.5 µs).
+     - Met. ``start_up`` gave 12.80, 12.91 and 12.70 µs at typical, slow and fast on the drawn core
+       in the CI run of 25 December 2026 at 21:07 UTC (12.34, 12.41 and 12.27 µs on the
+       schematics), with the trim current last, the tail within 1.05 µs and VCM within 2.6 µs.
+       ``make power_up`` at slow, with RST_N released 20 µs after the start of the AVDD ramp,
+       calibrated in 30 clocks to trim code 63, the code found from the operating point, on the
+       schematic leaves. The datasheet gives T_pu = 20 µs and the reset timing.
    * - H2
      - The macro's views would disagree on pins. A timing model written from the engine's database names the cell ``gunsar_engine``, carries its 31 controls and DOUT as pins in lower case, and has no analog or supply pins, while the real-number model has ``slope_p`` and ``slope_n``.
      - serious

@@ -37,76 +37,84 @@ conversions on request and searches its trim again when asked.
 ## Results
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
-2026 at 13:01 UTC on commit cb8cf76 (`signoff run` on `signoff/gunsar.toml` and
-`signoff/gunsar_cdac.toml`, inside `.ci/run`), which ended `240 passed, 0 failed` with `SIGNOFF PASS`
-for both. CI ran again on a clean clone of commit b473d56 at 14:44 UTC the same day, after two
-changes that share code in the model and its testbenches, and ended the same way with the same
-worst figure and range in every row and every planted fault.
-The netlist column says what was simulated. "extracted DAC" is the capacitor DAC extracted by Magic
-from the drawn layout with every other block as its schematic with estimated wire loads, and
-"schematic" has every block as its schematic. The limits are the specification's, and "own" marks
-the project's own rows, and "model" marks figures of the real-number model with its parameters
-simulated in the same run at each corner and sample. The per-corner figures and run times are in GUNSAR results, Sign-off rows and
-Run times, and the datasheet gives the same table with its plots. No block has feedback or
-self-biasing, so no stability or start-up row applies.
+2026 at 21:07 UTC on commit 5dc33b1 (`signoff run` on `signoff/gunsar.toml`,
+`signoff/gunsar_cdac.toml` and `signoff/gunsar_comparator.toml`, inside `.ci/run`), which ended
+`277 passed, 0 failed` with `SIGNOFF PASS` for all three. Every analog leaf is drawn, and every
+bench simulated the leaves as extracted by Magic from their layouts, capacitance only, with the
+wires between the leaves as estimated loads ("extracted leaves" in the netlist column). The trim
+DAC and the DAC drivers are simulated from their extraction without shorted dummies and
+capacitors under 0.1 fF. The limits are the specification's, "own" marks the project's own rows,
+and "model" marks figures of the real-number model with its parameters simulated in the same run
+at each corner and sample. The per-corner figures and run times are in GUNSAR results, Sign-off
+rows and Run times, and the datasheet gives the same table with its plots. No block has feedback,
+and the bias's start-up is held by the `start_up` row. That CI run took 249.3 CPU minutes, over
+the plan's 150, which `signoff/pending` records.
 
-In short, from the same run (CI 13:01), as at the start of the datasheet:
+In short, from the same run (CI 21:07), as at the start of the datasheet:
 
 | Figure | Value | Condition | Source |
 |---|---|---|---|
 | Resolution | 10 bit | offset binary | design |
 | Sample rate | 1 MS/s | 16 MHz clock, 16 clocks a conversion | design |
-| ENOB | 9.88 bit | near-Nyquist full-scale tone, worst of 5 samples at each of three corners (fast) | model, CI 13:01 |
-| DNL | 0.31 LSB | largest magnitude, worst of the same 15 samples | model, CI 13:01 |
-| Power at 1 MS/s | 324 µW | typical: AVDD 1.8 V × 161.4 µA and VREF 1.2 V × 28.0 µA. DVDD and the 10 µA of IREF are not included | `converter` bench, CI 13:01 |
-| Walden figure of merit | 344 fJ per conversion step | FoM = P / (2^ENOB × fs), with the typical power above and the worst ENOB | the two rows above |
-| Idle in standby | 16.8 µA from AVDD, 14.4 µA from VREF | typical, request mode | `request` bench, CI 13:01 |
-| Area so far | 46,761 µm² for the DAC | the capacitor DAC drawn and extracted. The engine, placed and routed by the stock flow for its timing, is 131.4 µm square (17,262 µm²). The comparator, trim DAC, bias and DAC drivers are not drawn yet, so no macro area is given | layout and `flow` bench, CI 13:01 |
+| ENOB | 9.90 bit | near-Nyquist full-scale tone, worst of 5 samples at each of three corners (fast) | model, CI 21:07 |
+| ENOB on transistors | 10.11 bit, SFDR 69.3 dB | 64 conversions of a coherent near-Nyquist tone at typical, where the model gives 10.08 bit | extracted leaves, `make sine_record`, 25 December 2026 |
+| DNL | 0.31 LSB | largest magnitude, worst of the same 15 samples | model, CI 21:07 |
+| Power at 1 MS/s | 333 µW | typical: AVDD 1.8 V × 166.1 µA and VREF 1.2 V × 28.0 µA. DVDD and the 10 µA of IREF are not included | `converter` bench, CI 21:07 |
+| Walden figure of merit | 349 fJ per conversion step | FoM = P / (2^ENOB × fs), with the typical power above and the worst model ENOB | the rows above |
+| Idle in standby | 16.8 µA from AVDD, 14.4 µA from VREF | typical, request mode | `request` bench, CI 21:07 |
+| Power-up time T_pu | 20 µs | RST_N low after AVDD, VREF and IREF are in range; the bias settles in 12.9 µs at slow | `start_up` bench, CI 21:07 |
+| Area of the analog leaves | 111,025 µm² | the DAC 46,761, its drivers 12,382, the trim DAC 34,646, the bias 11,066 and the comparator 6,170 µm², drawn and extracted. The engine, placed and routed by the stock flow for its timing, is 131.4 µm square (17,262 µm²). The macro is not assembled yet, so no macro area is given | layout and `flow` bench, CI 21:07 |
 
 ![Sine codes at typical](doc/img/sine_typical.png)
 ![Comparator offset before and after trim](doc/img/offset_trim.png)
 ![DC levels at three corners](doc/img/dc_levels.png)
 ![Model spectrum at fast](doc/img/model_spectrum.png)
 ![Model DNL and INL at fast](doc/img/model_linearity.png)
-![Capacitor DAC layout](doc/img/cdac_layout.png)
 ![AVDD power against reading rate at typical](doc/img/power_rate.png)
+![Capacitor DAC layout](doc/img/cdac_layout.png)
+![Comparator layout](doc/img/comparator_layout.png)
+![Trim DAC layout](doc/img/trim_layout.png)
+![Bias layout](doc/img/bias_layout.png)
+![DAC driver layout](doc/img/drive_layout.png)
 
 | Row | Bench | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.49 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -16.2 to 8.0 mV | fast | schematic | CI, 25 Dec 2026, 13:01 |
-| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.4 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
-| model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
-| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0.25 LSB | slow, fast | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
-| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | typical, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| enob, 5 samples a corner | model | at least 9.0 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
-| enob_stretch (stretch) | model | at least 9.5 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
-| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 13:01 |
-| averaging_gain, 16-conversion means, 5 samples a corner (own) | model | at most 0.3 | 0.255 | fast | model | CI, 25 Dec 2026, 13:01 |
-| wake_offset_shift, one clock after standby (own) | wake | at most 0.1 LSB | 0.027 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
-| request_first_conversion, after each wake (own) | request | at most 2 LSB | 1 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| request_mean, MEAN against the codes (own) | request | none | none | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| standby_current, AVDD idle in standby (own) | request | at most 20 µA at typical | 16.8 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 13:01 |
-| logic_bench, failures of the benches around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 13:01 |
-| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
-| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
-| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| setup_slack_margin, 5 % derate (own) | flow | at least 0.5 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| hold_slack_slow, 5 % derate | flow | at least 0 ns | 0.468 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| setup_slack_fast, 5 % derate | flow | at least 0 ns | 2.057 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.201 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| DAC DRC, KLayout deck and Magic | signoff | no error | no error |  | layout | CI, 25 Dec 2026, 13:01 |
-| DAC LVS | signoff | match | matched |  | layout | CI, 25 Dec 2026, 13:01 |
-| DAC area | signoff | reported | 46,761 µm² |  | layout | CI, 25 Dec 2026, 13:01 |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.44 LSB | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -14.0 to 6.3 mV | fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 166.1 µA | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | every corner | model and extracted leaves | CI, 25 Dec 2026, 21:07 |
+| model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | every corner | model and extracted leaves | CI, 25 Dec 2026, 21:07 |
+| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0.25 LSB | fast | model and extracted leaves | CI, 25 Dec 2026, 21:07 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 0 LSB | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.125 LSB | slow, fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.897 bit | fast | model | CI, 25 Dec 2026, 21:07 |
+| enob_stretch (stretch) | model | at least 9.5 bit | 9.897 bit | fast | model | CI, 25 Dec 2026, 21:07 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical | model | CI, 25 Dec 2026, 21:07 |
+| averaging_gain, 16-conversion means, 5 samples a corner (own) | model | at most 0.3 | 0.257 | typical | model | CI, 25 Dec 2026, 21:07 |
+| wake_offset_shift, one clock after standby (own) | wake | at most 0.1 LSB | 0.037 LSB | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| request_first_conversion, after each wake (own) | request | at most 2 LSB | 0 LSB | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| request_mean, MEAN against the codes (own) | request | none | none | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| standby_current, AVDD idle in standby (own) | request | at most 20 µA at typical | 16.8 µA | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 21:07 |
+| logic_bench, failures of the benches around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 21:07 |
+| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 21:07 |
+| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 21:07 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| setup_slack_margin, 5 % derate (own) | flow | at least 0.5 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | 0.468 ns | slow Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | 2.057 ns | fast Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.201 ns | fast Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| dac_levels, drawn DAC and drivers alone | cdac_levels | at most 2 LSB | 0.20 LSB | slow | extracted DAC and drivers | CI, 25 Dec 2026, 21:07 |
+| core_offset_after_trim, 5 seeds a corner | comparator_trim | at most 1 LSB | 0.44 LSB | typical | extracted comparator, trim DAC and bias | CI, 25 Dec 2026, 21:07 |
+| start_up, from AVDD = 0 | start_up | at most 20 µs | 12.91 µs | slow | extracted comparator, trim DAC and bias | CI, 25 Dec 2026, 21:07 |
+| DRC of every leaf, KLayout deck and Magic | signoff | no error | no error |  | layout | CI, 25 Dec 2026, 21:07 |
+| LVS of every leaf | signoff | match | matched |  | layout | CI, 25 Dec 2026, 21:07 |
+| Area of the leaves | signoff | reported | 111,025 µm² |  | layout | CI, 25 Dec 2026, 21:07 |
 
 ## Using it
 
@@ -161,7 +169,7 @@ plots (`sine`, `offsets`, `levels`, `spectrum`, `linearity`, `power`) from anoth
 | VREF | analog in | 1.2 V | DAC reference and VCM divider |
 | IREF | analog in | 10 µA sourced into the pin | the only bias input |
 | CLK | digital in | 16 MHz, 50 % duty | one conversion every 16 clocks |
-| RST_N | digital in | active low | calibration starts at its release |
+| RST_N | digital in | active low | calibration starts at its release. Hold it low for T_pu = 20 µs after AVDD, VREF and IREF are in range, and after any interruption of them |
 | CODE[9:0], VALID | digital out | | VALID is high for one clock when CODE is new |
 | CAL_DONE, TRIM[6:0] | digital out | | trim readback for test |
 | CONTINUOUS | digital in | static | 1: a conversion every 16 clocks. 0: a reading on each request, standby in between |
@@ -181,12 +189,12 @@ gives the request mode's table of requests and its timing.
 | Path | Contents |
 |---|---|
 | `spice/` | the five leaf subcircuits and the top level that connects them |
-| `layout/` | one Magic script a leaf, each drawing its leaf from the kit's device generators |
+| `layout/` | one Magic script a leaf, each drawing its leaf from the kit's device generators, and the vias and taps that they share |
 | `rtl/` | the search engine, and its wrapper for ngspice co-simulation |
 | `model/` | the real-number model of the analog part, around the engine |
 | `flow/` | the engine's design configuration and constraints for the stock OpenROAD flow |
 | `benches/` | plain ngspice decks, one a bench, and the Icarus testbenches under `logic/` and `model/` |
-| `scripts/` | the bench measurements and the check script |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | the bench measurements, the reduction of the extracted netlists and the check script |
+| `signoff/` | the three sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
-| `tests/` | tests of the measurements, with their recorded cases |
+| `tests/` | tests of the measurements, the netlists and the reduction, with their recorded cases and planted faults |

@@ -17,19 +17,22 @@ converter idles in standby between readings, wakes in one clock, and can average
 conversions into one reading.
 
 The summary below is taken from the whole sign-off run that CI made on a clean clone on 25 December
-2026 at 13:01 UTC, on commit cb8cf76 (CI 13:01 in the table). A figure is the worst over the corners
-and mismatch samples that its condition names.
+2026 at 21:07 UTC, on commit 5dc33b1 (CI 21:07 in the table), with every analog leaf drawn and
+simulated as extracted. A figure is the worst over the corners and mismatch samples that its
+condition names.
 
 | Figure | Value | Condition | Source |
 |---|---|---|---|
 | Resolution | 10 bit | offset binary | design |
 | Sample rate | 1 MS/s | 16 MHz clock, 16 clocks a conversion | design |
-| ENOB | 9.88 bit | near-Nyquist full-scale tone, worst of 5 samples at each of three corners (fast) | model, CI 13:01 |
-| DNL | 0.31 LSB | largest magnitude, worst of the same 15 samples | model, CI 13:01 |
-| Power at 1 MS/s | 324 µW | typical: AVDD 1.8 V × 161.4 µA and VREF 1.2 V × 28.0 µA. DVDD and the 10 µA of IREF are not included | `converter` bench, CI 13:01 |
-| Walden figure of merit | 344 fJ per conversion step | FoM = P / (2^ENOB × fs), with the typical power above and the worst ENOB | the two rows above |
-| Idle in standby | 16.8 µA from AVDD, 14.4 µA from VREF | typical, request mode | `request` bench, CI 13:01 |
-| Area so far | 46,761 µm² for the DAC | the capacitor DAC drawn and extracted. The engine, placed and routed by the stock flow for its timing, is 131.4 µm square (17,262 µm²). The comparator, trim DAC, bias and DAC drivers are not drawn yet, so no macro area is given | layout and `flow` bench, CI 13:01 |
+| ENOB | 9.90 bit | near-Nyquist full-scale tone, worst of 5 samples at each of three corners (fast) | model, CI 21:07 |
+| ENOB on transistors | 10.11 bit, SFDR 69.3 dB | 64 conversions of a coherent near-Nyquist tone at typical, where the model gives 10.08 bit | extracted leaves, `make sine_record`, 25 December 2026 |
+| DNL | 0.31 LSB | largest magnitude, worst of the same 15 samples | model, CI 21:07 |
+| Power at 1 MS/s | 333 µW | typical: AVDD 1.8 V × 166.1 µA and VREF 1.2 V × 28.0 µA. DVDD and the 10 µA of IREF are not included | `converter` bench, CI 21:07 |
+| Walden figure of merit | 349 fJ per conversion step | FoM = P / (2^ENOB × fs), with the typical power above and the worst model ENOB | the rows above |
+| Idle in standby | 16.8 µA from AVDD, 14.4 µA from VREF | typical, request mode | `request` bench, CI 21:07 |
+| Power-up time T_pu | 20 µs | RST_N low after AVDD, VREF and IREF are in range; the bias settles in 12.9 µs at slow | `start_up` bench, CI 21:07 |
+| Area of the analog leaves | 111,025 µm² | the DAC 46,761, its drivers 12,382, the trim DAC 34,646, the bias 11,066 and the comparator 6,170 µm², drawn and extracted. The engine, placed and routed by the stock flow for its timing, is 131.4 µm square (17,262 µm²). The macro is not assembled yet, so no macro area is given | layout and `flow` bench, CI 21:07 |
 
 ## Operating conditions
 
@@ -143,12 +146,15 @@ ends near one end of its range.
 
 | Power-up, from a 1 µs ramp of AVDD and VREF with IREF on | Typical | Slow | Fast |
 |---|---|---|---|
-| Preamplifier tail current within 2 % | 1.00 µs | 1.06 µs | 1.00 µs |
-| Trim current within 2 % | 12.34 µs | 12.41 µs | 12.27 µs |
-| VCM within 2 % | 2.28 µs | 2.51 µs | 2.06 µs |
+| Preamplifier tail current within 2 % | 1.00 µs | 1.05 µs | 1.00 µs |
+| Trim current within 2 % | 12.80 µs | 12.91 µs | 12.70 µs |
+| VCM within 2 % | 2.33 µs | 2.57 µs | 2.10 µs |
 
-The table comes from the `start_up` bench on the schematic comparator, trim DAC and bias, run with
-`signoff sim` on 25 December 2026. T_pu leaves 7.6 µs of margin over the slowest of them. The
+The table comes from the `start_up` bench on the extracted comparator, trim DAC and bias in the CI
+run of 25 December 2026 at 21:07 UTC. T_pu leaves 7.1 µs of margin over the slowest of them. The
+converter at slow, started from AVDD = 0 with RST_N released 20 µs after the start of the ramp
+(`make power_up`, on the schematic leaves), calibrated in 30 clocks to the trim code that it finds
+from the operating point. The
 search then runs at the common mode of the conversions. While RST_N is low, TRIM sits at
 mid-code (64), CAL_DONE, VALID and CODE are low, and the latch fires on every clock, so the
 untrimmed comparator can be read on DOUT.
@@ -258,18 +264,19 @@ A reading of one conversion therefore takes 17 clocks (1.06 µs) from START to s
 fastest reading rate is 16 MHz / 17, about 0.94 readings per µs. A search on request follows the same
 wake: it begins at clock 1 and CAL_DONE rises at the falling edge of clock 28. The wake of one clock
 is set by the wake bench at slow, where the comparator's offset one clock after the release lies
-0.062 mV (0.027 LSB) from its steady value, against the 0.1 LSB of its row, in the CI run of
-25 December 2026 at 13:01 UTC. There the tail current came within 2 % of its final value 43 ns
-after the release and the trim current 53 ns after it, both before SAMPLE rises.
+0.069 mV (0.029 LSB) from its steady value, against the 0.1 LSB of its row, in the CI run of
+25 December 2026 at 21:07 UTC on the extracted leaves (0.087 mV at typical and 0.084 mV at fast).
+There the tail current was within 2 % of its final value at the first clock after the release and
+the trim current 78 ns after it, both before SAMPLE rises.
 
 ### Standby current and power
 
 The request bench takes the idle currents from its transient: the mean over each of its six
 standby windows, each from 250 ns after STANDBY rises to its fall (the shortest 1.06 µs), and the
-highest of the six, in the CI run of 25 December 2026 at 13:01 UTC. The AVDD current is held
+highest of the six, in the CI run of 25 December 2026 at 21:07 UTC on the extracted leaves. The AVDD current is held
 to 20 µA at typical by the `standby_current` row. At typical and slow it is mostly the 10 µA and
 5 µA that the two PMOS reference diodes keep. At fast (105 °C) leakage adds about 16 µA: the wake
-bench of the same run, which holds only the bias, comparator and trim, drew 21.9 µA there, so about
+bench of the same run, which holds only the bias, comparator and trim, drew 22.0 µA there, so about
 10 µA of it flows in the other blocks. The VREF current is the VCM divider's, and IREF carries the
 bias input of the operating conditions. The row holds only typical, as the plan budgets it.
 
@@ -277,100 +284,104 @@ bias input of the operating conditions. The row holds only typical, as the plan 
 |---|---|---|---|
 | typical | 16.8 µA | 14.4 µA | 10.0 µA |
 | slow | 16.5 µA | 13.5 µA | 10.0 µA |
-| fast | 32.3 µA | 15.6 µA | 10.0 µA |
+| fast | 31.7 µA | 15.6 µA | 10.0 µA |
 
 The AVDD power at a reading rate f follows from the idle current and the charge of a reading:
-P = AVDD × (I_idle + Q_reading × f). At typical, Q_reading is 145.0 pC above the idle current for a
-reading of one conversion (162.9 pC in all from START to MEAN_VALID). An averaged reading takes
+P = AVDD × (I_idle + Q_reading × f). At typical, Q_reading is 148.7 pC above the idle current for a
+reading of one conversion (166.6 pC in all from START to MEAN_VALID). An averaged reading takes
 about 2^AVERAGE times that charge.
 
 ![AVDD power against reading rate](img/power_rate.png)
 
 AVDD power against the reading rate in request mode at typical, with one conversion a reading, from
 the idle current and the charge of a reading that the `request` bench gave in the CI run of
-25 December 2026 at 13:01 UTC. The line ends at the fastest rate, one reading every 17 clocks. The rows below follow from the same two
-figures. For comparison, continuous conversion at 1 MS/s draws 161.4 µA from AVDD in the same run.
+25 December 2026 at 21:07 UTC. The line ends at the fastest rate, one reading every 17 clocks. The
+rows below follow from the same two figures. For comparison, continuous conversion at 1 MS/s draws
+166.1 µA from AVDD in the same run.
 
 | Readings per second | AVDD current | AVDD power |
 |---|---|---|
-| 0 (idle) | 16.84 µA | 30.3 µW |
-| 1,000 | 16.99 µA | 30.6 µW |
-| 10,000 | 18.29 µA | 32.9 µW |
-| 100,000 | 31.34 µA | 56.4 µW |
-| 941,176 (16 MHz / 17) | 153.3 µA | 276.0 µW |
+| 0 (idle) | 16.85 µA | 30.3 µW |
+| 1,000 | 17.00 µA | 30.6 µW |
+| 10,000 | 18.34 µA | 33.0 µW |
+| 100,000 | 31.72 µA | 57.1 µW |
+| 941,176 (16 MHz / 17) | 156.8 µA | 282.3 µW |
 
 ### Averaging
 
 The mean of 2^AVERAGE codes reduces noise that changes from one conversion to the next, such as
 supply and sensor noise at the input, by up to the square root of the count. It adds no resolution
 to a quiet DC input, because every conversion then gives the same code. On the model with a seeded
-input noise of 1 LSB rms on a DC level, the standard deviation of 16-conversion means was 0.236 to 0.255 of that of single codes over 5 samples at each of three
-corners (ideal 0.25, limit of the `averaging_gain` row 0.3), in the CI run of 25 December 2026 at 13:01 UTC.
+input noise of 1 LSB rms on a DC level, the standard deviation of 16-conversion means was 0.240 to 0.257 of that of single codes over 5
+samples at each of three corners (ideal 0.25, limit of the `averaging_gain` row 0.3), in the CI run
+of 25 December 2026 at 21:07 UTC.
 
 ## Specification
 
 Every figure below comes from the whole sign-off run that CI made on a clean clone on 25 December
-2026 at 13:01 UTC on commit cb8cf76 (`signoff run` on `signoff/gunsar.toml` and
-`signoff/gunsar_cdac.toml` inside `.ci/run`, which ended `240 passed, 0 failed` with `SIGNOFF PASS`
-for both). The limits are the specification's, and the rows marked as the
-project's own are checks that the project added. The figure is the worst over the corners that the
-row names and over its mismatch samples. The netlist column says what was simulated.
+2026 at 21:07 UTC on commit 5dc33b1 (`signoff run` on `signoff/gunsar.toml`,
+`signoff/gunsar_cdac.toml` and `signoff/gunsar_comparator.toml` inside `.ci/run`, which ended
+`277 passed, 0 failed` with `SIGNOFF PASS` for all three). The limits are the specification's, and
+the rows marked as the project's own are checks that the project added. The figure is the worst
+over the corners that the row names and over its mismatch samples. The netlist column says what was
+simulated.
 
 | Netlist | Meaning |
 |---|---|
-| extracted DAC | the capacitor DAC extracted by Magic from its layout, every other block as its schematic with estimated wire loads |
-| schematic | every block as its schematic with estimated wire loads |
-| model | the real-number model with its parameters from the block testbenches |
+| extracted leaves | every analog leaf extracted by Magic from its layout, capacitance only, the trim DAC and the drivers without their shorted dummies and capacitors under 0.1 fF, and the wires between the leaves as estimated loads |
+| model | the real-number model with its parameters from the block testbenches on the extracted leaves |
 | RTL | the engine in Icarus Verilog |
-| layout | the drawn DAC, or for the flow rows the placed and routed engine |
+| layout | the drawn leaves, or for the flow rows the placed and routed engine |
 
-Note that signoff's own tables label the runs on the extracted DAC "schematic", because the other
-blocks are schematics.
+Note that signoff's own tables label these runs "configured", because two leaves are simulated
+from the project's reduced extraction.
 
 | Row | Bench | Limit | Figure | Worst at | Netlist | Run |
 |---|---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.49 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -16.2 to 8.0 mV | fast | schematic | CI, 25 Dec 2026, 13:01 |
-| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | slow, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 161.4 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
-| model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | every corner | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
-| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0.25 LSB | slow, fast | model and extracted DAC | CI, 25 Dec 2026, 13:01 |
-| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 1 LSB | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | typical, fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.25 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| enob, 5 samples a corner | model | at least 9.0 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
-| enob_stretch (stretch) | model | at least 9.5 bit | 9.880 bit | fast | model | CI, 25 Dec 2026, 13:01 |
-| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical, fast | model | CI, 25 Dec 2026, 13:01 |
-| averaging_gain, 16-conversion means, 5 samples a corner (own) | model | at most 0.3 | 0.255 | fast | model | CI, 25 Dec 2026, 13:01 |
-| wake_offset_shift, one clock after standby (own) | wake | at most 0.1 LSB | 0.027 LSB | slow | schematic | CI, 25 Dec 2026, 13:01 |
-| request_first_conversion, after each wake (own) | request | at most 2 LSB | 1 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| request_mean, MEAN against the codes (own) | request | none | none | every corner | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| standby_current, AVDD idle in standby (own) | request | at most 20 µA at typical | 16.8 µA | typical | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 13:01 |
-| logic_bench, failures of the benches around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 13:01 |
-| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
-| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 13:01 |
-| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| setup_slack_margin, 5 % derate (own) | flow | at least 0.5 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| hold_slack_slow, 5 % derate | flow | at least 0 ns | 0.468 ns | slow Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| setup_slack_fast, 5 % derate | flow | at least 0 ns | 2.057 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.201 ns | fast Liberty | layout | CI, 25 Dec 2026, 13:01 |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.27 LSB | fast | extracted DAC | CI, 25 Dec 2026, 13:01 |
-| DAC DRC, KLayout deck and Magic | signoff | no error | no error |  | layout | CI, 25 Dec 2026, 13:01 |
-| DAC LVS | signoff | match | matched |  | layout | CI, 25 Dec 2026, 13:01 |
-| DAC area | signoff | reported | 46,761 µm² |  | layout | CI, 25 Dec 2026, 13:01 |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.44 LSB | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -14.0 to 6.3 mV | fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| calibration_clocks | converter | at most 64 clocks | 30 clocks | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| dc_levels, eight levels within 90 % of full scale | converter | at most 2 LSB | 0 LSB | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| conversion_threshold, into code 711 (own) | converter | at most 0.5 LSB | 0.25 LSB | fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| supply_current, at 1 MS/s | converter | at most 400 µA at typical | 166.1 µA | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | every corner | model and extracted leaves | CI, 25 Dec 2026, 21:07 |
+| model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | every corner | model and extracted leaves | CI, 25 Dec 2026, 21:07 |
+| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0.25 LSB | fast | model and extracted leaves | CI, 25 Dec 2026, 21:07 |
+| convert_typical, near-Nyquist sine | sine | at most 2 LSB at typical | 0 LSB | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| convert, near-Nyquist sine | sine | at most 2 LSB | 1 LSB | fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| supply_ripple, 50 mVpp at 10 MHz on AVDD | ripple | at most 1 LSB at slow and fast | 0.125 LSB | slow | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| supply_ripple_edges, edges 2 ns before the deciding clocks (own) | ripple_edges | at most 1 LSB at slow and fast | 0.125 LSB | slow, fast | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.897 bit | fast | model | CI, 25 Dec 2026, 21:07 |
+| enob_stretch (stretch) | model | at least 9.5 bit | 9.897 bit | fast | model | CI, 25 Dec 2026, 21:07 |
+| dnl_stretch (stretch) | model | at most 0.5 LSB | 0.31 LSB | typical | model | CI, 25 Dec 2026, 21:07 |
+| averaging_gain, 16-conversion means, 5 samples a corner (own) | model | at most 0.3 | 0.257 | typical | model | CI, 25 Dec 2026, 21:07 |
+| wake_offset_shift, one clock after standby (own) | wake | at most 0.1 LSB | 0.037 LSB | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| request_first_conversion, after each wake (own) | request | at most 2 LSB | 0 LSB | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| request_mean, MEAN against the codes (own) | request | none | none | every corner | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| standby_current, AVDD idle in standby (own) | request | at most 20 µA at typical | 16.8 µA | typical | extracted leaves | CI, 25 Dec 2026, 21:07 |
+| logic_reset, outputs unknown after reset | logic | none | none | one run, no corner | RTL | CI, 25 Dec 2026, 21:07 |
+| logic_bench, failures of the benches around the model | logic | none | none | one run, no corner | RTL and model | CI, 25 Dec 2026, 21:07 |
+| flow_drc, routing violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 21:07 |
+| flow_antenna, antenna violations | flow | none | none | one run | layout | CI, 25 Dec 2026, 21:07 |
+| setup_slack_slow, 5 % derate | flow | at least 0 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| setup_slack_margin, 5 % derate (own) | flow | at least 0.5 ns | 0.540 ns | slow Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| hold_slack_slow, 5 % derate | flow | at least 0 ns | 0.468 ns | slow Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| setup_slack_fast, 5 % derate | flow | at least 0 ns | 2.057 ns | fast Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| hold_slack_fast, 5 % derate | flow | at least 0 ns | 0.201 ns | fast Liberty | layout | CI, 25 Dec 2026, 21:07 |
+| dac_levels, drawn DAC and drivers alone | cdac_levels | at most 2 LSB | 0.20 LSB | slow | extracted DAC and drivers | CI, 25 Dec 2026, 21:07 |
+| core_offset_after_trim, 5 seeds a corner | comparator_trim | at most 1 LSB | 0.44 LSB | typical | extracted comparator, trim DAC and bias | CI, 25 Dec 2026, 21:07 |
+| start_up, from AVDD = 0 | start_up | at most 20 µs | 12.91 µs | slow | extracted comparator, trim DAC and bias | CI, 25 Dec 2026, 21:07 |
+| DRC of every leaf, KLayout deck and Magic | signoff | no error | no error |  | layout | CI, 25 Dec 2026, 21:07 |
+| LVS of every leaf | signoff | match | matched |  | layout | CI, 25 Dec 2026, 21:07 |
+| Area of the leaves | signoff | reported | 111,025 µm² |  | layout | CI, 25 Dec 2026, 21:07 |
 
 The model rows take the model's parameters from block simulations that the same run made at each
 corner and mismatch sample, among them the charge that the top-plate switches leave on the plates.
 The model read every level as the transistors did at every corner. Its transition into code 711 lies
-at the ideal input at every corner, and the transistors' lies there at typical and a quarter LSB
-below it at slow and fast, so `transition_agreement` is at its limit of 0.25 LSB there, which is
-one step of the bench. The per-corner figures are in GUNSAR results, Sign-off rows. The macro has no feedback amplifier and no
-self-biased block, so no stability or start-up row applies.
+at the ideal input at every corner, and the transistors' lies there at typical and slow and a
+quarter LSB below it at fast, so `transition_agreement` is at its limit of 0.25 LSB there, which
+is one step of the bench. The per-corner figures are in GUNSAR results, Sign-off rows. The macro
+has no feedback amplifier, and its one start-up row, `start_up`, holds the bias of the drawn core.
 
 ## Curves
 
@@ -382,7 +393,7 @@ names the run that made its data.
 ![Sine codes at typical](img/sine_typical.png)
 
 Sixteen conversions of a 437.5 kHz sine of 1.17 V peak at typical, against the ideal input. From
-the `sine` bench of the CI run of 25 December 2026 at 13:01 UTC, on the extracted DAC.
+the `sine` bench of the CI run of 25 December 2026 at 21:07 UTC, on the extracted leaves.
 
 ### DC levels
 
@@ -390,7 +401,7 @@ the `sine` bench of the CI run of 25 December 2026 at 13:01 UTC, on the extracte
 
 Code error of the eight DC levels against the ideal code at typical, slow and fast, every one
 0 LSB, so the markers overlap. From the `converter` bench of the CI run of 25 December 2026 at
-13:01 UTC, on the extracted DAC.
+21:07 UTC, on the extracted leaves.
 
 ### Comparator offset before and after trim
 
@@ -398,22 +409,22 @@ Code error of the eight DC levels against the ideal code at typical, slow and fa
 
 Offset of the comparator with the trim at mid-code, and the magnitude left after calibration, for
 20 mismatch seeds at each of typical, slow and fast. From the `comparator_trim` bench of the CI run
-of 25 December 2026 at 13:01 UTC, on the schematic.
+of 25 December 2026 at 21:07 UTC, on the extracted leaves.
 
 ### Spectrum and linearity on the model
 
 ![Model spectrum at fast](img/model_spectrum.png)
 
 Spectrum of 4096 conversions of a 437.7 kHz tone (bin 1793) of 1.17 V peak on the model, at the
-corner and sample of the lowest ENOB (fast, sample 1, 9.88 bit). The model's parameters come from
-the block simulations of that run and sample, with the DAC extracted from its layout and the
-comparator noise estimated from `.noise`.
+corner and sample of the lowest ENOB (fast, sample 5, 9.90 bit). The model's parameters come from
+the block simulations of that run and sample, on the extracted leaves, with the comparator noise
+estimated from `.noise`.
 
 ![Model DNL and INL at fast](img/model_linearity.png)
 
 DNL and INL against code from a ramp of 16 conversions a code on the same model run, so the DNL is
 resolved to 1/16 LSB. Both plots come from the `model` bench of the CI run of 25 December 2026 at
-13:01 UTC.
+21:07 UTC.
 
 ### Layouts of the leaves
 
@@ -458,17 +469,18 @@ are estimated loads in the top level, since the core that joins them is not draw
 has been placed and routed by the stock OpenROAD flow on sky130hd as a check of its timing, and its
 layout is not part of the macro.
 Its setup slack at the slow corner is 0.54 ns against a budget of 3 ns from the launching edge for
-every control, in the CI run of 25 December 2026 at 13:01 UTC. Gain calibration of the MSB capacitors is not part of this release.
+every control, in the CI run of 25 December 2026 at 21:07 UTC. Gain calibration of the MSB capacitors is not part of this release.
 
 In request mode the whole circuit was simulated with six standby windows a run, one run a corner,
 the shortest lasting 1.06 µs after its first 250 ns. A longer idle is covered by the wake bench, which starts from the standby operating
-point: the reference diodes keep their currents, so no node drifts while idle. The first conversion
-after a wake read code 80 as 79 at fast, within the 2 LSB of its row, and as 80 at typical and slow.
+point: the reference diodes keep their currents, so no node drifts while idle. Every first
+conversion after a wake gave its own code at every corner in the CI run of 25 December 2026 at
+21:07 UTC.
 
 At ff, 105 °C and AVDD of 1.62 V the preamplifier gain is 3.91, below the 4 to 8 of the design
-plan. The converter read every level exactly there, with a trim that calibrated in 30 clocks. These
-are the crossing runs of GUNSAR results, Crossing runs, made with the extracted DAC before its input
-switches were widened.
+plan. The converter read every level exactly there on the extracted leaves, with a trim that
+calibrated in 30 clocks, and so it did with the passives high and low at typical (GUNSAR results,
+Crossings on the extracted leaves).
 
 ## Open items
 
@@ -477,7 +489,7 @@ Each item below stands in `signoff/pending`. None is a limit of the specificatio
 | Item | State |
 |---|---|
 | supply_ripple_mismatch | the design review asks for ripple on a part calibrated about 25 trim steps off centre. The kit's mismatch gave at most 9 steps over 20 seeds, ripple at those extreme seeds moved the mean code by at most 0.125 LSB on the first design, and signoff overrides a scaled mismatch draw, so the case is covered only by block runs |
-| cpu_budget | the whole CI of 25 December 2026 at 13:01 UTC took 179 CPU minutes against the plan's 150, and the same work at 14:44 UTC 147.5. One run of `ripple` took 619 to 678 s at 13:01 and 468 to 508 s at 14:44, and `ripple_edges` 958 to 1078 s and 798 to 802 s, over the plan's 6 CPU minutes for a whole-circuit run in both |
+| cpu_budget | the whole CI of 25 December 2026 at 21:07 UTC, with every leaf drawn and extracted, took 249.3 CPU minutes and 55.5 minutes on eight cores against the plan's 150 CPU minutes. Every whole-circuit run (378 to 1,287 s) is over the plan's 6 minutes, one `comparator_trim` seed (23 to 38 s) over its 20 s and one model sample (81 to 120 s) over its minute, after the reduced extraction of the trim DAC and the drivers took 21 to 31 % off |
 | avdd_decoupling | review finding R15: the assembled macro needs its own AVDD decoupling and one run from a supply with bond-wire inductance. The macro is not assembled |
 | hard_macro | the macro `gunsar` with its drawn core, supply straps, views and pin test (review findings H2 to H9) is not assembled yet |
 | sleep_state | a sleep state that also turns off the reference diodes and the VCM divider is not built |

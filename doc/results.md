@@ -1,66 +1,75 @@
 # GUNSAR results
 
 The sign-off figures below are from the whole sign-off run that `.ci/run` made on a clean clone on
-25 December 2026 at 13:01 UTC, on commit cb8cf76 (`signoff run` on `signoff/gunsar.toml` and
-`signoff/gunsar_cdac.toml`). It ended `240 passed, 0 failed` with `SIGNOFF PASS` for both
-configurations. That commit holds the request mode, standby, averaging and the search on request,
-with every new pin at its default in every bench of the specification's rows. In that run every
-bench that holds the capacitor DAC simulated its netlist extracted by Magic from the drawn layout,
-and every other block was simulated as its schematic with estimated wire loads. Note that `signoff`
-labels such a run "schematic" in its tables, because the other blocks are schematics, while each
-run's `cells.spice` holds the DAC "extracted by Magic". The model rows come from the real-number
-model, whose parameters the same run simulated at each corner and sample. The review figures come
-from the single-bench runs named in each table.
+25 December 2026 at 21:07 UTC, on commit 5dc33b1 (`signoff run` on `signoff/gunsar.toml`,
+`signoff/gunsar_cdac.toml` and `signoff/gunsar_comparator.toml`). It ended `277 passed, 0 failed`
+with `SIGNOFF PASS` for all three configurations. In that run every bench simulated all five analog
+leaves as extracted from their drawn layouts: the DAC, the comparator and the bias from Magic's
+netlist, and the trim DAC and the DAC drivers from that netlist without its shorted dummies and
+capacitors under 0.1 fF (Drawn leaves below). The wires between the leaves are estimated loads in
+the top level. `signoff` labels the netlists of such a run "configured" in its tables. The model
+rows come from the real-number model, whose parameters the same run simulated at each corner and
+sample. The review figures come from the single-bench runs named in each table.
 
 ## Sign-off rows
 
 | Row | Bench | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.013 to 0.387 LSB | 0.013 to 0.493 LSB | 0.013 to 0.413 LSB |
-| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -8.41 to 5.53 mV | -4.91 to 4.47 mV | -16.22 to 7.97 mV |
+| offset_after_trim, 20 seeds a corner | comparator_trim | at most 1 LSB | 0.013 to 0.440 LSB | 0.013 to 0.307 LSB | 0.013 to 0.413 LSB |
+| offset_before_trim, 20 seeds a corner | comparator_trim | reported | -4.66 to 5.34 mV | -5.03 to 5.84 mV | -14.03 to 6.28 mV |
 | calibration_clocks | converter | at most 64 clocks | 30 | 30 | 30 |
-| dc_levels, extracted DAC | converter | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB |
-| conversion_threshold, extracted DAC (own) | converter | at most 0.5 LSB | 0 LSB | 0.25 LSB | 0.25 LSB |
-| supply_current | converter | at most 400 µA | 161.35 µA | | |
+| dc_levels | converter | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB |
+| conversion_threshold (own) | converter | at most 0.5 LSB | 0 LSB | 0 LSB | 0.25 LSB |
+| supply_current | converter | at most 400 µA | 166.07 µA | 155.33 µA, printed | 189.13 µA, printed |
 | model_agreement, eight DC levels | converter | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB |
 | model_agreement_exact, eight DC levels (own) | converter | at most 0 LSB | 0 LSB | 0 LSB | 0 LSB |
-| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0 LSB | 0.25 LSB | 0.25 LSB |
-| convert_typical, extracted DAC | sine | at most 2 LSB | 1 LSB | | |
-| convert, extracted DAC | sine | at most 2 LSB | 1 LSB | 0 LSB | 1 LSB |
-| supply_ripple, extracted DAC | ripple | at most 1 LSB | | 0 LSB | 0.125 LSB |
-| supply_ripple_edges, extracted DAC (own) | ripple_edges | at most 1 LSB | | 0.125 LSB | 0.25 LSB |
-| enob, 5 samples a corner | model | at least 9.0 bit | 9.899 to 9.932 | 9.912 to 9.939 | 9.880 to 9.911 |
+| transition_agreement, into code 711 (own) | converter | at most 0.25 LSB | 0 LSB | 0 LSB | 0.25 LSB |
+| convert_typical | sine | at most 2 LSB | 0 LSB | | |
+| convert | sine | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB |
+| supply_ripple | ripple | at most 1 LSB | | 0.125 LSB | 0 LSB |
+| supply_ripple_edges (own) | ripple_edges | at most 1 LSB | | 0.125 LSB | 0.125 LSB |
+| enob, 5 samples a corner | model | at least 9.0 bit | 9.917 to 9.927 | 9.922 to 9.937 | 9.897 to 9.914 |
 | enob_stretch | model | at least 9.5 bit, stretch | met | met | met |
-| dnl_stretch | model | at most 0.5 LSB, stretch | 0.19 to 0.31 LSB | 0.19 LSB | 0.25 to 0.31 LSB |
-| averaging_gain, 5 samples a corner (own) | model | at most 0.3 | 0.236 to 0.255 | 0.239 to 0.253 | 0.240 to 0.255 |
-| wake_offset_shift, one wake clock (own) | wake | at most 0.1 LSB | 0.001 LSB | 0.027 LSB | 0.025 LSB |
-| request_first_conversion (own) | request | at most 2 LSB | 0 LSB | 0 LSB | 1 LSB |
+| dnl_stretch | model | at most 0.5 LSB, stretch | 0.19 to 0.31 LSB | 0.19 LSB | 0.19 to 0.25 LSB |
+| averaging_gain, 5 samples a corner (own) | model | at most 0.3 | 0.243 to 0.257 | 0.243 to 0.254 | 0.240 to 0.256 |
+| wake_offset_shift, one wake clock (own) | wake | at most 0.1 LSB | 0.037 LSB | 0.029 LSB | 0.036 LSB |
+| request_first_conversion (own) | request | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB |
 | request_mean (own) | request | at most 0 readings | 0 | 0 | 0 |
-| standby_current (own) | request | at most 20 µA at typical | 16.843 µA | 16.544 µA, printed | 32.328 µA, printed |
+| standby_current (own) | request | at most 20 µA at typical | 16.849 µA | 16.544 µA, printed | 31.726 µA, printed |
 | logic_reset | logic | at most 0 | 0 unknown output bits | | |
 | logic_bench | logic | at most 0 | 0 failures | | |
 | flow_drc, flow_antenna | flow | at most 0 | 0 and 0 | | |
 | setup and hold slack, 5 % derate | flow | at least 0 ns | | 0.540 and 0.468 ns | 2.057 and 0.201 ns |
 | setup_slack_margin (own) | flow | at least 0.5 ns | | 0.540 ns | |
-| dac_levels, drawn DAC alone | cdac_levels | at most 2 LSB | 0.213 LSB | 0.177 LSB | 0.274 LSB |
+| dac_levels, drawn DAC and drivers alone | cdac_levels | at most 2 LSB | 0.195 LSB | 0.197 LSB | 0.194 LSB |
+| core_offset_after_trim, 5 seeds a corner, drawn comparator, trim DAC and bias alone | comparator_trim | at most 1 LSB | 0.040 to 0.440 LSB | 0.013 to 0.253 LSB | 0.013 to 0.253 LSB |
+| start_up, drawn comparator, trim DAC and bias alone | start_up | at most 20 µs | 12.80 µs | 12.91 µs | 12.70 µs |
 
-The drawn DAC passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in the same
-run, with an area of 46,761 µm². The five planted faults were all caught: the swapped trim outputs
-by `dc_levels` (36 to 41 LSB), the engine's code register without reset by `logic_reset` (10
-unknown bits), a search on request that keeps the old trim code by `logic_bench` (54 failures), the
-side P bit 2 slice of the DAC drive wired to UPP3 by `enob` (6.730 to 6.736 bit in all 15 samples),
-and the dummy unit's missing bottom-plate track by LVS. The flow rows are judged at the typical
-corner only because the flow runs once and times its own slow and fast corners.
+Every leaf passed DRC in the kit's KLayout deck and in Magic's full rules, and LVS, in the same run
+(`gunsar_cdac.toml` for the DAC and its drivers, `gunsar_comparator.toml` for the comparator, trim
+DAC and bias). The five planted faults were all caught: the swapped trim outputs by `dc_levels`
+(36 to 41 LSB), the engine's code register without reset by `logic_reset` (10 unknown bits), a
+search on request that keeps the old trim code by `logic_bench` (54 failures), the side P bit 2
+slice of the DAC drive wired to UPP3, now planted in both the drive's netlist and its layout script,
+by `enob` (6.729 to 6.740 bit in all 15 samples), and the dummy unit's missing bottom-plate track by
+LVS. The flow rows are judged at the typical corner only because the flow runs once and times its
+own slow and fast corners.
 
-Against the CI run of 25 December 2026 at 08:05 UTC, before the modes, `offset_after_trim` went
-from at most 0.52 to 0.49 LSB and the offsets before trim moved, because the standby switch of the
-tail changes the comparator netlist and with it the mismatch draw of each seed. `model_agreement`
-at fast went from 1 LSB to 0 (R13, in Model agreement at the transition below), the supply current
-from 161.5 to 161.35 µA, `supply_ripple` at slow from 0.125 to 0 LSB and at fast from 0 to
-0.125 LSB, `supply_ripple_edges` from 0.25 at slow and 0.125 at fast to 0.125 and 0.25 LSB, and
-`convert` at slow from 1 to 0 LSB, the lowest ENOB from 9.876 to 9.880 bit, and the setup slack
-at slow from 0.018 to 0.540 ns (R14, in Logic testbench and flow below). `calibration_clocks`,
-`dc_levels`, `conversion_threshold`, `dnl_stretch` and `dac_levels` gave the figures of that run.
+Against the CI run of 25 December 2026 at 13:01 UTC, with every leaf but the DAC a schematic, most
+rows moved by less than a quarter of their margin. `wake_offset_shift` at typical moved by more,
+from 0.001 to 0.037 LSB (a margin of 0.099 LSB before). The drawn trim array couples the gate line
+ITRIM to the balance plates, so the balance device now has 38 units instead of 39, chosen for the
+smallest worst case over the three corners (Design failures, Wake shift grew on the extracted trim
+DAC). That leaves the shift near -0.085 mV at typical and fast and +0.069 mV at slow, instead of
+near zero at typical. The other moves: `offset_after_trim` from at most 0.49 to 0.44 LSB, with
+every seed's mismatch drawn anew because every extracted finger is a device of its own, the supply
+current from 161.35 to 166.07 µA because the drawn wiring loads the drivers and the latch,
+`supply_ripple` at slow from 0 to 0.125 LSB and at fast from 0.125 to 0, `supply_ripple_edges` at
+fast from 0.25 to 0.125 LSB, `conversion_threshold` and `transition_agreement` at slow from 0.25
+to 0, `convert` at typical from 1 to 0 LSB, `request_first_conversion` at fast from 1 to 0 LSB, the
+lowest ENOB from 9.880 to 9.897 bit, and `dac_levels` at fast from 0.274 to 0.194 LSB with the
+drawn drivers. `start_up` gave 12.34, 12.41 and 12.27 µs on the schematics and 12.80, 12.91 and
+12.70 µs on the drawn core.
 
 ## Review runs
 
@@ -497,24 +506,31 @@ trim at code 72 and CENTRE high, and releases STANDBY on a rising edge. The benc
 and trim currents against time, the time each takes to come within 2 % of its awake steady state
 for good, and the comparator's threshold shift just before the first decision after a wait of 0 to
 4 clocks: the change of the preamplifier outputs' difference from the awake steady state, over the
-preamplifier gain. W = 1 in `rtl/gunsar_engine.sv` comes from the slow run. The table is from the
-CI run of 25 December 2026 at 13:01 UTC.
+preamplifier gain. W = 1 in `rtl/gunsar_engine.sv` comes from the slow run. Each block runs from
+its own zero-volt source, so the tail current is the comparator's AVDD current less its reference
+diode's and the trim current the trim DAC's less its diode's, both free of device probes, which an
+extracted netlist lacks. The tail is sampled 1 ns before each rising clock edge, because the clock
+couples into the comparator's supply through the disarmed clock gate. The table is from the CI run
+of 25 December 2026 at 21:07 UTC, on the extracted leaves.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Preamplifier gain | 5.15 | 5.98 | 4.33 |
-| AVDD current of the three blocks in standby | 16.8 µA | 16.4 µA | 21.9 µA |
-| Tail current within 2 % | 61 ns | 43 ns | 78 ns |
-| Trim current within 2 % | 43 ns | 53 ns | 32 ns |
-| Tail and trim currents at the first decision, 250 ns after the release | 0.0002 % and 0.19 % from steady | 0.003 % and 0.90 % | 0.005 % and 0.83 % |
-| Threshold shift after 0 wake clocks | −0.027 mV | 0.044 mV | 0.038 mV |
-| Threshold shift after 1 wake clock (`wake_offset_shift`) | −0.002 mV, 0.001 LSB | 0.062 mV, 0.027 LSB | 0.059 mV, 0.025 LSB |
-| Threshold shift after 2 to 4 wake clocks | 0.008 to 0.014 mV | 0.066 to 0.068 mV | 0.067 to 0.069 mV |
+| AVDD current of the three blocks in standby | 16.8 µA | 16.4 µA | 22.0 µA |
+| Tail current within 2 %, first clock sample in band | 124 ns | 62 ns | 124 ns |
+| Trim current within 2 % | 74 ns | 78 ns | 67 ns |
+| Tail and trim currents at the first decision, 250 ns after the release | 0.002 % and 0.66 % from steady | 0.008 % and 1.06 % | 0.002 % and 0.63 % |
+| Threshold shift after 0 wake clocks | −0.119 mV | 0.047 mV | −0.110 mV |
+| Threshold shift after 1 wake clock (`wake_offset_shift`) | −0.087 mV, 0.037 LSB | 0.069 mV, 0.029 LSB | −0.084 mV, 0.036 LSB |
+| Threshold shift after 2 to 4 wake clocks | −0.072 to −0.058 mV | 0.076 to 0.078 mV | −0.069 to −0.056 mV |
 
-At slow and fast the shift hardly falls with more wake clocks, because the trim current is still
-about 0.9 % from steady at the first decision and settles over microseconds. It stays under a
-tenth of the row's limit with any wait, so a longer wake would buy nothing. The model adds the
-shift after W clocks to its threshold for the first frame or search after each wake.
+The shift changes little with more wake clocks, because the trim current is still 0.6 to 1.1 %
+from steady at the first decision and settles over microseconds. It stays under two fifths of the
+row's limit with any wait, so a longer wake would buy little. The balance device on the trim gate
+line has 38 units for the drawn trim DAC (Design failures, Wake shift grew on the extracted trim
+DAC). The model adds the shift after W clocks to its threshold for the first frame or search after
+each wake. On the schematic leaves in the CI run of 13:01, with 39 balance units and the currents
+taken from device probes, the shift after one clock was −0.002, 0.062 and 0.059 mV.
 
 ### Request bench
 
@@ -527,77 +543,61 @@ readings whose MEAN is not the sum of their codes shifted left by 4 − AVERAGE,
 IREF currents in standby (the highest mean over the six standby windows, each from 250 ns after
 STANDBY rises), and the AVDD charge of the first one-conversion reading from START to MEAN_VALID,
 in all and above the idle current over the same time. The table is from the CI run of
-25 December 2026 at 13:01 UTC.
+25 December 2026 at 21:07 UTC, on the extracted leaves.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Codes of the four single readings | 80, 380, 640, 940 | 80, 380, 640, 940 | 79, 380, 640, 940 |
+| Codes of the four single readings | 80, 380, 640, 940 | 80, 380, 640, 940 | 80, 380, 640, 940 |
 | Codes and MEAN of the averaged reading | 700 700 700 700, 11200 | the same | the same |
-| request_first_conversion | 0 LSB | 0 LSB | 1 LSB |
+| request_first_conversion | 0 LSB | 0 LSB | 0 LSB |
 | request_mean | 0 readings | 0 | 0 |
-| AVDD, VREF and IREF in standby | 16.843, 14.399 and 10.000 µA | 16.544, 13.495 and 10.000 µA | 32.328, 15.587 and 10.000 µA |
-| AVDD charge of a one-conversion reading, in all and above idle | 162.9 and 145.0 pC | 152.4 and 135.0 pC | 185.1 and 150.8 pC |
+| AVDD, VREF and IREF in standby | 16.849, 14.404 and 10.000 µA | 16.544, 13.503 and 10.000 µA | 31.726, 15.589 and 10.000 µA |
+| AVDD charge of a one-conversion reading, in all and above idle | 166.6 and 148.7 pC | 155.8 and 138.3 pC | 189.7 and 156.0 pC |
 | Shortest standby window after its first 250 ns | 1.062 µs | 1.062 µs | 1.062 µs |
-| Transient time | 304 s | 304 s | 301 s |
+| Run time | 408 s | 384 s | 378 s |
 
-At fast the first reading gave 79 for the centre of code 80 and the later readings their own
-codes, within the 2 LSB of the row. The wake bench puts the wake's shift at fast at 0.025 LSB, and
-no run isolated the cause of the one-code miss. The datasheet's power against reading rate follows
-from the typical column.
+Every reading gave its own code at every corner. On the schematic leaves in the CI run of 13:01
+the first reading at fast gave 79 for the centre of code 80. The datasheet's power against reading
+rate follows from the typical column.
 
 ## Run times
 
-The times below are the wall-clock time of each run in the CI run of 25 December 2026 at 13:01 UTC,
-from its first file to its last, with at most eight runs on eight cores and nothing else started on
-the machine meanwhile, so they are close to CPU time. The whole `.ci/run` took 42.8 minutes of
-wall-clock time and 179 CPU minutes (176.1 of user and 3.0 of system time of the whole command and
-its children, from `/usr/bin/time`), against the plan's 150. The build and the own tests took about 1 minute, the
-spec check of `gunsar.toml` 1,672 s, its planted faults 770 s, and `gunsar_cdac.toml` about
-2 minutes.
+The times below are the wall-clock time of each run in the CI run of 25 December 2026 at 21:07 UTC,
+from its first file to its last, with at most eight runs on eight cores and nothing heavy started
+on the machine meanwhile, so they are close to CPU time. The whole `.ci/run` took 55.5 minutes of
+wall-clock time and 249.3 CPU minutes (14,739.6 s of user and 217.9 s of system time of the whole
+command and its children, from `/usr/bin/time`), against the plan's 150. The spec check of
+`gunsar.toml` took 2,363 s and its planted faults 773 s, `gunsar_cdac.toml` about 2 minutes and
+`gunsar_comparator.toml` about 2 minutes.
 
-| Bench | Runs | Typical | Slow | Fast | Plan's cap |
-|---|---|---|---|---|---|
-| comparator_trim, one seed | 60 | 12 to 16 s | 12 to 18 s | 13 to 18 s | 20 s |
-| converter, transistors and model | 3 | 353 s | 357 s | 335 s | 6 min |
-| sine | 3 | 356 s | 410 s | 384 s | 6 min |
-| ripple | 2 | | 678 s | 619 s | 6 min |
-| ripple_edges | 2 | | 1078 s | 958 s | 6 min |
-| request | 3 | 308 s | 309 s | 306 s | 6 min |
-| wake | 3 | 9 s | 6 s | 8 s | |
-| model, one sample | 15 | 49 to 60 s | 47 to 57 s | 49 to 61 s | 1 min |
-| flow | 1 | 251 s, 336 s of CPU | | | |
-| logic | 1 | about 1 s | | | |
+| Bench | Runs | Typical | Slow | Fast | Plan's cap | At 13:01, schematic leaves |
+|---|---|---|---|---|---|---|
+| comparator_trim, one seed | 60 | 28 to 38 s | 26 to 32 s | 26 to 36 s | 20 s | 12 to 18 s |
+| comparator_trim, drawn core, one seed | 15 | 24 to 30 s | 23 to 26 s | 24 to 28 s | 20 s | |
+| start_up, drawn core | 3 | 35 s | 32 s | 35 s | | |
+| converter, transistors and model | 3 | 559 s | 558 s | 556 s | 6 min | 335 to 357 s |
+| sine | 3 | 625 s | 627 s | 633 s | 6 min | 356 to 410 s |
+| ripple | 2 | | 857 s | 925 s | 6 min | 619 to 678 s |
+| ripple_edges | 2 | | 1,287 s | 1,256 s | 6 min | 958 to 1,078 s |
+| request | 3 | 408 s | 384 s | 378 s | 6 min | 306 to 309 s |
+| wake | 3 | 12 s | 16 s | 16 s | | 6 to 9 s |
+| model, one sample | 15 | 107 to 120 s | 85 to 111 s | 81 to 99 s | 1 min | 47 to 61 s |
+| cdac_levels | 3 | 48 s | 48 s | 46 s | | |
+| flow | 1 | 202 s | | | | 251 s |
 
-The converter's transistor deck took 298 to 325 s of this and its model part about 33 s. The
-request runs' transient took 301 to 304 s. The planted faults reran `dc_levels` (three converter
-runs, 311 to 371 s of transistor deck each), `enob` (15 model runs), `logic_bench`, `logic_reset`
-and the DAC's LVS.
+The converter's transistor deck took 462 s of this at typical. The drawn leaves made every
+whole-circuit run about 1.6 times as long as on the schematic leaves, even with the reduced
+extraction of the trim DAC and the drivers, which saved 21 % of a converter run and 31 % of a
+`comparator_trim` run in the single runs of Drawn leaves below. The extracted trim DAC has 338
+devices and 790 capacitors after the reduction, the drivers 380 devices and 1,206 capacitors, and
+the comparator 117 devices and 205 capacitors, where the schematics have 170, 320 and 56 devices.
+Every whole-circuit run and one model sample are over the plan's caps, and the whole CI over its
+150 CPU minutes, so `cpu_budget` stays in `signoff/pending`. On a machine of two cores the same
+work would need about 125 minutes.
 
-Against the run at 08:05, before the modes, the CI grew from 100 to 179 CPU minutes. The request
-runs add about 15 CPU minutes, and the model's injection deck, wake bench and averaged readings
-about 28 s to each of its 33 runs (15 samples, 3 converter runs and 15 under the planted fault),
-about 15 minutes. The rest is the whole-circuit runs, which took 1.4 to 1.6 times as long as at
-08:05 (converter 224 to 252 s then, ripple 421 to 455 s, ripple_edges 599 to 615 s), while one seed
-of `comparator_trim` took about as long. The second CI run of that morning, at 08:56, showed the
-same factor on the old design, so part of it may be the host. No run separated the host from the
-standby devices, which add a switch to the tail and to every trim cell. `ripple`, `ripple_edges`,
-`sine` and one model sample are over the plan's cap for one run and the whole CI over its 150 CPU
-minutes, so `cpu_budget` stays in `signoff/pending`.
-
-CI ran again at 14:44 UTC on a clean clone of commit b473d56, which differs from cb8cf76 in the
-filled-in documents and in two changes that share code: the model's tracking and injection tables
-read by one interpolation function, and the pass rule of the model and request mode testbenches in
-one include. It ended `240 passed, 0 failed` with `SIGNOFF PASS` for both configurations, and
-`signoff` printed the same worst figure and range for every row of `gunsar.toml` and every planted
-fault as in the run at 13:01. It took 33.2 minutes of wall-clock time and 147.5 CPU minutes (8,693.9 s
-of user and 158.9 s of system time), with the spec check in 1,338 s and the faults in 572 s. Its
-runs took: `comparator_trim` 11 to 15 s a seed, `converter` 291 to 320 s, `sine` 336 to 348 s,
-`ripple` 468 to 508 s, `ripple_edges` 798 to 802 s, `request` 259 to 270 s, `wake` 5 to 6 s, one
-model sample 45 to 58 s, and the flow 228 s. The same work took 18 % less CPU time than at 13:01,
-which again points at the host. The whole CI was inside its 150 CPU minutes in this run and not in
-the one before, and `ripple` and `ripple_edges` were over the plan's 6 CPU minutes for one run in
-both, so `cpu_budget` stays in `signoff/pending`.
-
+The CI runs before the leaves were drawn: at 13:01 UTC on commit cb8cf76, 42.8 minutes of
+wall-clock time and 179 CPU minutes; at 14:44 UTC on commit b473d56, 33.2 minutes and 147.5 CPU
+minutes for the same work, with `ripple` at 468 to 508 s and `ripple_edges` at 798 to 802 s.
 The earlier runs of the same day: `.ci/run` at 08:05 UTC on commit 59ee2a2 took 25 minutes of
 wall-clock time and 100 CPU minutes, and at 08:56 UTC on commit 19921eb 40 minutes and 143 CPU
 minutes, with every run about 1.5 times slower than at 08:05 for the same work and a `make run`
@@ -673,14 +673,22 @@ ramps AVDD and VREF from zero in 1 µs with IREF on and every block awake, and p
 the time until the preamplifier tail and trim currents stay within 2 % of their final values. Each
 block runs from its own zero-volt source, and the reference diode currents between the blocks are
 measured too, so the tail current is the comparator's AVDD current less its diode's and the trim
-current the trim DAC's AVDD current less its diode's. On the schematic leaves on 25 December 2026:
+current the trim DAC's AVDD current less its diode's. The drawn core's figures are from the CI run
+of 25 December 2026 at 21:07 UTC (`gunsar_comparator.toml`), and the schematic's from single runs
+on the same day.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Tail current within 2 % | 1.00 µs | 1.06 µs | 1.00 µs |
-| Trim current within 2 % (`settle_us`) | 12.34 µs | 12.41 µs | 12.27 µs |
-| VCM within 2 % | 2.28 µs | 2.51 µs | 2.06 µs |
-| CPU time of the run | 5 s | 48 s | 5 s |
+| Tail current within 2 %, drawn core | 1.00 µs | 1.05 µs | 1.00 µs |
+| Trim current within 2 % (`settle_us`), drawn core | 12.80 µs | 12.91 µs | 12.70 µs |
+| VCM within 2 %, drawn core | 2.33 µs | 2.57 µs | 2.10 µs |
+| Final tail and trim currents, drawn core | 82.7 and 50.1 µA | 76.6 and 48.5 µA | 88.5 and 52.2 µA |
+| Run time, drawn core | 35 s | 32 s | 35 s |
+| Tail, trim and VCM within 2 %, schematic | 1.00, 12.34 and 2.28 µs | 1.06, 12.41 and 2.51 µs | 1.00, 12.27 and 2.06 µs |
+
+A step limit of 2 ns holds the jitter of the supply currents under ±0.2 % at slow (Design
+failures, Supply currents jittered at slow). The drawn trim DAC settles about 0.5 µs later than its
+schematic, because its gate line ITRIM carries about 1.4 pF of wiring more.
 
 The trim current is last, because the trim cells' gate line holds about 40 pF and only the 5 µA of
 the trim reference pulls it into place. `make power_up` runs the converter at slow from AVDD = 0
