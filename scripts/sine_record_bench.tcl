@@ -26,9 +26,7 @@ if {[catch {
     gunsar::spice_settings $folder
 
     # Convert the tone on transistors, with the engine in co-simulation
-    set start [clock milliseconds]
     gunsar::run_deck $folder sine_record benches/sine_record.spice
-    set spice_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set log [gunsar::read_log [file join $folder engine.log]]
     set codes [gunsar::code_values $log]
     if {[llength $codes] < $points} {
@@ -50,7 +48,6 @@ if {[catch {
     puts "model codes $model_codes"
     set model [report model $model_codes]
     puts [format "enob_gap = %.3f" [expr {$model - $transistor}]]
-    puts [format "transistor record took %.1f s" $spice_seconds]
 } message]} {
     puts stderr "sine_record_bench.tcl: $message"
     exit 1
