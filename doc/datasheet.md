@@ -26,7 +26,7 @@ condition names.
 | Resolution | 10 bit | offset binary | design |
 | Sample rate | 1 MS/s | 16 MHz clock, 16 clocks a conversion | design |
 | ENOB | 9.90 bit | near-Nyquist full-scale tone, worst of 5 samples at each of three corners (fast) | model, CI 21:07 |
-| ENOB on transistors | 10.11 bit, SFDR 69.3 dB | 64 conversions of a coherent near-Nyquist tone at typical, where the model gives 10.08 bit | extracted leaves, `make sine_record`, 25 December 2026 |
+| Sine record on transistors | SFDR 69.3 dB, every code within 1 LSB of the source | 64 noiseless conversions of a coherent near-Nyquist tone at typical, which are too few for an ENOB. The model gives SFDR 72.2 dB on the same record | extracted leaves, `make sine_record`, 25 December 2026 |
 | DNL | 0.31 LSB | largest magnitude, worst of the same 15 samples | model, CI 21:07 |
 | Power at 1 MS/s | 333 µW | typical: AVDD 1.8 V × 166.1 µA and VREF 1.2 V × 28.0 µA. DVDD and the 10 µA of IREF are not included | `converter` bench, CI 21:07 |
 | Walden figure of merit | 349 fJ per conversion step | FoM = P / (2^ENOB × fs), with the typical power above and the worst model ENOB | the rows above |
