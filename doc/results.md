@@ -595,6 +595,13 @@ Every whole-circuit run and one model sample are over the plan's caps, and the w
 150 CPU minutes, so `cpu_budget` stays in `signoff/pending`. On a machine of two cores the same
 work would need about 125 minutes.
 
+On another machine of the same kind, `.ci/run` on a clean clone of commit a95c0f1 on 26 December
+2026 took 97.2 minutes of wall-clock time and 483.4 CPU minutes, with every run 1.6 to 1.9 times as
+long as above (converter 972 to 1,030 s, wake 21 to 26 s). `ripple` at slow finished just inside
+signoff's default time-out of 30 minutes a run, while `ripple` at fast and `ripple_edges` at slow
+and fast were stopped by it, and that run ended `276 passed, 1 failed` with no row failing on a
+figure. `signoff/gunsar.toml` therefore doubles every time-out (`patience = 2`).
+
 The CI runs before the leaves were drawn: at 13:01 UTC on commit cb8cf76, 42.8 minutes of
 wall-clock time and 179 CPU minutes; at 14:44 UTC on commit b473d56, 33.2 minutes and 147.5 CPU
 minutes for the same work, with `ripple` at 468 to 508 s and `ripple_edges` at 798 to 802 s.
